@@ -1,0 +1,57 @@
+* Whole macro through the four words
+
+.include ../circuits/clasp_beam_shifter.spice
+
+.param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n
+.param t_word1=1156.25n t_word2=1593.75n t_word3=2031.25n t_end=2.5u
+.param a_side=0.1414
+
+* supply
+vdd vdd 0 {vdd}
+
+* clock, enable and word through 50 ohm with 1 ns edges
+* Each word change comes half a period after a rising edge, one edge after ready.
+vclk clks 0 pulse(0 {vdd} 0 1n 1n {t_clk/2-1n} {t_clk})
+rclk clks clk 50
+ven ens 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
+ren ens en 50
+vw0 w0s 0 pwl(0 0 {t_word1} 0 {t_word1+1n} {vdd} {t_word2} {vdd} {t_word2+1n} 0 {t_word3} 0 {t_word3+1n} {vdd})
+rw0 w0s word_0 50
+vw1 w1s 0 pwl(0 0 {t_word2} 0 {t_word2+1n} {vdd})
+rw1 w1s word_1 50
+
+* tone at -10 dBm available, 50 ohm each side
+vsp sp 0 sin(0 {a_side} {f_rf})
+vsn sn 0 sin(0 {-a_side} {f_rf})
+rsp sp rf_in_p 50
+rsn sn rf_in_n 50
+xdut rf_in_p rf_in_n rf_out_p rf_out_n en clk word_0 word_1 ready vdd 0 clasp_beam_shifter
+rlp rf_out_p 0 50
+rln rf_out_n 0 50
+
+* Gear rides through the clock edges where trapezoidal integration stalled, and
+* bypass skips the idle logic cells between edges, which quarters the run time.
+.option method=gear klu bypass=1
+
+.save v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(ready) v(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p 2.5u 0 20p
+
+* hand the waveforms to the post script
+let vin = v(sp) - v(sn)
+let vout = v(rf_out_p) - v(rf_out_n)
+let ready = v(ready)
+wrdata function.dat vin vout ready
+meas tran vdd avg v(vdd) from=10n to=20n
+let f_rf = 2.44e9
+let t_en = 72.5e-9
+let t_word1 = 1156.25e-9
+let t_word2 = 1593.75e-9
+let t_word3 = 2031.25e-9
+let t_end = 2.5e-6
+print f_rf t_en t_word1 t_word2 t_word3 t_end
+.endc
+.end

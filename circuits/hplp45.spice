@@ -1,0 +1,73 @@
+* hplp45 switch core
+
+.subckt hplp45 xin_p xin_n xout_p xout_n y_p y_n g_hp g_lp body vdd vss
++ pw1_p pw2_p pw3_p pw4_p pw1_n pw2_n pw3_n pw4_n dnw_p dnw_n
+
+* series switches, on in LP
+* 480 um keeps Ron near 1.6 ohm at tt for 0.35 dB in the four series arms
+xss1_p xin_p gs1_p t_p pw1_p sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=1016 ps=1016
+xss2_p t_p gs2_p xout_p pw2_p sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=1016 ps=1016
+xss1_n xin_n gs1_n t_n pw1_n sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=1016 ps=1016
+xss2_n t_n gs2_n xout_n pw2_n sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=1016 ps=1016
+
+* shunt stack, on in HP
+* two in series halve the off-state swing per device; 240 um each sets 6 ohm in the shunt arm
+xsp1_p t_p gp1_p m_p pw3_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=508 ps=508
+xsp2_p m_p gp2_p y_p pw4_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=508 ps=508
+xsp1_n t_n gp1_n m_n pw3_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=508 ps=508
+xsp2_n m_n gp2_n y_n pw4_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=508 ps=508
+
+* network capacitors, net of the switch off-state capacitance
+xcs1_p xin_p t_p sky130_fd_pr__cap_mim_m3_1 w=39.68 l=39.68
+xcs2_p xout_p t_p sky130_fd_pr__cap_mim_m3_1 w=39.68 l=39.68
+xcp_p t_p y_p sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+xcs1_n xin_n t_n sky130_fd_pr__cap_mim_m3_1 w=39.68 l=39.68
+xcs2_n xout_n t_n sky130_fd_pr__cap_mim_m3_1 w=39.68 l=39.68
+xcp_n t_n y_n sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+
+* gate feeds
+* 40 kohm is 60 times the gate reactance at 2.44 GHz, and Rg Cg stays near 36 ns
+xrgs1_p g_lp gs1_p vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrgs2_p g_lp gs2_p vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrgp1_p g_hp gp1_p vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrgp2_p g_hp gp2_p vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrgs1_n g_lp gs1_n vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrgs2_n g_lp gs2_n vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrgp1_n g_hp gp1_n vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrgp2_n g_hp gp2_n vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+
+* body feeds
+* 40 kohm lets each p-well follow its channel at RF
+xrb1_p body pw1_p vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrb2_p body pw2_p vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrb3_p body pw3_p vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrb4_p body pw4_p vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrb1_n body pw1_n vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrb2_n body pw2_n vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrb3_n body pw3_n vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+xrb4_n body pw4_n vss sky130_fd_pr__res_high_po w=0.35 l=42.1
+
+* bleeds
+* 20 kohm gives every RF node a DC path to vss in both states for under 0.1 dB
+xrbx1_p xin_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+xrbt_p t_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+xrbx2_p xout_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+xrbx1_n xin_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+xrbt_n t_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+xrbx2_n xout_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+
+* deep n-well feeds
+* 100 kohm keeps each deep n-well floating at RF, so the well diodes stay in series
+xrdnw_p vdd dnw_p vss sky130_fd_pr__res_high_po w=0.35 l=107.3
+xrdnw_n vdd dnw_n vss sky130_fd_pr__res_high_po w=0.35 l=107.3
+
+* estimated wire loads
+cwx1_p xin_p vss 5f
+cwt_p t_p vss 8f
+cwx2_p xout_p vss 5f
+cwy_p y_p vss 4f
+cwx1_n xin_n vss 5f
+cwt_n t_n vss 8f
+cwx2_n xout_n vss 5f
+cwy_n y_n vss 4f
+.ends hplp45

@@ -1,0 +1,76 @@
+// Phase shifter control sequencer
+
+module sequencer #(
+    parameter int SETTLE_CYCLES = 8,
+    parameter int READY_CYCLES  = 6
+) (
+    input  logic       clk,
+    // en must be held low while vdd ramps, because it is the only reset
+    input  logic       en,
+    input  logic [1:0] word,
+    output logic       b45,
+    output logic       b90,
+    // Sampled on rising clk, ready is valid from the second edge after word
+    // changes. The first edge applies the word and clears ready.
+    output logic       ready
+);
+
+  localparam int APPLIED = SETTLE_CYCLES + 1;
+  localparam int DONE    = SETTLE_CYCLES + READY_CYCLES + 1;
+  localparam int WIDTH   = $clog2(DONE + 1);
+
+  initial begin
+    if (SETTLE_CYCLES < 1 || READY_CYCLES < 1)
+      $fatal(1, "SETTLE_CYCLES and READY_CYCLES must be at least 1");
+  end
+
+  logic [1:0]       sync;
+  logic             run;
+  logic [WIDTH-1:0] count;
+  logic             loaded;
+  logic             apply;
+  logic             clock_enable;
+  logic             gate_open;
+  logic             gated_clk;
+
+  // Release the internal reset
+  always_ff @(posedge clk or negedge en)
+    if (!en)
+      sync <= '0;
+    else
+      sync <= {sync[0], 1'b1};
+
+  assign run = sync[1];
+
+  // Decide when the phase moves
+  assign loaded = count > WIDTH'(SETTLE_CYCLES);
+  assign apply  = count == WIDTH'(SETTLE_CYCLES)
+                || (loaded && word != {b90, b45});
+
+  // Gate the clock once nothing is left to count
+  assign clock_enable = run && (apply || count != WIDTH'(DONE));
+
+  always_latch
+    if (!clk)
+      gate_open = clock_enable;
+
+  assign gated_clk = clk & gate_open;
+
+  // Count settling and ready delay, apply words
+  always_ff @(posedge gated_clk or negedge run)
+    if (!run) begin
+      count <= '0;
+      b45   <= 1'b0;
+      b90   <= 1'b0;
+      ready <= 1'b0;
+    end else if (apply) begin
+      count      <= WIDTH'(APPLIED);
+      {b90, b45} <= word;
+      ready      <= 1'b0;
+    end else if (count != WIDTH'(DONE)) begin
+      count <= count + 1'b1;
+      if (count == WIDTH'(DONE - 1))
+        ready <= 1'b1;
+    end
+
+endmodule

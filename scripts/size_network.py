@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+"""Network sizing with each state's node capacitances in it."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "sizing"
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+FREQS = np.linspace(2.40e9, 2.48e9, 9)
+F0 = 2.44e9
+Q = 15.0
+Z0 = 100.0
+MIM_CA = 2e-15       # F/um2, nominal
+MIM_DW = 0.15        # um added to each side
+
+
+def core_without_mims(unit):
+    """The core's netlist with its MIMs taken out and the T nodes brought out as ports."""
+    text = (ROOT / "circuits" / f"{unit}.spice").read_text()
+    text = "\n".join(line for line in text.split("\n") if "cap_mim" not in line)
+    text = text.replace(f".subckt {unit} ", f".subckt {unit}_switches t_p t_n ", 1)
+    return text.replace(f".ends {unit}", f".ends {unit}_switches")
+
+
+def junctions(text, unit):
+    """The well junction lines of one unit from the top level, renamed onto the sizing deck's nodes."""
+    lines = [line for line in text.split("\n") if re.match(rf"xjd?{unit[-2:]}_", line)]
+    return "\n".join(lines)
+
+
+def extract(unit, state):
+    """Differential 4-port S-parameters (x_in, T, x_out, y) of a core with no MIMs, at tt."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    tag = unit[-2:]
+    top = (ROOT / "circuits" / "clasp_beam_shifter.spice").read_text()
+    g_lp, g_hp = ("1.8", "0") if state == "lp" else ("0", "1.8")
+    wells = " ".join(f"pw{tag}_{k}{side}" for side in "pn" for k in range(1, 5)) + f" dnw{tag}_p dnw{tag}_n"
+    deck = f"""* {unit} {state} switch network
+.lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt
+{core_without_mims(unit)}
+xdut t_p t_n xi_p xi_n xo_p xo_n y_p y_n ghp glp body vdd 0 {wells} {unit}_switches
+{junctions(top, unit).replace(' vss ', ' 0 ')}
+vdd vdd 0 1.8
+vghp ghp 0 {g_hp}
+vglp glp 0 {g_lp}
+vbody body 0 0
+v1 xi_p xi_n dc 0 ac 1 portnum 1 z0 {Z0}
+v2 t_p t_n dc 0 ac 1 portnum 2 z0 {Z0}
+v3 xo_p xo_n dc 0 ac 1 portnum 3 z0 {Z0}
+v4 y_p y_n dc 0 ac 1 portnum 4 z0 {Z0}
+.control
+sp lin {len(FREQS)} {FREQS[0]} {FREQS[-1]}
+set wr_singlescale
+wrdata {OUT}/{unit}_{state}.dat {' '.join(f'S_{i}_{j}' for i in range(1, 5) for j in range(1, 5))}
+.endc
+.end
+"""
+    path = OUT / f"{unit}_{state}.sp"
+    path.write_text(deck)
+    (OUT / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=OUT, capture_output=True, text=True)
+    if done.returncode or "rror" in done.stdout:
+        sys.exit(f"ngspice failed on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    data = np.loadtxt(OUT / f"{unit}_{state}.dat")
+    # Each complex vector is written as real and imaginary columns after the one frequency column.
+    s = data[:, 1::2] + 1j * data[:, 2::2]
+    s = s.reshape(len(FREQS), 4, 4)
+    eye = np.eye(4)
+    return np.array([np.linalg.solve((eye + m).T, (eye - m).T).T / Z0 for m in s])
+
+
+def coil(l, f):
+    w = 2 * np.pi * f
+    return 2 * F0 * np.pi * l / Q + 1j * w * l
+
+
+def response(values, cores, state):
+    """Differential S21 and S11, S22 over the band for one word."""
+    ls45, cs45, lp45, cp45, ls90, cs90, lp90, cp90, lmid = values
+    bit45, bit90 = state & 1, state >> 1
+    s21, s11, s22 = [], [], []
+    for n, f in enumerate(FREQS):
+        w = 2 * np.pi * f
+        # nodes: 0 p1, 1 x1, 2 t45, 3 x2, 4 y45, 5 x3, 6 t90, 7 x4, 8 y90, 9 p2
+        y = np.zeros((10, 10), complex)
+
+        def branch(a, b, admittance):
+            y[a, a] += admittance
+            y[b, b] += admittance
+            y[a, b] -= admittance
+            y[b, a] -= admittance
+
+        def shunt(a, admittance):
+            y[a, a] += admittance
+
+        branch(0, 1, 1 / (2 * coil(ls45, f)))
+        branch(3, 5, 1 / (2 * coil(lmid, f)))
+        branch(7, 9, 1 / (2 * coil(ls90, f)))
+        shunt(4, 1 / (2 * coil(lp45, f)))
+        shunt(8, 1 / (2 * coil(lp90, f)))
+        for nodes, matrix, cs, cp in (((1, 2, 3, 4), cores["hplp45"]["hp" if bit45 else "lp"][n], cs45, cp45),
+                                      ((5, 6, 7, 8), cores["hplp90"]["hp" if bit90 else "lp"][n], cs90, cp90)):
+            x_in, t, x_out, yy = nodes
+            # Core Y is taken at ports x_in, T, x_out, y in that order.
+            order = [x_in, t, x_out, yy]
+            for i in range(4):
+                for j in range(4):
+                    y[order[i], order[j]] += matrix[i, j]
+            branch(x_in, t, 1j * w * cs / 2)
+            branch(x_out, t, 1j * w * cs / 2)
+            branch(t, yy, 1j * w * cp / 2)
+        outer, inner = [0, 9], list(range(1, 9))
+        reduced = y[np.ix_(outer, outer)] - y[np.ix_(outer, inner)] @ np.linalg.solve(y[np.ix_(inner, inner)], y[np.ix_(inner, outer)])
+        eye = np.eye(2)
+        s = (eye - Z0 * reduced) @ np.linalg.inv(eye + Z0 * reduced)
+        s21.append(s[1, 0])
+        s11.append(s[0, 0])
+        s22.append(s[1, 1])
+    return np.array(s21), np.array(s11), np.array(s22)
+
+
+def figures(values, cores):
+    phases, il, rl = [], 0.0, 99.0
+    for state in range(4):
+        s21, s11, s22 = response(values, cores, state)
+        phases.append(np.angle(s21, deg=True))
+        il = max(il, -20 * np.log10(np.abs(s21)).min())
+        rl = min(rl, -20 * np.log10(np.abs(np.concatenate([s11, s22]))).max())
+    errors = [(phases[k] - phases[0] - 45 * k + 180) % 360 - 180 for k in range(4)]
+    rms = np.sqrt(np.mean(np.square(errors), axis=0)).max()
+    return rms, il, rl
+
+
+def cost(scaled, start, cores):
+    values = start * np.exp(scaled)
+    rms, il, rl = figures(values, cores)
+    return rms ** 2 + 0.5 * max(0.0, 22 - rl) ** 2 + 0.2 * il ** 2
+
+
+def nelder_mead(function, x0, step=0.1, iterations=1500):
+    points = [x0] + [x0 + step * np.eye(len(x0))[i] for i in range(len(x0))]
+    scores = [function(p) for p in points]
+    for _ in range(iterations):
+        order = np.argsort(scores)
+        points, scores = [points[i] for i in order], [scores[i] for i in order]
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        score = function(reflected)
+        if score < scores[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            other = function(expanded)
+            points[-1], scores[-1] = (expanded, other) if other < score else (reflected, score)
+        elif score < scores[-2]:
+            points[-1], scores[-1] = reflected, score
+        else:
+            contracted = centre + 0.5 * (points[-1] - centre)
+            other = function(contracted)
+            if other < scores[-1]:
+                points[-1], scores[-1] = contracted, other
+            else:
+                points = [points[0] + 0.5 * (p - points[0]) for p in points]
+                scores = [function(p) for p in points]
+    best = int(np.argmin(scores))
+    return points[best]
+
+
+def textbook(theta):
+    w = 2 * np.pi * F0
+    z = Z0 / 2
+    return [z * np.tan(np.radians(theta / 2)) / w, 1 / (2 * w * z * np.tan(np.radians(theta / 2))),
+            z / (w * np.sin(np.radians(theta))), np.sin(np.radians(theta)) / (2 * w * z)]
+
+
+def main():
+    # Extract the switch networks
+    cores = {}
+    for unit in ("hplp45", "hplp90"):
+        cores[unit] = {}
+        for state in ("lp", "hp"):
+            print(f"extracting {unit} {state}", flush=True)
+            cores[unit][state] = extract(unit, state)
+
+    # Start from the textbook values
+    start = np.array(textbook(22.5) + textbook(45) + [0.0])
+    start[8] = start[0] + start[4]
+    rms, il, rl = figures(start, cores)
+    print(f"textbook values with node capacitances: rms {rms:.2f} deg, il {il:.2f} dB, rl {rl:.1f} dB")
+
+    # Solve with the node capacitances in the network
+    scaled = np.zeros(len(start))
+    for round_ in range(3):
+        scaled = nelder_mead(lambda x: cost(x, start, cores), scaled, step=0.15 / (round_ + 1))
+        values = start * np.exp(scaled)
+        rms, il, rl = figures(values, cores)
+        print(f"round {round_ + 1}: rms {rms:.2f} deg, il {il:.2f} dB, rl {rl:.1f} dB", flush=True)
+
+    names = ["LS45", "CS45", "LP45", "CP45", "LS90", "CS90", "LP90", "CP90", "LMID"]
+    print("\n| element | textbook | solved | MIM side (um) |\n|---|---|---|---|")
+    for name, old, new in zip(names, start, values):
+        if name.startswith("C"):
+            side = np.sqrt(new / MIM_CA) - MIM_DW
+            print(f"| {name} | {old * 1e12:.3f} pF | {new * 1e12:.3f} pF | {side:.2f} |")
+        else:
+            print(f"| {name} | {old * 1e9:.3f} nH | {new * 1e9:.3f} nH | |")
+    print(f"\nrms_phase_error_deg = {rms:.3f}\nil_max_db = {il:.3f}\nrl_min_db = {rl:.2f}")
+
+
+if __name__ == "__main__":
+    main()

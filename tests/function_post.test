@@ -1,0 +1,154 @@
+# Phase states post script
+
+package require tcltest 2.5
+namespace import tcltest::*
+configure -verbose {body pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here cases waveforms.tcl]
+
+set f_rf 2.44e9
+set period [expr {1.0 / $f_rf}]
+set vdd 1.8
+set t_en 50e-9
+set words {200e-9 350e-9 500e-9}
+set t_end 650e-9
+set delay 20e-9
+set tau 10e-9
+
+# Phase of each state, errors of 0, 2, -3 and 1 deg from -40 + 45 k
+set targets {-40.0 7.0 47.0 96.0}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Write a function run with ready rising the given delays after each state starts
+#
+# The phase moves to the next target 20 ns after each word change. Extra
+# ready pulses are given as {rise fall} pairs.
+proc write_function {name ready_delays args} {
+    set options [dict merge [dict create pulses {} columns {time vin vout ready} \
+        parameters [list f_rf $::f_rf vdd $::vdd t_en $::t_en t_word1 [lindex $::words 0] \
+            t_word2 [lindex $::words 1] t_word3 [lindex $::words 2] t_end $::t_end]] $args]
+    dict with options {}
+    set folder [waveforms::folder $name]
+
+    # Ready pulses fall 1 ns after the next word change
+    set starts [list $::t_en {*}$::words]
+    foreach start $starts end [list {*}$::words [expr {$::t_end + 1e-9}]] ready_delay $ready_delays {
+        lappend pulses [list [expr {$start + $ready_delay}] [expr {$end + 1e-9}]]
+    }
+    set breakpoints {}
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        lappend breakpoints $rise [expr {$rise + 200e-12}] $fall [expr {$fall + 200e-12}]
+    }
+
+    set time [waveforms::times $::t_end [expr {$::period / 24}] [lmap t $breakpoints {if {$t >= $::t_end} continue; set t}]]
+    set rows [lmap t $time {
+        set phase [lindex $::targets 0]
+        foreach word $::words from [lrange $::targets 0 end-1] to [lrange $::targets 1 end] {
+            if {$t >= $word + $::delay} {
+                set phase [waveforms::approach $t [expr {$word + $::delay}] $from $to $::tau]
+            }
+        }
+        set ready 0.0
+        foreach pulse $pulses {
+            set ready [expr {max($ready, [waveforms::pulse $t {*}$pulse $::vdd])}]
+        }
+        set row [dict create time $t vin [waveforms::sine $t $::f_rf 0.0 0.5] vout [waveforms::sine $t $::f_rf $phase 0.2] ready $ready]
+        lmap column $columns {dict get $row $column}
+    }]
+    waveforms::write_table $folder/function.dat $columns $rows
+    waveforms::write_log $folder/run.log $parameters
+    return $folder
+}
+
+# Return the expected settling margin in ns of a state
+#
+# The last stray cycle lies just before the phase comes within 2 deg of the
+# state's mean, at word + delay + tau ln(step / (2 + bias)). The bias is the
+# mean of the approach's tail left in the averaging window after ready.
+proc expected_margin {state ready_delay} {
+    if {$state == 0} {
+        return [expr {$ready_delay * 1e9}]
+    }
+    set word [lindex $::words $state-1]
+    set step [expr {abs([lindex $::targets $state] - [lindex $::targets $state-1])}]
+    set stop [expr {$state < 3 ? [lindex $::words $state] - 5e-9 : $::t_end}]
+    set bias [expr {$step * $::tau * exp(-($ready_delay - $::delay) / $::tau) / ($stop - $word - $ready_delay)}]
+    expr {($ready_delay - $::delay - $::tau * log($step / (2.0 + $bias))) * 1e9}
+}
+
+# Allow for the tail of each approach inside the averaging window (0.04 deg)
+# and for crossing errors, which move the 2 deg line by 0.25 ns per 0.05 deg.
+set margin_tolerance 0.8
+
+test function-1 {known phases and margins, worst margin first} -body {
+    set delays {8e-9 70e-9 75e-9 80e-9}
+    set run [waveforms::run function_post.tcl [write_function function_first $delays]]
+    set figures [waveforms::figures [dict get $run stdout]]
+    set checks [list [dict get $run status] [lsort [dict keys $figures]] \
+        [near [dict get $figures rms_phase_error_deg] [expr {sqrt(3.5)}] 0.05] \
+        [near [dict get $figures rel_phase_1_deg] 47.0 0.1] \
+        [near [dict get $figures rel_phase_2_deg] 87.0 0.1] \
+        [near [dict get $figures rel_phase_3_deg] 136.0 0.1]]
+    foreach state {0 1 2 3} ready_delay $delays {
+        lappend checks [near [dict get $figures settle_margin_${state}_ns] [expected_margin $state $ready_delay] $margin_tolerance]
+    }
+    lappend checks [expr {[dict get $figures settle_margin_min_ns] == [dict get $figures settle_margin_0_ns]}]
+} -result {0 {rel_phase_1_deg rel_phase_2_deg rel_phase_3_deg rms_phase_error_deg settle_margin_0_ns settle_margin_1_ns settle_margin_2_ns settle_margin_3_ns settle_margin_min_ns} 1 1 1 1 1 1 1 1 1}
+
+test function-2 {negative margin printed, worst margin last} -body {
+    set delays {40e-9 70e-9 75e-9 45e-9}
+    set run [waveforms::run function_post.tcl [write_function function_last $delays]]
+    set figures [waveforms::figures [dict get $run stdout]]
+    list [dict get $run status] \
+        [near [dict get $figures settle_margin_3_ns] [expected_margin 3 45e-9] $margin_tolerance] \
+        [expr {[dict get $figures settle_margin_3_ns] < 0.0}] \
+        [expr {[dict get $figures settle_margin_min_ns] == [dict get $figures settle_margin_3_ns]}] \
+        [near [dict get $figures settle_margin_0_ns] 40.0 $margin_tolerance]
+} -result {0 1 1 1 1}
+
+test function-3 {two ready rises in one state} -body {
+    set run [waveforms::run function_post.tcl [write_function function_twice {40e-9 70e-9 75e-9 80e-9} pulses {{260e-9 262e-9}}]]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "*state 01: 2 ready rises from 200.000 ns to 350.000 ns, expected exactly one*" [dict get $run stderr]]
+} -result {1 {} 1}
+
+test function-4 {ready never rises in the last state} -body {
+    set run [waveforms::run function_post.tcl [write_function function_never {40e-9 70e-9 75e-9 200e-9}]]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "*state 11: 0 ready rises from 500.000 ns to 650.000 ns*" [dict get $run stderr]]
+} -result {1 {} 1}
+
+test function-5 {ready too late leaves fewer than 10 cycles} -body {
+    set run [waveforms::run function_post.tcl [write_function function_late {40e-9 142e-9 75e-9 80e-9}]]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "*state 01: ready high: * output cycles from 342.* ns to 345.000 ns, fewer than 10*" [dict get $run stderr]]
+} -result {1 {} 1}
+
+test function-6 {missing ready column} -body {
+    set run [waveforms::run function_post.tcl [write_function function_no_ready {40e-9 70e-9 75e-9 80e-9} columns {time vin vout}]]
+    list [dict get $run status] [dict get $run stdout] [string match "*function.dat: missing column ready*" [dict get $run stderr]]
+} -result {1 {} 1}
+
+test function-7 {missing word time} -body {
+    set folder [write_function function_no_word {40e-9 70e-9 75e-9 80e-9} \
+        parameters [list f_rf $f_rf vdd $vdd t_en $t_en t_word1 200e-9 t_word3 500e-9 t_end $t_end]]
+    set run [waveforms::run function_post.tcl $folder]
+    list [dict get $run status] [dict get $run stdout] [string match "*missing parameter t_word2*" [dict get $run stderr]]
+} -result {1 {} 1}
+
+test function-8 {garbled row} -body {
+    set folder [write_function function_garbled {40e-9 70e-9 75e-9 80e-9}]
+    set channel [open $folder/function.dat a]
+    puts $channel " 6.51e-07 0.1 -0.2 ***"
+    close $channel
+    set run [waveforms::run function_post.tcl $folder]
+    list [dict get $run status] [dict get $run stdout] [string match "*function.dat line *: expected 4 numbers, found '6.51e-07 0.1 -0.2 \\*\\*\\*'*" [dict get $run stderr]]
+} -result {1 {} 1}
+
+waveforms::cleanup
+cleanupTests
