@@ -15,9 +15,10 @@ rb45 b45s b45 50
 vb90 b90s 0 {bit90*vdd}
 rb90 b90s b90 50
 
-* tone stepped in power, 50 ohm each side
+* tone stepped from 0 to 22 dBm, 50 ohm each side
+* Above 24 dBm the p-wells forward-bias and the step control fails, far past compression.
 bsp sp 0 v = pwl(time, 0, 0, {t_first}, {emf(p_start)},
-+ {t_first+1*t_step}, {emf(p_start)}, {t_first+1*t_step+t_ramp}, {emf(p_start+1*p_step)},
++ {t_first+1*t_step}, {emf(p_start+0*p_step)}, {t_first+1*t_step+t_ramp}, {emf(p_start+1*p_step)},
 + {t_first+2*t_step}, {emf(p_start+1*p_step)}, {t_first+2*t_step+t_ramp}, {emf(p_start+2*p_step)},
 + {t_first+3*t_step}, {emf(p_start+2*p_step)}, {t_first+3*t_step+t_ramp}, {emf(p_start+3*p_step)},
 + {t_first+4*t_step}, {emf(p_start+3*p_step)}, {t_first+4*t_step+t_ramp}, {emf(p_start+4*p_step)},
@@ -25,7 +26,10 @@ bsp sp 0 v = pwl(time, 0, 0, {t_first}, {emf(p_start)},
 + {t_first+6*t_step}, {emf(p_start+5*p_step)}, {t_first+6*t_step+t_ramp}, {emf(p_start+6*p_step)},
 + {t_first+7*t_step}, {emf(p_start+6*p_step)}, {t_first+7*t_step+t_ramp}, {emf(p_start+7*p_step)},
 + {t_first+8*t_step}, {emf(p_start+7*p_step)}, {t_first+8*t_step+t_ramp}, {emf(p_start+8*p_step)},
-+ {t_first+9*t_step}, {emf(p_start+8*p_step)}) * sin({6.283185307*f_rf}*time)
++ {t_first+9*t_step}, {emf(p_start+8*p_step)}, {t_first+9*t_step+t_ramp}, {emf(p_start+9*p_step)},
++ {t_first+10*t_step}, {emf(p_start+9*p_step)}, {t_first+10*t_step+t_ramp}, {emf(p_start+10*p_step)},
++ {t_first+11*t_step}, {emf(p_start+10*p_step)}, {t_first+11*t_step+t_ramp}, {emf(p_start+11*p_step)},
++ {t_first+12*t_step}, {emf(p_start+11*p_step)}) * sin({6.283185307*f_rf}*time)
 bsn sn 0 v = -v(sp)
 rsp sp rf_in_p 50
 rsn sn rf_in_n 50
@@ -33,9 +37,8 @@ xdut rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd 0 clasp_rf
 rlp rf_out_p 0 50
 rln rf_out_n 0 50
 
-* Device bypass is left off here, because with large swings it multiplied the
-* Newton iterations twentyfold.
-.option method=gear klu
+* Gear rides through the fast edges where trapezoidal integration stalled.
+.option method=gear klu bypass=1
 
 .save v(rf_out_p) v(rf_out_n)
 
@@ -44,23 +47,37 @@ set wr_singlescale
 set wr_vecnames
 
 * run one transient per word
-tran 20p 1.18u 0 20p
+* The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
+* Roundoff across that conductance stalled Newton, so rs is set to zero before every transient.
+foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+  altermod xdut.$junction:diodeint rs=0
+end
+tran 20p 1.57u 0 20p
 let vout = v(rf_out_p) - v(rf_out_n)
 wrdata compression_00.dat vout
 alterparam bit45=1
 reset
-tran 20p 1.18u 0 20p
+foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+  altermod xdut.$junction:diodeint rs=0
+end
+tran 20p 1.57u 0 20p
 let vout = v(rf_out_p) - v(rf_out_n)
 wrdata compression_01.dat vout
 alterparam bit45=0
 alterparam bit90=1
 reset
-tran 20p 1.18u 0 20p
+foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+  altermod xdut.$junction:diodeint rs=0
+end
+tran 20p 1.57u 0 20p
 let vout = v(rf_out_p) - v(rf_out_n)
 wrdata compression_10.dat vout
 alterparam bit45=1
 reset
-tran 20p 1.18u 0 20p
+foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+  altermod xdut.$junction:diodeint rs=0
+end
+tran 20p 1.57u 0 20p
 let vout = v(rf_out_p) - v(rf_out_n)
 wrdata compression_11.dat vout
 
@@ -69,7 +86,7 @@ let f_rf = 2.44e9
 let r_load = 100
 let p_start_dbm = 0
 let p_step_db = 2
-let n_steps = 9
+let n_steps = 12
 let t_step = 130e-9
 let t_skip = 110e-9
 let t_first = 10e-9

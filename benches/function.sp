@@ -38,6 +38,12 @@ rln rf_out_n 0 50
 .control
 set wr_singlescale
 set wr_vecnames
+
+* The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
+* Roundoff across that conductance stalled Newton, so rs is set to zero before every transient.
+foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+  altermod xdut.xrf.$junction:diodeint rs=0
+end
 tran 20p 2.5u 0 20p
 
 * hand the waveforms to the post script
