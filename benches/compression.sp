@@ -91,5 +91,8 @@ let t_step = 130e-9
 let t_skip = 110e-9
 let t_first = 10e-9
 print f_rf r_load p_start_dbm p_step_db n_steps t_step t_skip t_first
+
+* record the analysis time in the log
+rusage time
 .endc
 .end

@@ -59,5 +59,8 @@ let t_word2 = 1593.75e-9
 let t_word3 = 2031.25e-9
 let t_end = 2.5e-6
 print f_rf t_en t_word1 t_word2 t_word3 t_end
+
+* record the analysis time in the log
+rusage time
 .endc
 .end

@@ -71,5 +71,8 @@ let idd_ua = -idd_mean * 1e6
 let last_switch_us = last_switch * 1e6
 let idd_window_us = idd_from * 1e6
 print last_switch_us idd_window_us idd_ua
+
+* record the analysis time in the log
+rusage time
 .endc
 .end
