@@ -5,7 +5,7 @@
 * RF path: cores, coils, drivers and well junctions
 .subckt clasp_rf rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd vss
 
-* series coils
+* series coils, values from make sizing
 xls45_p rf_in_p x1_p coil l=0.434n
 xls45_n rf_in_n x1_n coil l=0.434n
 xlmid_p x2_p x3_p coil l=2.295n
