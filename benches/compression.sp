@@ -48,7 +48,8 @@ set wr_vecnames
 
 * run one transient per word
 * The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
-* Roundoff across that conductance stalled Newton, so rs is set to zero before every transient.
+* Roundoff across that conductance stalled Newton and upset the operating point, so rs is set
+* to zero before every analysis.
 foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
   altermod xdut.$junction:diodeint rs=0
 end

@@ -25,22 +25,36 @@ rln rf_out_n 0 50
 set units=degrees
 
 * run the four words
+* The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
+* Roundoff across that conductance upset the operating point, so rs is set to zero before every analysis.
+foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+  altermod xdut.$junction:diodeint rs=0
+end
 ac lin 1 2.44g 2.44g
 let a00 = abs(db(v(rf_out_p) / v(rf_out_n)))
 let p00 = abs(ph(-v(rf_out_p) / v(rf_out_n)))
 alterparam bit45=1
 reset
+foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+  altermod xdut.$junction:diodeint rs=0
+end
 ac lin 1 2.44g 2.44g
 let a01 = abs(db(v(rf_out_p) / v(rf_out_n)))
 let p01 = abs(ph(-v(rf_out_p) / v(rf_out_n)))
 alterparam bit45=0
 alterparam bit90=1
 reset
+foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+  altermod xdut.$junction:diodeint rs=0
+end
 ac lin 1 2.44g 2.44g
 let a10 = abs(db(v(rf_out_p) / v(rf_out_n)))
 let p10 = abs(ph(-v(rf_out_p) / v(rf_out_n)))
 alterparam bit45=1
 reset
+foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+  altermod xdut.$junction:diodeint rs=0
+end
 ac lin 1 2.44g 2.44g
 let a11 = abs(db(v(rf_out_p) / v(rf_out_n)))
 let p11 = abs(ph(-v(rf_out_p) / v(rf_out_n)))

@@ -19,12 +19,12 @@ xsp2_n m_n gp2_n y_n pw4_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as
 
 * network capacitors, net of the switch off-state capacitance
 * Sides come from make sizing, which solves them with the switch and well capacitance in place.
-xcs1_p xin_p t_p sky130_fd_pr__cap_mim_m3_1 w=39.68 l=39.68
-xcs2_p xout_p t_p sky130_fd_pr__cap_mim_m3_1 w=39.68 l=39.68
-xcp_p t_p y_p sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
-xcs1_n xin_n t_n sky130_fd_pr__cap_mim_m3_1 w=39.68 l=39.68
-xcs2_n xout_n t_n sky130_fd_pr__cap_mim_m3_1 w=39.68 l=39.68
-xcp_n t_n y_n sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+xcs1_p xin_p t_p sky130_fd_pr__cap_mim_m3_1 w=38.82 l=38.82
+xcs2_p xout_p t_p sky130_fd_pr__cap_mim_m3_1 w=38.82 l=38.82
+xcp_p t_p y_p sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
+xcs1_n xin_n t_n sky130_fd_pr__cap_mim_m3_1 w=38.82 l=38.82
+xcs2_n xout_n t_n sky130_fd_pr__cap_mim_m3_1 w=38.82 l=38.82
+xcp_n t_n y_n sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
 
 * gate feeds
 * 40 kohm is 60 times the gate reactance at 2.44 GHz, and Rg Cg stays near 36 ns

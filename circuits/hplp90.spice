@@ -19,12 +19,12 @@ xsp2_n m_n gp2_n y_n pw4_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as
 
 * network capacitors, net of the switch off-state capacitance
 * Sides come from make sizing, which solves them with the switch and well capacitance in place.
-xcs1_p xin_p t_p sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xcs2_p xout_p t_p sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xcp_p t_p y_p sky130_fd_pr__cap_mim_m3_1 w=13.82 l=13.82
-xcs1_n xin_n t_n sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xcs2_n xout_n t_n sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xcp_n t_n y_n sky130_fd_pr__cap_mim_m3_1 w=13.82 l=13.82
+xcs1_p xin_p t_p sky130_fd_pr__cap_mim_m3_1 w=24.51 l=24.51
+xcs2_p xout_p t_p sky130_fd_pr__cap_mim_m3_1 w=24.51 l=24.51
+xcp_p t_p y_p sky130_fd_pr__cap_mim_m3_1 w=13.29 l=13.29
+xcs1_n xin_n t_n sky130_fd_pr__cap_mim_m3_1 w=24.51 l=24.51
+xcs2_n xout_n t_n sky130_fd_pr__cap_mim_m3_1 w=24.51 l=24.51
+xcp_n t_n y_n sky130_fd_pr__cap_mim_m3_1 w=13.29 l=13.29
 
 * gate feeds
 * 40 kohm is 60 times the gate reactance at 2.44 GHz, and Rg Cg stays near 36 ns

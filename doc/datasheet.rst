@@ -4,7 +4,7 @@ clasp-beam-shifter datasheet
 clasp-beam-shifter is a differential 2-bit phase shifter for 2.40 to 2.48 GHz on SKY130. It is placed
 between a 100 ohm differential antenna port and the radio, and gives a relative phase of 0, 45, 90 or 135
 degrees (lead) with a word of two bits. The RF path is passive, so it draws no bias current, and the
-macro draws about 1 uA at 1.8 V with its 16 MHz clock running.
+macro draws about 1 uA at 1.8 V and 25 C with its 16 MHz clock running.
 
 Operation
 ---------
@@ -58,16 +58,16 @@ four words.
 =========================================== ========= ========= ========= =================
 Figure                                      tt        ss_cold   ff_hot    Limit
 =========================================== ========= ========= ========= =================
-Insertion loss (dB)                         1.56      2.13      1.67      at most 5.0
-RMS phase error, band (deg)                 0.37      2.88      1.93      at most 5.0
-Return loss, both ports (dB)                22.2      14.0      17.7      at least 10
-Input P1dB, worst word (dBm)                15.4      14.8      15.9      at least 3
+Insertion loss (dB)                         1.53      1.99      1.67      at most 5.0
+RMS phase error, band (deg)                 0.16      1.18      1.31      at most 5.0
+Return loss, both ports (dB)                22.0      17.7      15.5      at least 10
+Input P1dB, worst word (dBm)                15.2      14.7      15.8      at least 3
 Wake-up to 2 deg (us)                       0.72      0.71      0.72      at most 1.5
-Supply current, clocked (uA)                0.98      0.97      1.69      at most 10 at tt
-RMS phase error, whole circuit (deg)        1.46      3.15      1.37      at most 5.0
+Supply current, clocked (uA)                0.99      0.98      1.70      at most 10 at tt
+RMS phase error, whole circuit (deg)        0.20      1.61      0.19      at most 5.0
 =========================================== ========= ========= ========= =================
 
 The mismatch run (10 fixed-seed samples at tt) gives amplitude imbalance between the differential halves
-of 0.010 to 0.066 dB and phase imbalance of 0.29 to 2.16 deg, over the four words at 2.44 GHz.
+of 0.0004 to 0.0016 dB and phase imbalance of 0.008 to 0.047 deg, over the four words at 2.44 GHz.
 
 IIP3 from the model, and every figure on the extracted cores, are not available yet.

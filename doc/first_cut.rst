@@ -8,13 +8,13 @@ the expectations of the plan and explains the ones that differ by much.
 ============================== ================= ==============
 Figure at tt                   Plan expectation  First cut
 ============================== ================= ==============
-Insertion loss, worst          near 1.5 dB       1.56 dB
-RMS phase error, band          under 2 deg       0.37 deg
-RMS phase error, transient     under 2 deg       1.46 deg
-Return loss, worst             above 15 dB       22.2 dB
-Input P1dB, worst state        near +9 dBm       +15.4 dBm
+Insertion loss, worst          near 1.5 dB       1.53 dB
+RMS phase error, band          under 2 deg       0.16 deg
+RMS phase error, transient     under 2 deg       0.20 deg
+Return loss, worst             above 15 dB       22.0 dB
+Input P1dB, worst state        near +9 dBm       +15.2 dBm
 Wake-up                        near 1.1 us       0.72 us
-Supply current                 near 5 uA         0.98 uA
+Supply current                 near 5 uA         0.99 uA
 ============================== ================= ==============
 
 Input P1dB
@@ -24,7 +24,7 @@ The plan took the off shunt stack to turn on when the swing across each device r
 threshold voltage. The gates and bodies of the off devices are fed through 40 kohm, so at 2.44 GHz they
 follow the average of drain and source, and each device only turns on at about twice that swing. The
 per-word figures from the ``compression`` run agree with the stack as the limit: word 00, where both
-shunt stacks are off, compresses first (+15.4 dBm), and word 11, where both are on, last (+19.9 dBm).
+shunt stacks are off, compresses first (+15.2 dBm), and word 11, where both are on, last.
 No separate run of the stack alone was made.
 
 Wake-up
@@ -40,11 +40,15 @@ Supply current
 
 The plan counted 0.4 uA for each clocked register. In the sequencer only the two synchroniser registers
 and the clock-gate latch see the free-running clock once ready has risen, so the logic draws less than
-the plan assumed. At ff_hot leakage raises the figure to 1.69 uA (that corner is not judged).
+the plan assumed. At ff_hot leakage raises the figure to 1.70 uA (that corner is not judged).
 
 Transient against S-parameter phase error
 -----------------------------------------
 
-The ``function`` bench gives 1.46 deg at tt, where ``sparam`` gives 0.37 deg over the band. The
-transient relative phases of words 10 and 11 read 1.5 to 2 deg above the small-signal ones. See the
-note below on the integration step.
+The ``function`` bench gives 0.20 deg at tt, where ``sparam`` gives 0.16 deg over the band. In the first
+runs the two disagreed by more than a degree. The cause was the operating point of the ``.sp`` and
+sizing runs, upset by the well junction diodes (``doc/failures/well_junction_newton.rst``). A transient
+of the RF path alone and an AC analysis of the same deck then agreed within 0.3 deg on the relative phase
+of word 10. On the earlier element values, a ``function`` run with a 10 ps step cap gave the same error
+as the 20 ps of the bench (1.47 against 1.46 deg). The absolute insertion phase of the transient lies
+about 4 deg behind the AC one for words 00 and 10 alike, which is the Gear integration at 20 ps.

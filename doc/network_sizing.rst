@@ -24,15 +24,15 @@ and ``circuits/hplp90.spice``):
 ========== ============ =========== ============================
 Element    Textbook     Solved      In the netlist
 ========== ============ =========== ============================
-Ls45       0.649 nH     0.434 nH    coil ``xls45_p``, ``xls45_n``
-Cs45       3.279 pF     3.174 pF    MIM 39.68 x 39.68 um
-Lp45       8.522 nH     6.370 nH    coil ``xlp45``, each half
-Cp45       0.250 pF     0.191 pF    MIM 9.62 x 9.62 um
-Ls90       1.351 nH     1.565 nH    coil ``xls90_p``, ``xls90_n``
-Cs90       1.575 pF     1.259 pF    MIM 24.94 x 24.94 um
-Lp90       4.612 nH     4.808 nH    coil ``xlp90``, each half
-Cp90       0.461 pF     0.390 pF    MIM 13.82 x 13.82 um
-Lmid       2.000 nH     2.295 nH    coil ``xlmid_p``, ``xlmid_n``
+Ls45       0.649 nH     0.535 nH    coil ``xls45_p``, ``xls45_n``
+Cs45       3.279 pF     3.037 pF    MIM 38.82 x 38.82 um
+Lp45       8.522 nH     6.942 nH    coil ``xlp45``, each half
+Cp45       0.250 pF     0.181 pF    MIM 9.36 x 9.36 um
+Ls90       1.351 nH     1.669 nH    coil ``xls90_p``, ``xls90_n``
+Cs90       1.575 pF     1.216 pF    MIM 24.51 x 24.51 um
+Lp90       4.612 nH     4.975 nH    coil ``xlp90``, each half
+Cp90       0.461 pF     0.361 pF    MIM 13.29 x 13.29 um
+Lmid       2.000 nH     2.462 nH    coil ``xlmid_p``, ``xlmid_n``
 ========== ============ =========== ============================
 
 The textbook Cs and Cp include the switch off-state capacitance. The solved values are the MIM
@@ -41,10 +41,14 @@ capacitors alone, because the extracted switch network already carries that capa
 ============================ ============ ===========
 Figure (tt, cascade model)   Textbook     Solved
 ============================ ============ ===========
-RMS phase error, band        3.64 deg     0.18 deg
-Insertion loss, worst        2.60 dB      1.56 dB
+RMS phase error, band        4.25 deg     0.14 deg
+Insertion loss, worst        2.62 dB      1.54 dB
 Return loss, worst           12.1 dB      22.0 dB
 ============================ ============ ===========
 
 The same values in the full schematic, run by ``signoff sim signoff/clasp_beam_shifter.toml sparam
---corner tt``, give 1.56 dB, 0.37 deg and 22.2 dB.
+--corner tt``, give 1.53 dB, 0.16 deg and 22.0 dB.
+
+The well junction diodes have their series resistance set to zero in the extraction, as in every bench,
+because the kit's few pico-ohms upset the operating point (``doc/failures/well_junction_newton.rst``).
+An earlier solution on the upset operating point is replaced by this one.

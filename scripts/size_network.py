@@ -40,6 +40,9 @@ def extract(unit, state):
     tag = unit[-2:]
     top = (ROOT / "circuits" / "clasp_beam_shifter.spice").read_text()
     g_lp, g_hp = ("1.8", "0") if state == "lp" else ("0", "1.8")
+    # The kit's pw2dn model has rs of a few pico-ohms here, and roundoff across it upsets the
+    # operating point, so rs is set to zero.
+    junction_names = " ".join(f"xj{tag}_{k}{side}" for side in "pn" for k in range(1, 5))
     wells = " ".join(f"pw{tag}_{k}{side}" for side in "pn" for k in range(1, 5)) + f" dnw{tag}_p dnw{tag}_n"
     deck = f"""* {unit} {state} switch network
 .lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -55,6 +58,9 @@ v2 t_p t_n dc 0 ac 1 portnum 2 z0 {Z0}
 v3 xo_p xo_n dc 0 ac 1 portnum 3 z0 {Z0}
 v4 y_p y_n dc 0 ac 1 portnum 4 z0 {Z0}
 .control
+foreach junction {junction_names}
+  altermod $junction:diodeint rs=0
+end
 sp lin {len(FREQS)} {FREQS[0]} {FREQS[-1]}
 set wr_singlescale
 wrdata {OUT}/{unit}_{state}.dat {' '.join(f'S_{i}_{j}' for i in range(1, 5) for j in range(1, 5))}

@@ -2,7 +2,7 @@ Textbook element values with switch parasitics
 ==============================================
 
 Symptom
-  The textbook matched T-network values, with the switch networks in place, gave 3.64 deg RMS phase error
+  The textbook matched T-network values, with the switch networks in place, gave 4.25 deg RMS phase error
   and 12.1 dB return loss at tt in the sizing cascade.
 
 Cause
@@ -12,4 +12,4 @@ Cause
 
 Fix
   The nine element values are solved with the extracted switch networks of both states in the cascade
-  (``doc/network_sizing.rst``), which gives 0.18 deg and 22.0 dB.
+  (``doc/network_sizing.rst``), which gives 0.14 deg and 22.0 dB.
