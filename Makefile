@@ -8,7 +8,7 @@ CONFIG := signoff/clasp_beam_shifter.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/sequencer/sequencer.spice
 
-.PHONY: all test sequencer unit-tests sign-off sizing characterise clean
+.PHONY: all test sequencer unit-tests sign-off sizing plots characterise clean
 
 # typical characterisation
 all: characterise
@@ -44,6 +44,10 @@ sign-off: $(SEQUENCER)
 # network values with each state's node capacitances (design script, not in CI)
 sizing:
 	python3 scripts/size_network.py
+
+# datasheet plots from the last sign-off run (needs matplotlib)
+plots:
+	python3 scripts/plot_curves.py build/signoff/clasp_beam_shifter/spec/sparam/tt build/signoff/clasp_beam_shifter/spec/wake/tt
 
 clean:
 	rm -rf build

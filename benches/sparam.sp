@@ -105,6 +105,18 @@ end
 let rel_01_deg = mean(ph(sp2.S_2_1 / sp1.S_2_1))
 let rel_10_deg = mean(ph(sp3.S_2_1 / sp1.S_2_1))
 let rel_11_deg = mean(ph(sp4.S_2_1 / sp1.S_2_1))
+* write the curves for the datasheet plots
+let rel_01 = ph(sp2.S_2_1 / sp1.S_2_1)
+let rel_10 = ph(sp3.S_2_1 / sp1.S_2_1)
+let rel_11 = ph(sp4.S_2_1 / sp1.S_2_1)
+let loss_00 = -db(sp1.S_2_1)
+let loss_01 = -db(sp2.S_2_1)
+let loss_10 = -db(sp3.S_2_1)
+let loss_11 = -db(sp4.S_2_1)
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.dat rel_01 rel_10 rel_11 loss_00 loss_01 loss_10 loss_11
+
 print il_00_db il_01_db il_10_db il_11_db
 print rel_01_deg rel_10_deg rel_11_deg
 print il_max_db rms_phase_error_deg rl_min_db

@@ -49,6 +49,10 @@ of 2026-12-22 (report in `build/signoff/clasp_beam_shifter/report.json`).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which `make test` prints.
 
+![Relative phase error and insertion loss over the band at tt](doc/plots/phase_and_loss.png)
+
+![Insertion phase through wake-up with word 11 at tt](doc/plots/wake_phase.png)
+
 ## Getting started
 
 You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, Yosys, Icarus Verilog, Tcl 8.6
@@ -60,6 +64,7 @@ with tcllib, and `signoff`, the project's sign-off tool. Only a run whose last l
 | `make` | Synthesises the sequencer and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
 | `make test` | What CI runs: builds from source, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make sizing` | Re-solves the network element values with the switch parasitics in place (see `doc/network_sizing.rst`) |
+| `make plots` | Redraws the plots in `doc/plots/` from the last sign-off run; needs matplotlib |
 
 `make test` takes about 8 minutes on 8 cores.
 
