@@ -6,16 +6,16 @@
 .subckt clasp_rf rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd vss
 
 * series coils, values from make sizing
-xls45_p rf_in_p x1_p coil l=0.535n
-xls45_n rf_in_n x1_n coil l=0.535n
-xlmid_p x2_p x3_p coil l=2.462n
-xlmid_n x2_n x3_n coil l=2.462n
-xls90_p x4_p rf_out_p coil l=1.669n
-xls90_n x4_n rf_out_n coil l=1.669n
+xls45_p rf_in_p x1_p coil l=0.694n
+xls45_n rf_in_n x1_n coil l=0.694n
+xlmid_p x2_p x3_p coil l=2.435n
+xlmid_n x2_n x3_n coil l=2.435n
+xls90_p x4_p rf_out_p coil l=1.414n
+xls90_n x4_n rf_out_n coil l=1.414n
 
 * shunt coils, centre tap on vss
-xlp45 y45_p vss y45_n coil_ct l=6.942n
-xlp90 y90_p vss y90_n coil_ct l=4.975n
+xlp45 y45_p vss y45_n coil_ct l=8.265n
+xlp90 y90_p vss y90_n coil_ct l=4.486n
 
 * cores
 xu45 x1_p x1_n x2_p x2_n y45_p y45_n g45_hp g45_lp body45 vdd vss

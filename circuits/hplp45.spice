@@ -4,27 +4,27 @@
 + pw1_p pw2_p pw3_p pw4_p pw1_n pw2_n pw3_n pw4_n dnw_p dnw_n
 
 * series switches, on in LP
-* 480 um keeps Ron near 1.6 ohm at tt for 0.35 dB in the four series arms
-xss1_p xin_p gs1_p t_p pw1_p sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=1016 ps=1016
-xss2_p t_p gs2_p xout_p pw2_p sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=1016 ps=1016
-xss1_n xin_n gs1_n t_n pw1_n sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=1016 ps=1016
-xss2_n t_n gs2_n xout_n pw2_n sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=1016 ps=1016
+* 480 um keeps Ron near 1.6 ohm at tt, about 0.5 dB for the four in series in LP
+xss1_p xin_p gs1_p t_p pw1_p sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=508 ps=508
+xss2_p t_p gs2_p xout_p pw2_p sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=508 ps=508
+xss1_n xin_n gs1_n t_n pw1_n sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=508 ps=508
+xss2_n t_n gs2_n xout_n pw2_n sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=508 ps=508
 
 * shunt stack, on in HP
 * two in series halve the off-state swing per device; 240 um each sets 6 ohm in the shunt arm
-xsp1_p t_p gp1_p m_p pw3_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=508 ps=508
-xsp2_p m_p gp2_p y_p pw4_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=508 ps=508
-xsp1_n t_n gp1_n m_n pw3_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=508 ps=508
-xsp2_n m_n gp2_n y_n pw4_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=508 ps=508
+xsp1_p t_p gp1_p m_p pw3_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=254 ps=254
+xsp2_p m_p gp2_p y_p pw4_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=254 ps=254
+xsp1_n t_n gp1_n m_n pw3_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=254 ps=254
+xsp2_n m_n gp2_n y_n pw4_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=254 ps=254
 
 * network capacitors, net of the switch off-state capacitance
 * Sides come from make sizing, which solves them with the switch and well capacitance in place.
-xcs1_p xin_p t_p sky130_fd_pr__cap_mim_m3_1 w=38.82 l=38.82
-xcs2_p xout_p t_p sky130_fd_pr__cap_mim_m3_1 w=38.82 l=38.82
-xcp_p t_p y_p sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
-xcs1_n xin_n t_n sky130_fd_pr__cap_mim_m3_1 w=38.82 l=38.82
-xcs2_n xout_n t_n sky130_fd_pr__cap_mim_m3_1 w=38.82 l=38.82
-xcp_n t_n y_n sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
+xcs1_p xin_p t_p sky130_fd_pr__cap_mim_m3_1 w=37.09 l=37.09
+xcs2_p xout_p t_p sky130_fd_pr__cap_mim_m3_1 w=37.09 l=37.09
+xcp_p t_p y_p sky130_fd_pr__cap_mim_m3_1 w=8.96 l=8.96
+xcs1_n xin_n t_n sky130_fd_pr__cap_mim_m3_1 w=37.09 l=37.09
+xcs2_n xout_n t_n sky130_fd_pr__cap_mim_m3_1 w=37.09 l=37.09
+xcp_n t_n y_n sky130_fd_pr__cap_mim_m3_1 w=8.96 l=8.96
 
 * gate feeds
 * 40 kohm is 60 times the gate reactance at 2.44 GHz, and Rg Cg stays near 36 ns

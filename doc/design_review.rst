@@ -25,7 +25,7 @@ First review
      - high
      - Ls, Cs, Lp and Cp are solved with both states of each switch network in the cascade
        (``make sizing``). Deep n-wells are fed through res_high_po, and the well diodes carry areas.
-       With the textbook values the same cascade gives 4.25 deg and 12.1 dB at tt, and solved, 0.14 deg
+       With the textbook values the same cascade gives 4.04 deg and 12.3 dB at tt, and solved, 0.08 deg
        and 22.0 dB (see ``doc/network_sizing.rst``).
      - ``sparam`` at tt, ss_cold and ff_hot on the schematic in CI. Extracted cores and the crossing
        runs with the opposite passive corner: not run yet.

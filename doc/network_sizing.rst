@@ -24,15 +24,15 @@ and ``circuits/hplp90.spice``):
 ========== ============ =========== ============================
 Element    Textbook     Solved      In the netlist
 ========== ============ =========== ============================
-Ls45       0.649 nH     0.535 nH    coil ``xls45_p``, ``xls45_n``
-Cs45       3.279 pF     3.037 pF    MIM 38.82 x 38.82 um
-Lp45       8.522 nH     6.942 nH    coil ``xlp45``, each half
-Cp45       0.250 pF     0.181 pF    MIM 9.36 x 9.36 um
-Ls90       1.351 nH     1.669 nH    coil ``xls90_p``, ``xls90_n``
-Cs90       1.575 pF     1.216 pF    MIM 24.51 x 24.51 um
-Lp90       4.612 nH     4.975 nH    coil ``xlp90``, each half
-Cp90       0.461 pF     0.361 pF    MIM 13.29 x 13.29 um
-Lmid       2.000 nH     2.462 nH    coil ``xlmid_p``, ``xlmid_n``
+Ls45       0.649 nH     0.694 nH    coil ``xls45_p``, ``xls45_n``
+Cs45       3.279 pF     2.774 pF    MIM 37.09 x 37.09 um
+Lp45       8.522 nH     8.265 nH    coil ``xlp45``, each half
+Cp45       0.250 pF     0.166 pF    MIM 8.96 x 8.96 um
+Ls90       1.351 nH     1.414 nH    coil ``xls90_p``, ``xls90_n``
+Cs90       1.575 pF     1.351 pF    MIM 25.84 x 25.84 um
+Lp90       4.612 nH     4.486 nH    coil ``xlp90``, each half
+Cp90       0.461 pF     0.404 pF    MIM 14.07 x 14.07 um
+Lmid       2.000 nH     2.435 nH    coil ``xlmid_p``, ``xlmid_n``
 ========== ============ =========== ============================
 
 The textbook Cs and Cp include the switch off-state capacitance. The solved values are the MIM
@@ -41,14 +41,15 @@ capacitors alone, because the extracted switch network already carries that capa
 ============================ ============ ===========
 Figure (tt, cascade model)   Textbook     Solved
 ============================ ============ ===========
-RMS phase error, band        4.25 deg     0.14 deg
-Insertion loss, worst        2.62 dB      1.54 dB
-Return loss, worst           12.1 dB      22.0 dB
+RMS phase error, band        4.04 deg     0.08 deg
+Insertion loss, worst        2.55 dB      1.57 dB
+Return loss, worst           12.3 dB      22.0 dB
 ============================ ============ ===========
 
 The same values in the full schematic, run by ``signoff sim signoff/clasp_beam_shifter.toml sparam
---corner tt``, give 1.53 dB, 0.16 deg and 22.0 dB.
+--corner tt``, give 1.57 dB, 0.09 deg and 22.0 dB.
 
 The well junction diodes have their series resistance set to zero in the extraction, as in every bench,
 because the kit's few pico-ohms upset the operating point (``doc/failures/well_junction_newton.rst``).
-An earlier solution on the upset operating point is replaced by this one.
+Earlier solutions, on the upset operating point and with the switch junction perimeters counted
+twice (``doc/failures/junction_perimeter.rst``), are replaced by this one.

@@ -35,11 +35,20 @@ measure::main compression_post {
                 lappend gains [expr {[measure::power_dbm $amplitude $r_load] - $input}]
             }
             set p1db [measure::p1db $inputs $gains]
+        } trap {MEASURE UNCOMPRESSED} message {
+            # A state still linear at the top step compresses above it, so it can't be the worst
+            # while another state compressed inside the sweep. Its bound is printed under its own name.
+            puts stderr "compression_post: state $state: $message"
+            lappend figures p1db_${state}_above_dbm [lindex $inputs end] gain_${state}_db [lindex $gains 0]
+            continue
         } trap MEASURE message {
             measure::fail "state $state: $message"
         }
         lappend figures p1db_${state}_dbm $p1db gain_${state}_db [lindex $gains 0]
         lappend worst $p1db
+    }
+    if {![llength $worst]} {
+        measure::fail "no state compresses up to the last step, [lindex $inputs end] dBm"
     }
     lappend figures p1db_dbm [measure::worst $worst min]
 }

@@ -410,8 +410,9 @@ proc measure::p1db {inputs gains} {
             return [expr {$below + ($target - $gain_below) * ([lindex $inputs $i] - $below) / ($gain - $gain_below)}]
         }
     }
-    fail [format "gain stays within 1 dB of its small-signal value %.3f dB up to the last step, %g dBm" \
-        [lindex $gains 0] [lindex $inputs end]]
+    return -code error -errorcode {MEASURE UNCOMPRESSED} \
+        [format "gain stays within 1 dB of its small-signal value %.3f dB up to the last step, %g dBm" \
+            [lindex $gains 0] [lindex $inputs end]]
 }
 
 proc measure::worst {values {sense min}} {

@@ -86,10 +86,24 @@ test compression-2 {worst state last} -body {
         [near [dict get $figures p1db_00_dbm] 4.5 0.05]
 } -result {0 1 1 1}
 
-test compression-3 {state that never compresses} -body {
+test compression-3 {state that never compresses gives a bound, the others the worst} -body {
     set run [waveforms::run compression_post.tcl [write_compression compression_linear {-2.0 -2.5 -3.0 -3.5} {0 1 20 1}]]
-    list [dict get $run status] [dict get $run stdout] \
+    set figures [waveforms::figures [dict get $run stdout]]
+    list [dict get $run status] [dict exists $figures p1db_10_dbm] [dict get $figures p1db_10_above_dbm] \
+        [near [dict get $figures p1db_dbm] 2.5 0.05] [near [dict get $figures gain_10_db] -3.0 0.01] \
         [string match "*state 10: gain stays within 1 dB of its small-signal value -*dB up to the last step, 8 dBm*" [dict get $run stderr]]
+} -result {0 0 8 1 1 1}
+
+test compression-3b {worst state found when the linear state comes first} -body {
+    set run [waveforms::run compression_post.tcl [write_compression compression_linear_first {-2.0 -2.5 -3.0 -3.5} {20 1 2 3}]]
+    set figures [waveforms::figures [dict get $run stdout]]
+    list [dict get $run status] [dict get $figures p1db_00_above_dbm] [near [dict get $figures p1db_dbm] 4.5 0.05]
+} -result {0 8 1}
+
+test compression-3c {no state compresses} -body {
+    set run [waveforms::run compression_post.tcl [write_compression compression_none {-2.0 -2.5 -3.0 -3.5} {20 20 20 20}]]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "*no state compresses up to the last step, 8*dBm*" [dict get $run stderr]]
 } -result {1 {} 1}
 
 test compression-4 {missing state file} -body {

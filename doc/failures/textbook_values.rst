@@ -2,8 +2,8 @@ Textbook element values with switch parasitics
 ==============================================
 
 Symptom
-  The textbook matched T-network values, with the switch networks in place, gave 4.25 deg RMS phase error
-  and 12.1 dB return loss at tt in the sizing cascade.
+  The textbook matched T-network values, with the switch networks in place, gave 4.04 deg RMS phase error
+  and 12.3 dB return loss at tt in the sizing cascade.
 
 Cause
   Each switch puts its junctions, in series with the p-well to deep n-well and deep n-well to substrate
@@ -12,4 +12,4 @@ Cause
 
 Fix
   The nine element values are solved with the extracted switch networks of both states in the cascade
-  (``doc/network_sizing.rst``), which gives 0.14 deg and 22.0 dB.
+  (``doc/network_sizing.rst``), which gives 0.08 deg and 22.0 dB.

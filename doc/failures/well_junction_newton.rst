@@ -23,5 +23,5 @@ Fix
   The same 60 ns then took 9,200 iterations with the junctions in.
 
   The first network values had been solved on the upset operating point. They were solved again
-  (``doc/network_sizing.rst``), and with the textbook values the sizing cascade now gives 4.25 deg,
+  (``doc/network_sizing.rst``), and with the textbook values the sizing cascade gave 4.25 deg,
   close to the 4.2 deg of the design review.
