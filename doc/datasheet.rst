@@ -58,16 +58,16 @@ four words.
 =========================================== ========= ========= ========= =================
 Figure                                      tt        ss_cold   ff_hot    Limit
 =========================================== ========= ========= ========= =================
-Insertion loss (dB)                         1.53      1.99      1.67      at most 5.0
-RMS phase error, band (deg)                 0.16      1.18      1.31      at most 5.0
-Return loss, both ports (dB)                22.0      17.7      15.5      at least 10
-Input P1dB, worst word (dBm)                15.2      14.7      15.8      at least 3
-Wake-up to 2 deg (us)                       0.72      0.71      0.72      at most 1.5
-Supply current, clocked (uA)                0.99      0.98      1.70      at most 10 at tt
-RMS phase error, whole circuit (deg)        0.20      1.61      0.19      at most 5.0
+Insertion loss (dB)                         1.57      2.10      1.65      at most 5.0
+RMS phase error, band (deg)                 0.09      1.35      1.05      at most 5.0
+Return loss, both ports (dB)                22.0      15.3      16.8      at least 10
+Input P1dB, worst word (dBm)                15.3      14.9      15.8      at least 3
+Wake-up to 2 deg (us)                       0.71      0.71      0.72      at most 1.5
+Supply current, clocked (uA)                0.98      0.97      1.70      at most 10 at tt
+RMS phase error, whole circuit (deg)        0.16      1.76      0.19      at most 5.0
 =========================================== ========= ========= ========= =================
 
 The mismatch run (10 fixed-seed samples at tt) gives amplitude imbalance between the differential halves
-of 0.0004 to 0.0016 dB and phase imbalance of 0.008 to 0.047 deg, over the four words at 2.44 GHz.
+of 0.0005 to 0.0019 dB and phase imbalance of 0.007 to 0.049 deg, over the four words at 2.44 GHz.
 
 IIP3 from the model, and every figure on the extracted cores, are not available yet.

@@ -8,13 +8,13 @@ the expectations of the plan and explains the ones that differ by much.
 ============================== ================= ==============
 Figure at tt                   Plan expectation  First cut
 ============================== ================= ==============
-Insertion loss, worst          near 1.5 dB       1.53 dB
-RMS phase error, band          under 2 deg       0.16 deg
-RMS phase error, transient     under 2 deg       0.20 deg
+Insertion loss, worst          near 1.5 dB       1.57 dB
+RMS phase error, band          under 2 deg       0.09 deg
+RMS phase error, transient     under 2 deg       0.16 deg
 Return loss, worst             above 15 dB       22.0 dB
-Input P1dB, worst state        near +9 dBm       +15.2 dBm
-Wake-up                        near 1.1 us       0.72 us
-Supply current                 near 5 uA         0.99 uA
+Input P1dB, worst state        near +9 dBm       +15.3 dBm
+Wake-up                        near 1.1 us       0.71 us
+Supply current                 near 5 uA         0.98 uA
 ============================== ================= ==============
 
 Input P1dB
@@ -24,7 +24,8 @@ The plan took the off shunt stack to turn on when the swing across each device r
 threshold voltage. The gates and bodies of the off devices are fed through 40 kohm, so at 2.44 GHz they
 follow the average of drain and source, and each device only turns on at about twice that swing. The
 per-word figures from the ``compression`` run agree with the stack as the limit: word 00, where both
-shunt stacks are off, compresses first (+15.2 dBm), and word 11, where both are on, last.
+shunt stacks are off, compresses first (+15.3 dBm), and word 11, where both are on, last. At ss_cold word 11 is
+still linear at +22 dBm, the top of the sweep.
 No separate run of the stack alone was made.
 
 Wake-up
@@ -45,7 +46,7 @@ the plan assumed. At ff_hot leakage raises the figure to 1.70 uA (that corner is
 Transient against S-parameter phase error
 -----------------------------------------
 
-The ``function`` bench gives 0.20 deg at tt, where ``sparam`` gives 0.16 deg over the band. In the first
+The ``function`` bench gives 0.16 deg at tt, where ``sparam`` gives 0.09 deg over the band. In the first
 runs the two disagreed by more than a degree. The cause was the operating point of the ``.sp`` and
 sizing runs, upset by the well junction diodes (``doc/failures/well_junction_newton.rst``). A transient
 of the RF path alone and an AC analysis of the same deck then agreed within 0.3 deg on the relative phase
