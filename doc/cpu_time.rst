@@ -9,14 +9,14 @@ core with ``num_threads=1``, three corners side by side on an 8-core machine.
 ============ ============ ============ ============ ==========
 Bench        tt           ss_cold      ff_hot       Budget
 ============ ============ ============ ============ ==========
-wake         238 s        247 s        234 s        15 min
-function     295 s        280 s        280 s        15 min
-compression  17 s         19 s         17 s         10 min
+wake         263 s        250 s        261 s        15 min
+function     314 s        299 s        314 s        15 min
+compression  17 s         17 s         16 s         10 min
 ============ ============ ============ ============ ==========
 
 The compression figure is ngspice's analysis time of the last of its four transients, one for each word,
 so the deck takes about four times as long (the whole bench ran in 71 s at tt under ``signoff sim``).
-The whole sign-off run took 363 s of wall time.
+The whole sign-off run took 410 s of wall time inside ``make test``, on a clean clone.
 
 The extracted cores are not drawn yet. Once they are, the cores are simulated finger by finger and these
 times must be taken again before finger widths are fixed.

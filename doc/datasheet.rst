@@ -63,7 +63,7 @@ RMS phase error, band (deg)                 0.09      1.35      1.05      at mos
 Return loss, both ports (dB)                22.0      15.3      16.8      at least 10
 Input P1dB, worst word (dBm)                15.3      14.9      15.8      at least 3
 Wake-up to 2 deg (us)                       0.71      0.71      0.72      at most 1.5
-Supply current, clocked (uA)                0.98      0.97      1.70      at most 10 at tt
+Supply current, clocked (uA)                1.00      0.98      1.71      at most 10 at tt
 RMS phase error, whole circuit (deg)        0.16      1.76      0.19      at most 5.0
 =========================================== ========= ========= ========= =================
 

@@ -14,7 +14,7 @@ RMS phase error, transient     under 2 deg       0.16 deg
 Return loss, worst             above 15 dB       22.0 dB
 Input P1dB, worst state        near +9 dBm       +15.3 dBm
 Wake-up                        near 1.1 us       0.71 us
-Supply current                 near 5 uA         0.98 uA
+Supply current                 near 5 uA         1.00 uA
 ============================== ================= ==============
 
 Input P1dB
@@ -41,7 +41,7 @@ Supply current
 
 The plan counted 0.4 uA for each clocked register. In the sequencer only the two synchroniser registers
 and the clock-gate latch see the free-running clock once ready has risen, so the logic draws less than
-the plan assumed. At ff_hot leakage raises the figure to 1.70 uA (that corner is not judged).
+the plan assumed. At ff_hot leakage raises the figure to 1.71 uA (that corner is not judged).
 
 Transient against S-parameter phase error
 -----------------------------------------

@@ -40,7 +40,7 @@ of 2026-12-22 (report in `build/signoff/clasp_beam_shifter/report.json`).
 | Return loss, both ports | at least 10 dB | 22.0 dB | 15.3 dB | 16.8 dB | `sparam` | schematic |
 | Input P1dB, worst word | at least +3 dBm | +15.3 dBm | +14.9 dBm | +15.8 dBm | `compression` | schematic |
 | Wake-up to 2 deg | at most 1.5 us | 0.71 us | 0.71 us | 0.72 us | `wake` | schematic |
-| Supply current, clocked | at most 10 uA at tt | 0.98 uA | 0.97 uA | 1.70 uA | `wake` | schematic |
+| Supply current, clocked | at most 10 uA at tt | 1.00 uA | 0.98 uA | 1.71 uA | `wake` | schematic |
 | RMS phase error, whole circuit, 2.44 GHz | at most 5.0 deg | 0.16 deg | 1.76 deg | 0.19 deg | `function` | schematic |
 | Amplitude imbalance, 10 mismatch samples | stretch, no limit | 0.0005 to 0.0019 dB | | | `mismatch` | schematic |
 | Phase imbalance, 10 mismatch samples | stretch, no limit | 0.007 to 0.049 deg | | | `mismatch` | schematic |
