@@ -7,7 +7,8 @@ rloss mid b {2*3.14159265*2.44e9*l/15}
 .ends coil
 
 * centre-tapped line-to-line coil, l in each half
-* The halves are left uncoupled, so the model holds for the differential mode that the network is solved in.
+* Each half holds its differential-mode inductance, mutual part included, so the common mode of a real
+* coupled coil is not modelled.
 .subckt coil_ct a tap b l=1n
 la a ma {l}
 rla ma tap {2*3.14159265*2.44e9*l/15}
