@@ -45,7 +45,7 @@ set wr_vecnames
 * The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
 * Roundoff across that conductance stalled Newton and upset the operating point, so rs is set
 * to zero before every analysis.
-foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
   altermod xdut.xrf.$junction:diodeint rs=0
 end
 tran 20p 2.5u 0 20p

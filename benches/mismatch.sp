@@ -27,7 +27,7 @@ set units=degrees
 * run the four words
 * The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
 * Roundoff across that conductance upset the operating point, so rs is set to zero before every analysis.
-foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
   altermod xdut.$junction:diodeint rs=0
 end
 ac lin 1 2.44g 2.44g
@@ -35,7 +35,7 @@ let a00 = abs(db(v(rf_out_p) / v(rf_out_n)))
 let p00 = abs(ph(-v(rf_out_p) / v(rf_out_n)))
 alterparam bit45=1
 reset
-foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
   altermod xdut.$junction:diodeint rs=0
 end
 ac lin 1 2.44g 2.44g
@@ -44,7 +44,7 @@ let p01 = abs(ph(-v(rf_out_p) / v(rf_out_n)))
 alterparam bit45=0
 alterparam bit90=1
 reset
-foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
   altermod xdut.$junction:diodeint rs=0
 end
 ac lin 1 2.44g 2.44g
@@ -52,7 +52,7 @@ let a10 = abs(db(v(rf_out_p) / v(rf_out_n)))
 let p10 = abs(ph(-v(rf_out_p) / v(rf_out_n)))
 alterparam bit45=1
 reset
-foreach junction xj45_1p xj45_2p xj45_3p xj45_4p xj45_1n xj45_2n xj45_3n xj45_4n xj90_1p xj90_2p xj90_3p xj90_4p xj90_1n xj90_2n xj90_3n xj90_4n
+foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
   altermod xdut.$junction:diodeint rs=0
 end
 ac lin 1 2.44g 2.44g
