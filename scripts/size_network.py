@@ -20,35 +20,46 @@ MIM_CA = 2e-15       # F/um2, nominal
 MIM_DW = 0.15        # um added to each side
 
 
+def core_netlist(unit):
+    """The drawn core's netlist where the layout is extracted, else the schematic."""
+    drawn = ROOT / "build" / "extracted" / "own" / f"{unit}.spice"
+    if drawn.is_file():
+        return drawn
+    if "--extracted" in sys.argv:
+        sys.exit(f"no extracted netlist {drawn}: run make extract first")
+    return ROOT / "circuits" / f"{unit}.spice"
+
+
 def core_without_mims(unit):
     """The core's netlist with its MIMs taken out and the T nodes brought out as ports."""
-    text = (ROOT / "circuits" / f"{unit}.spice").read_text()
-    text = "\n".join(line for line in text.split("\n") if "cap_mim" not in line)
-    text = text.replace(f".subckt {unit} ", f".subckt {unit}_switches t_p t_n ", 1)
-    return text.replace(f".ends {unit}", f".ends {unit}_switches")
-
-
-def junctions(text, unit):
-    """The well junction lines of one unit from the top level, renamed onto the sizing deck's nodes."""
-    lines = [line for line in text.split("\n") if re.match(rf"xjd?{unit[-2:]}_", line)]
-    return "\n".join(lines)
+    kept, skip = [], False
+    for line in core_netlist(unit).read_text().split("\n"):
+        # Drop each MIM with its continuation lines
+        if line.startswith("+") and skip:
+            continue
+        skip = "cap_mim" in line and not line.startswith("*")
+        if not skip:
+            kept.append(line)
+    text = "\n".join(kept)
+    text = re.sub(rf"\.subckt {unit} ", f".subckt {unit}_switches t_p t_n ", text, count=1, flags=re.I)
+    return re.sub(rf"\.ends {unit}\b", f".ends {unit}_switches", text, flags=re.I)
 
 
 def extract(unit, state):
     """Differential 4-port S-parameters (x_in, T, x_out, y) of a core with no MIMs, at tt."""
     OUT.mkdir(parents=True, exist_ok=True)
     tag = unit[-2:]
-    top = (ROOT / "circuits" / "clasp_beam_shifter.spice").read_text()
     g_lp, g_hp = ("1.8", "0") if state == "lp" else ("0", "1.8")
     # The kit's pw2dn model has rs of a few pico-ohms here, and roundoff across it upsets the
     # operating point, so rs is set to zero.
-    junction_names = " ".join(f"xj{tag}_{k}{side}" for side in "pn" for k in range(1, 5))
+    junction_names = " ".join(f"xw.xj{k}_{side}" for side in "pn" for k in range(1, 5))
     wells = " ".join(f"pw{tag}_{k}{side}" for side in "pn" for k in range(1, 5)) + f" dnw{tag}_p dnw{tag}_n"
     deck = f"""* {unit} {state} switch network
 .lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/circuits/clasp_beam_shifter.spice
 {core_without_mims(unit)}
 xdut t_p t_n xi_p xi_n xo_p xo_n y_p y_n ghp glp body vdd 0 {wells} {unit}_switches
-{junctions(top, unit).replace(' vss ', ' 0 ')}
+xw {wells} 0 core_wells
 vdd vdd 0 1.8
 vghp ghp 0 {g_hp}
 vglp glp 0 {g_lp}
@@ -189,7 +200,7 @@ def main():
     for unit in ("hplp45", "hplp90"):
         cores[unit] = {}
         for state in ("lp", "hp"):
-            print(f"extracting {unit} {state}", flush=True)
+            print(f"extracting {unit} {state} from {core_netlist(unit).relative_to(ROOT)}", flush=True)
             cores[unit][state] = extract(unit, state)
 
     # Start from the textbook values
