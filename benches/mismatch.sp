@@ -22,58 +22,36 @@ rlp rf_out_p 0 50
 rln rf_out_n 0 50
 
 .control
-set units=degrees
+set wr_singlescale
+set wr_vecnames
 
-* run the four words
+* Write 12 digits, because the imbalance is a small difference between two near-equal outputs.
+set numdgt=12
+
+* run the four words, 00 to 11
 * The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
 * Roundoff across that conductance upset the operating point, so rs is set to zero before every analysis.
-foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
-  altermod xdut.$junction:diodeint rs=0
-end
-ac lin 1 2.44g 2.44g
-let a00 = abs(db(v(rf_out_p) / v(rf_out_n)))
-let p00 = abs(ph(-v(rf_out_p) / v(rf_out_n)))
-alterparam bit45=1
-reset
-foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
-  altermod xdut.$junction:diodeint rs=0
-end
-ac lin 1 2.44g 2.44g
-let a01 = abs(db(v(rf_out_p) / v(rf_out_n)))
-let p01 = abs(ph(-v(rf_out_p) / v(rf_out_n)))
-alterparam bit45=0
-alterparam bit90=1
-reset
-foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
-  altermod xdut.$junction:diodeint rs=0
-end
-ac lin 1 2.44g 2.44g
-let a10 = abs(db(v(rf_out_p) / v(rf_out_n)))
-let p10 = abs(ph(-v(rf_out_p) / v(rf_out_n)))
-alterparam bit45=1
-reset
-foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
-  altermod xdut.$junction:diodeint rs=0
-end
-ac lin 1 2.44g 2.44g
-let a11 = abs(db(v(rf_out_p) / v(rf_out_n)))
-let p11 = abs(ph(-v(rf_out_p) / v(rf_out_n)))
+foreach msb 0 1
+  foreach lsb 0 1
+    alterparam bit45=$lsb
+    alterparam bit90=$msb
+    reset
+    foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
+      altermod xdut.$junction:diodeint rs=0
+    end
+    ac lin 1 2.44g 2.44g
 
-* keep the worst word
-let amplitude_imbalance_db = ac1.a00
-let phase_imbalance_deg = ac1.p00
-foreach word ac2.a01 ac3.a10 ac4.a11
-  let each = $word
-  if each > amplitude_imbalance_db
-    let amplitude_imbalance_db = each
+    * add the word's row for mismatch_post.tcl
+    * The first word writes the file with its header, and each later word appends one row.
+    let word = 2 * $msb + $lsb
+    let out_p_re = real(v(rf_out_p))
+    let out_p_im = imag(v(rf_out_p))
+    let out_n_re = real(v(rf_out_n))
+    let out_n_im = imag(v(rf_out_n))
+    wrdata mismatch.dat word out_p_re out_p_im out_n_re out_n_im
+    set appendwrite
+    unset wr_vecnames
   end
 end
-foreach word ac2.p01 ac3.p10 ac4.p11
-  let each = $word
-  if each > phase_imbalance_deg
-    let phase_imbalance_deg = each
-  end
-end
-print amplitude_imbalance_db phase_imbalance_deg
 .endc
 .end

@@ -286,12 +286,24 @@ test run-folder-3 {no folder at all fails} -body {
     list [waveforms::failure {measure::run_folder {}}] [waveforms::failure {measure::run_folder /nonexistent}]
 } -result {{no run folder: give it as the argument or set SIGNOFF_DIR} {run folder /nonexistent does not exist}}
 
-# Output of ngspice running cases/rc_lag.cir
+# ngspice on cases/rc_lag.cir
 
 test ngspice-1 {RC corner lags 45 deg and loses 3 dB} -body {
-    set cases [file join $here cases]
-    set parameters [measure::read_parameters $cases/rc_lag.log {f_rf amplitude}]
-    set table [measure::read_table $cases/rc_lag.dat {vin vout}]
+    set run [waveforms::folder rc_lag]
+    set directory [pwd]
+    cd $run
+    try {
+        exec ngspice -b [file join $here cases rc_lag.cir] >& rc_lag.log
+    } trap CHILDSTATUS {} {
+        set channel [open rc_lag.log r]
+        set log [string trim [read $channel]]
+        close $channel
+        error "ngspice failed on rc_lag.cir:\n[join [lrange [split $log \n] end-9 end] \n]"
+    } finally {
+        cd $directory
+    }
+    set parameters [measure::read_parameters $run/rc_lag.log {f_rf amplitude}]
+    set table [measure::read_table $run/rc_lag.dat {vin vout}]
     set frequency [dict get $parameters f_rf]
     set cycles [measure::cycle_phases $frequency \
         [measure::rising_crossings [dict get $table time] [dict get $table vin]] \

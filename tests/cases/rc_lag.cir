@@ -8,6 +8,7 @@ rseries in out {r_series}
 cshunt out 0 {c_shunt}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 10n 0 20p
