@@ -3,7 +3,15 @@
 .include ../circuits/clasp_beam_shifter.spice
 
 .param vdd=1.8 bit45=0 bit90=0
-.param f_rf=2.44e9 p_start=0 p_step=2 t_first=10n t_step=130n t_ramp=1n
+
+* step plan
+* A reference step at 0 dBm, where the gain is linear, is followed by steps across the knee near +15 dBm.
+* Each step lasts about four of the slowest body and gate time constants seen on the waveform (20 ns),
+* and the post script fails any step whose gain still moves across its measuring window (the last t_window).
+.param f_rf=2.44e9 p_ref=0 t_first=10n t_ref=30n
+.param p_start=10 p_step=2 n_steps=7 t_step=80n t_window=20n t_ramp=1n
+.func step_end(k) {t_first + t_ref + k*t_step}
+.csparam t_stop={step_end(n_steps)}
 
 * available power of the 100 ohm differential source, as the EMF of each side
 .func emf(p) {sqrt(8*100*1e-3*pwr(10, p/10))/2}
@@ -15,21 +23,18 @@ rb45 b45s b45 50
 vb90 b90s 0 {bit90*vdd}
 rb90 b90s b90 50
 
-* tone stepped from 0 to 22 dBm, 50 ohm each side
+* tone at 0 dBm, then from 10 to 22 dBm, 50 ohm each side
 * Above 24 dBm the p-wells forward-bias and the step control fails, far past compression.
-bsp sp 0 v = pwl(time, 0, 0, {t_first}, {emf(p_start)},
-+ {t_first+1*t_step}, {emf(p_start+0*p_step)}, {t_first+1*t_step+t_ramp}, {emf(p_start+1*p_step)},
-+ {t_first+2*t_step}, {emf(p_start+1*p_step)}, {t_first+2*t_step+t_ramp}, {emf(p_start+2*p_step)},
-+ {t_first+3*t_step}, {emf(p_start+2*p_step)}, {t_first+3*t_step+t_ramp}, {emf(p_start+3*p_step)},
-+ {t_first+4*t_step}, {emf(p_start+3*p_step)}, {t_first+4*t_step+t_ramp}, {emf(p_start+4*p_step)},
-+ {t_first+5*t_step}, {emf(p_start+4*p_step)}, {t_first+5*t_step+t_ramp}, {emf(p_start+5*p_step)},
-+ {t_first+6*t_step}, {emf(p_start+5*p_step)}, {t_first+6*t_step+t_ramp}, {emf(p_start+6*p_step)},
-+ {t_first+7*t_step}, {emf(p_start+6*p_step)}, {t_first+7*t_step+t_ramp}, {emf(p_start+7*p_step)},
-+ {t_first+8*t_step}, {emf(p_start+7*p_step)}, {t_first+8*t_step+t_ramp}, {emf(p_start+8*p_step)},
-+ {t_first+9*t_step}, {emf(p_start+8*p_step)}, {t_first+9*t_step+t_ramp}, {emf(p_start+9*p_step)},
-+ {t_first+10*t_step}, {emf(p_start+9*p_step)}, {t_first+10*t_step+t_ramp}, {emf(p_start+10*p_step)},
-+ {t_first+11*t_step}, {emf(p_start+10*p_step)}, {t_first+11*t_step+t_ramp}, {emf(p_start+11*p_step)},
-+ {t_first+12*t_step}, {emf(p_start+11*p_step)}) * sin({6.283185307*f_rf}*time)
+* The source spells out n_steps = 7 steps, so change both together.
+bsp sp 0 v = pwl(time, 0, 0, {t_first}, {emf(p_ref)},
++ {step_end(0)}, {emf(p_ref)}, {step_end(0)+t_ramp}, {emf(p_start)},
++ {step_end(1)}, {emf(p_start)}, {step_end(1)+t_ramp}, {emf(p_start+1*p_step)},
++ {step_end(2)}, {emf(p_start+1*p_step)}, {step_end(2)+t_ramp}, {emf(p_start+2*p_step)},
++ {step_end(3)}, {emf(p_start+2*p_step)}, {step_end(3)+t_ramp}, {emf(p_start+3*p_step)},
++ {step_end(4)}, {emf(p_start+3*p_step)}, {step_end(4)+t_ramp}, {emf(p_start+4*p_step)},
++ {step_end(5)}, {emf(p_start+4*p_step)}, {step_end(5)+t_ramp}, {emf(p_start+5*p_step)},
++ {step_end(6)}, {emf(p_start+5*p_step)}, {step_end(6)+t_ramp}, {emf(p_start+6*p_step)},
++ {step_end(7)}, {emf(p_start+6*p_step)}) * sin({6.283185307*f_rf}*time)
 bsn sn 0 v = -v(sp)
 rsp sp rf_in_p 50
 rsn sn rf_in_n 50
@@ -42,58 +47,42 @@ rln rf_out_n 0 50
 
 .save v(rf_out_p) v(rf_out_n)
 
+* plan as vectors for the post script
+.csparam f_rf={f_rf}
+.csparam p_ref_dbm={p_ref}
+.csparam p_start_dbm={p_start}
+.csparam p_step_db={p_step}
+.csparam n_steps={n_steps}
+.csparam t_first={t_first}
+.csparam t_ref={t_ref}
+.csparam t_step={t_step}
+.csparam t_window={t_window}
+
 .control
 set wr_singlescale
 set wr_vecnames
 
-* run one transient per word
+* hand the step plan to the post script
+let r_load = 100
+print f_rf r_load p_ref_dbm p_start_dbm p_step_db n_steps t_first t_ref t_step t_window
+
+* run one transient per word, word = bit90 bit45
 * The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
 * Roundoff across that conductance stalled Newton and upset the operating point, so rs is set
-* to zero before every analysis.
-foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
-  altermod xdut.$junction:diodeint rs=0
+* to zero before every analysis. Each transient's analysis time goes into the log.
+foreach bit90 0 1
+  foreach bit45 0 1
+    alterparam bit45=$bit45
+    alterparam bit90=$bit90
+    reset
+    foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
+      altermod xdut.$junction:diodeint rs=0
+    end
+    tran 20p $&t_stop 0 20p
+    let vout = v(rf_out_p) - v(rf_out_n)
+    wrdata compression_{$bit90}{$bit45}.dat vout
+    rusage time
+  end
 end
-tran 20p 1.57u 0 20p
-let vout = v(rf_out_p) - v(rf_out_n)
-wrdata compression_00.dat vout
-alterparam bit45=1
-reset
-foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
-  altermod xdut.$junction:diodeint rs=0
-end
-tran 20p 1.57u 0 20p
-let vout = v(rf_out_p) - v(rf_out_n)
-wrdata compression_01.dat vout
-alterparam bit45=0
-alterparam bit90=1
-reset
-foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
-  altermod xdut.$junction:diodeint rs=0
-end
-tran 20p 1.57u 0 20p
-let vout = v(rf_out_p) - v(rf_out_n)
-wrdata compression_10.dat vout
-alterparam bit45=1
-reset
-foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
-  altermod xdut.$junction:diodeint rs=0
-end
-tran 20p 1.57u 0 20p
-let vout = v(rf_out_p) - v(rf_out_n)
-wrdata compression_11.dat vout
-
-* hand the step plan to the post script
-let f_rf = 2.44e9
-let r_load = 100
-let p_start_dbm = 0
-let p_step_db = 2
-let n_steps = 12
-let t_step = 130e-9
-let t_skip = 110e-9
-let t_first = 10e-9
-print f_rf r_load p_start_dbm p_step_db n_steps t_step t_skip t_first
-
-* record the analysis time in the log
-rusage time
 .endc
 .end

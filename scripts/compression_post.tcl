@@ -3,37 +3,100 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
+namespace eval compression {
+    variable plan_names {f_rf r_load p_ref_dbm p_start_dbm p_step_db n_steps t_first t_ref t_step t_window}
+
+    # Largest gain change between the halves of a measuring window, in dB
+    # A step still settling reads too little compression, so P1dB would come out high.
+    variable drift_limit_db 0.01
+}
+
+# Return the step plan as a list of {power window_start window_stop}
+proc compression::steps {plan} {
+    dict with plan {}
+    if {$n_steps != round($n_steps) || $n_steps < 1} {
+        measure::fail "n_steps = $n_steps must be a whole number of at least 1"
+    }
+    if {$p_step_db <= 0 || $p_start_dbm <= $p_ref_dbm} {
+        measure::fail "steps must rise: p_ref_dbm = $p_ref_dbm, p_start_dbm = $p_start_dbm, p_step_db = $p_step_db"
+    }
+    if {$t_first < 0 || $t_window <= 0 || $t_window > $t_ref || $t_window > $t_step} {
+        measure::fail "t_window = $t_window s must be positive and fit inside t_ref = $t_ref s and t_step = $t_step s, after t_first = $t_first s"
+    }
+
+    set stop [expr {$t_first + $t_ref}]
+    set steps [list [list $p_ref_dbm [expr {$stop - $t_window}] $stop]]
+    for {set step 0} {$step < int(round($n_steps))} {incr step} {
+        set stop [expr {$t_first + $t_ref + ($step + 1) * $t_step}]
+        lappend steps [list [expr {$p_start_dbm + $step * $p_step_db}] [expr {$stop - $t_window}] $stop]
+    }
+    return $steps
+}
+
+# Return the gain over a window and the drift from its first half to its second
+proc compression::window_gain {table f_rf r_load power start stop} {
+    set time [dict get $table time]
+    set vout [dict get $table vout]
+    set middle [expr {0.5 * ($start + $stop)}]
+    set gains {}
+    foreach {from to} [list $start $stop $start $middle $middle $stop] {
+        set amplitude [measure::dft_amplitude $time $vout $f_rf $from $to]
+        lappend gains [expr {[measure::power_dbm $amplitude $r_load] - $power}]
+    }
+    lassign $gains gain first second
+    list $gain [expr {$second - $first}]
+}
+
+# Return how many steps, from the reference, the P1dB reads
+proc compression::steps_read {gains} {
+    set target [expr {[lindex $gains 0] - 1.0}]
+    set count 1
+    foreach gain [lrange $gains 1 end] {
+        incr count
+        if {$gain <= $target} {
+            break
+        }
+    }
+    return $count
+}
+
 measure::main compression_post {
     set folder [measure::run_folder $argv]
-    set parameters [measure::read_parameters [file join $folder run.log] \
-        {f_rf r_load p_start_dbm p_step_db n_steps t_step t_skip t_first}]
-    dict with parameters {}
-    if {$n_steps != round($n_steps) || $n_steps < 2} {
-        measure::fail "n_steps = $n_steps must be a whole number of at least 2"
-    }
-    if {$t_skip < 0 || $t_skip >= $t_step} {
-        measure::fail "t_skip = $t_skip s must lie within the step length t_step = $t_step s"
-    }
-    set n_steps [expr {int(round($n_steps))}]
+    set plan [measure::read_parameters [file join $folder run.log] $compression::plan_names]
+    set steps [compression::steps $plan]
+    dict with plan {}
+    puts stderr "compression_post: reference at $p_ref_dbm dBm, [expr {[llength $steps] - 1}] steps from $p_start_dbm dBm by $p_step_db dB"
 
     set figures {}
     set worst {}
+    set worst_drift 0.0
     foreach state {00 01 10 11} {
         set table [measure::read_table [file join $folder compression_$state.dat] {vout}]
         puts stderr "compression_post: state $state, [llength [dict get $table time]] samples"
 
-        # Measure the gain of every power step
-        set inputs {}
-        set gains {}
         try {
-            for {set step 0} {$step < $n_steps} {incr step} {
-                set start [expr {$t_first + $step * $t_step}]
-                set amplitude [measure::dft_amplitude [dict get $table time] [dict get $table vout] $f_rf \
-                    [expr {$start + $t_skip}] [expr {$start + $t_step}]]
-                set input [expr {$p_start_dbm + $step * $p_step_db}]
-                lappend inputs $input
-                lappend gains [expr {[measure::power_dbm $amplitude $r_load] - $input}]
+            # Measure the gain of every step
+            set inputs {}
+            set gains {}
+            set drifts {}
+            foreach step $steps {
+                lassign $step power start stop
+                lassign [compression::window_gain $table $f_rf $r_load $power $start $stop] gain drift
+                lappend inputs $power
+                lappend gains $gain
+                lappend drifts $drift
             }
+
+            # Check that the steps the figure reads had settled
+            set read [compression::steps_read $gains]
+            foreach power [lrange $inputs 0 $read-1] drift [lrange $drifts 0 $read-1] {
+                if {abs($drift) > $compression::drift_limit_db} {
+                    measure::fail [format "gain moves %.4f dB across the window at %g dBm, more than %g dB, so the step is held too briefly" \
+                        $drift $power $compression::drift_limit_db]
+                }
+                set worst_drift [expr {max($worst_drift, abs($drift))}]
+            }
+
             set p1db [measure::p1db $inputs $gains]
         } trap {MEASURE UNCOMPRESSED} message {
             # A state still linear at the top step compresses above it, so it can't be the worst
@@ -44,11 +107,16 @@ measure::main compression_post {
         } trap MEASURE message {
             measure::fail "state $state: $message"
         }
+
+        # Interpolation across the gap above the reference reads low, because compression grows faster than linearly.
+        if {$p1db < $p_start_dbm} {
+            puts stderr [format "compression_post: state %s compresses 1 dB below the first step, so its P1dB %.2f dBm is a lower bound" $state $p1db]
+        }
         lappend figures p1db_${state}_dbm $p1db gain_${state}_db [lindex $gains 0]
         lappend worst $p1db
     }
     if {![llength $worst]} {
         measure::fail "no state compresses up to the last step, [lindex $inputs end] dBm"
     }
-    lappend figures p1db_dbm [measure::worst $worst min]
+    lappend figures p1db_dbm [measure::worst $worst min] window_drift_db $worst_drift
 }
