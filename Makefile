@@ -8,17 +8,17 @@ CONFIG := signoff/clasp_beam_shifter.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/sequencer/sequencer.spice
 
-.PHONY: all test sequencer unit-tests sign-off sizing plots characterise clean
+.PHONY: all test sequencer unit-tests sign-off sizing plots characterise crossings layout extract clean
 
 # typical characterisation
 all: characterise
 
-characterise: $(SEQUENCER)
+characterise: $(SEQUENCER) extract
 	signoff sim $(CONFIG) sparam --corner tt
 	signoff sim $(CONFIG) function --corner tt
 
 # what CI runs
-test: sequencer unit-tests sign-off
+test: sequencer layout extract unit-tests sign-off
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -41,13 +41,28 @@ sign-off: $(SEQUENCER)
 	  signoff run $$config || exit 1; \
 	done
 
+# switch cores from the kit's device generators
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cores.tcl </dev/null
+
+# extracted cores, each well junction counted once
+extract: layout
+	@for cell in hplp45 hplp90; do \
+	  signoff extract signoff/$$cell.toml $$cell -D own_netlist= || exit 1; \
+	  tclsh scripts/own_extraction.tcl build/extracted/$$cell.spice build/extracted/own/$$cell.spice || exit 1; \
+	done
+
 # network values with each state's node capacitances (design script, not in CI)
-sizing:
-	python3 scripts/size_network.py
+sizing: extract
+	python3 scripts/size_network.py --extracted
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:
 	python3 scripts/plot_curves.py build/signoff/clasp_beam_shifter/spec/sparam/tt build/signoff/clasp_beam_shifter/spec/wake/tt
+
+# sparam and wake at the crossings of the specification's ranges (once, not in CI)
+crossings: $(SEQUENCER)
+	tclsh crossings/run.tcl sparam wake
 
 clean:
 	rm -rf build

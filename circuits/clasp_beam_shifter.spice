@@ -3,24 +3,24 @@
 .include coils.spice
 
 * coil values from make sizing
-.param ls45=0.694n lmid=2.435n ls90=1.414n lp45=8.265n lp90=4.486n
+.param ls45=0.581n lmid=2.706n ls90=1.385n lp45=7.673n lp90=4.521n
 
 * well junctions of one core, both lines
-* The layout has no device for these, so they sit here for schematic and extracted runs alike.
-* Areas are estimates until the cores are drawn: 420 um2 for a series switch, 230 um2 for a stack device.
+* The layout has no device for these, so they sit here for schematic and extracted runs alike, and
+* the extracted cores have Magic's linear copies taken out. Areas and perimeters are the drawn wells.
 .subckt core_wells pw1_p pw2_p pw3_p pw4_p pw1_n pw2_n pw3_n pw4_n dnw_p dnw_n vss
-xj1_p pw1_p dnw_p sky130_fd_pr__model__parasitic__diode_pw2dn area=420 perim=91
-xj2_p pw2_p dnw_p sky130_fd_pr__model__parasitic__diode_pw2dn area=420 perim=91
-xj3_p pw3_p dnw_p sky130_fd_pr__model__parasitic__diode_pw2dn area=230 perim=61
-xj4_p pw4_p dnw_p sky130_fd_pr__model__parasitic__diode_pw2dn area=230 perim=61
-xj1_n pw1_n dnw_n sky130_fd_pr__model__parasitic__diode_pw2dn area=420 perim=91
-xj2_n pw2_n dnw_n sky130_fd_pr__model__parasitic__diode_pw2dn area=420 perim=91
-xj3_n pw3_n dnw_n sky130_fd_pr__model__parasitic__diode_pw2dn area=230 perim=61
-xj4_n pw4_n dnw_n sky130_fd_pr__model__parasitic__diode_pw2dn area=230 perim=61
+xj1_p pw1_p dnw_p sky130_fd_pr__model__parasitic__diode_pw2dn area=312.8 perim=99.06
+xj2_p pw2_p dnw_p sky130_fd_pr__model__parasitic__diode_pw2dn area=312.8 perim=99.06
+xj3_p pw3_p dnw_p sky130_fd_pr__model__parasitic__diode_pw2dn area=191.55 perim=93.3
+xj4_p pw4_p dnw_p sky130_fd_pr__model__parasitic__diode_pw2dn area=191.55 perim=93.3
+xj1_n pw1_n dnw_n sky130_fd_pr__model__parasitic__diode_pw2dn area=312.8 perim=99.06
+xj2_n pw2_n dnw_n sky130_fd_pr__model__parasitic__diode_pw2dn area=312.8 perim=99.06
+xj3_n pw3_n dnw_n sky130_fd_pr__model__parasitic__diode_pw2dn area=191.55 perim=93.3
+xj4_n pw4_n dnw_n sky130_fd_pr__model__parasitic__diode_pw2dn area=191.55 perim=93.3
 
 * deep n-well to substrate, one deep n-well a line
-xjd_p vss dnw_p sky130_fd_pr__model__parasitic__diode_ps2dn area=1800 perim=175
-xjd_n vss dnw_n sky130_fd_pr__model__parasitic__diode_ps2dn area=1800 perim=175
+xjd_p vss dnw_p sky130_fd_pr__model__parasitic__diode_ps2dn area=1359.92 perim=150.12
+xjd_n vss dnw_n sky130_fd_pr__model__parasitic__diode_ps2dn area=1359.92 perim=150.12
 .ends core_wells
 
 * RF path: cores, coils, drivers and well junctions

@@ -6,27 +6,27 @@
 * series switches, on in LP
 * 480 um keeps Ron near 1.6 ohm at tt, about 0.5 dB for the four in series in LP
 * 40 um fingers keep the extracted device count low for the long transients
-xss1_p xin_p gs1_p t_p pw1_p sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=12 ad=79.2 as=92.4 pd=484 ps=564
-xss2_p t_p gs2_p xout_p pw2_p sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=12 ad=79.2 as=92.4 pd=484 ps=564
-xss1_n xin_n gs1_n t_n pw1_n sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=12 ad=79.2 as=92.4 pd=484 ps=564
-xss2_n t_n gs2_n xout_n pw2_n sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=12 ad=79.2 as=92.4 pd=484 ps=564
+xss1_p xin_p gs1_p t_p pw1_p sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=12 ad=79.2 as=90.8 pd=483.96 ps=564.54
+xss2_p t_p gs2_p xout_p pw2_p sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=12 ad=79.2 as=90.8 pd=483.96 ps=564.54
+xss1_n xin_n gs1_n t_n pw1_n sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=12 ad=79.2 as=90.8 pd=483.96 ps=564.54
+xss2_n t_n gs2_n xout_n pw2_n sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=12 ad=79.2 as=90.8 pd=483.96 ps=564.54
 
 * shunt stack, on in HP
 * two in series halve the off-state swing per device; 240 um each sets 6 ohm in the shunt arm
-xsp1_p t_p gp1_p m_p pw3_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=6 ad=39.6 as=52.8 pd=242 ps=322
-xsp2_p m_p gp2_p y_p pw4_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=6 ad=39.6 as=52.8 pd=242 ps=322
-xsp1_n t_n gp1_n m_n pw3_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=6 ad=39.6 as=52.8 pd=242 ps=322
-xsp2_n m_n gp2_n y_n pw4_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=6 ad=39.6 as=52.8 pd=242 ps=322
+xsp1_p t_p gp1_p m_p pw3_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=6 ad=39.6 as=51.2 pd=241.98 ps=322.56
+xsp2_p m_p gp2_p y_p pw4_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=6 ad=39.6 as=51.2 pd=241.98 ps=322.56
+xsp1_n t_n gp1_n m_n pw3_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=6 ad=39.6 as=51.2 pd=241.98 ps=322.56
+xsp2_n m_n gp2_n y_n pw4_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=6 ad=39.6 as=51.2 pd=241.98 ps=322.56
 
 * network capacitors, net of the switch off-state capacitance
 * Sides come from make sizing, which solves them with the switch and well capacitance in place.
 * Every bottom plate (second node) sits on T, so its substrate coupling adds to the T node alone.
-xcs1_p xin_p t_p sky130_fd_pr__cap_mim_m3_1 w=25.84 l=25.84
-xcs2_p xout_p t_p sky130_fd_pr__cap_mim_m3_1 w=25.84 l=25.84
-xcp_p y_p t_p sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07
-xcs1_n xin_n t_n sky130_fd_pr__cap_mim_m3_1 w=25.84 l=25.84
-xcs2_n xout_n t_n sky130_fd_pr__cap_mim_m3_1 w=25.84 l=25.84
-xcp_n y_n t_n sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07
+xcs1_p xin_p t_p sky130_fd_pr__cap_mim_m3_1 w=23.67 l=23.67
+xcs2_p xout_p t_p sky130_fd_pr__cap_mim_m3_1 w=23.67 l=23.67
+xcp_p y_p t_p sky130_fd_pr__cap_mim_m3_1 w=12.78 l=12.78
+xcs1_n xin_n t_n sky130_fd_pr__cap_mim_m3_1 w=23.67 l=23.67
+xcs2_n xout_n t_n sky130_fd_pr__cap_mim_m3_1 w=23.67 l=23.67
+xcp_n y_n t_n sky130_fd_pr__cap_mim_m3_1 w=12.78 l=12.78
 
 * gate feeds
 * 40 kohm is over 250 times the reactance of a series gate (0.42 pF off, 0.73 pF on) at 2.44 GHz,

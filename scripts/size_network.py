@@ -18,6 +18,7 @@ Q = 15.0
 Z0 = 100.0
 MIM_CA = 2e-15       # F/um2, nominal
 MIM_DW = 0.15        # um added to each side
+MIM_SIDE_MAX = 30.0  # um, the generator's largest side
 
 
 def core_netlist(unit):
@@ -221,8 +222,13 @@ def main():
     print("\n| element | textbook | solved | MIM side (um) |\n|---|---|---|---|")
     for name, old, new in zip(names, start, values):
         if name.startswith("C"):
-            side = np.sqrt(new / MIM_CA) - MIM_DW
-            print(f"| {name} | {old * 1e12:.3f} pF | {new * 1e12:.3f} pF | {side:.2f} |")
+            # Split a capacitor into equal parallel units where one would pass the generator's side
+            units = 1
+            while np.sqrt(new / units / MIM_CA) - MIM_DW > MIM_SIDE_MAX:
+                units += 1
+            side = np.sqrt(new / units / MIM_CA) - MIM_DW
+            split = f"{units} x " if units > 1 else ""
+            print(f"| {name} | {old * 1e12:.3f} pF | {new * 1e12:.3f} pF | {split}{side:.2f} |")
         else:
             print(f"| {name} | {old * 1e9:.3f} nH | {new * 1e9:.3f} nH | |")
     print(f"\nrms_phase_error_deg = {rms:.3f}\nil_max_db = {il:.3f}\nrl_min_db = {rl:.2f}")

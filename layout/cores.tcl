@@ -1,0 +1,472 @@
+# Switch cores hplp45 and hplp90
+
+set cells {hplp45 hplp90}
+set out_dir build/layout
+
+# Kit generator geometry
+set finger_pitch 0.48
+set bar_pitch 0.83
+set head 1.9
+set ring_inset 0.265
+set mim_side_max 30.0
+
+# Drawing rules of this layout
+set band 1.0
+set band_gap 0.4
+set bus_gap 0.4
+set well_gap 1.4
+set well_margin 1.2
+set track_pitch 0.8
+set mim_gap 1.5
+set pad_width 8.0
+
+# Read the instance lines of a subcircuit
+proc read_devices {path} {
+    set file [open $path]
+    set text [string map {"\n+" " "} [read $file]]
+    close $file
+    set devices {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set model [lsearch -glob $words sky130_fd_pr__*]
+        if {![string match -nocase x* [lindex $words 0]] || $model < 0} continue
+        set device [dict create name [lindex $words 0] model [lindex $words $model] \
+            nodes [lrange $words 1 [expr {$model - 1}]]]
+        foreach pair [lrange $words [expr {$model + 1}] end] {
+            lassign [split $pair =] key value
+            dict set device [string tolower $key] $value
+        }
+        lappend devices $device
+    }
+    return $devices
+}
+
+proc pick {devices key pattern} {
+    lmap device $devices {expr {[string match -nocase $pattern [dict get $device $key]] ? $device : [continue]}}
+}
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200) / 200.0}]]
+}
+
+# Set the box in um, mirrored about the centre line on the p side
+proc at {x1 y1 x2 y2} {
+    if {$::side < 0} {lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2}
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+}
+
+proc draw {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc tag {text layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    label $text c $layer
+}
+
+# Draw a metal1 line with a via1 onto each metal2 track listed
+proc riser {x y1 y2 {tracks {}}} {
+    draw metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    foreach y $tracks {
+        draw metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+}
+
+proc contact {x y} {
+    draw viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc generate {device name args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+}
+
+# Place a generated cell by its lower left corner, flipped on the p side
+proc place {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {($x2 - $x1) / 200.0}]
+    set height [expr {($y2 - $y1) / 200.0}]
+    if {$::side < 0} {
+        sideways
+        move to [on_grid [expr {-$x - $width}]]um [on_grid $y]um
+    } else {
+        move to [on_grid $x]um [on_grid $y]um
+    }
+    select clear
+    return [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
+}
+
+proc guard_ring {x1 y1 x2 y2 settings} {
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    at $x $y $x $y
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $settings]
+}
+
+proc draw_cell {cell} {
+    global finger_pitch bar_pitch head ring_inset mim_side_max
+    global band band_gap bus_gap well_gap well_margin track_pitch mim_gap pad_width out_dir side
+    set devices [read_devices circuits/$cell.spice]
+    load $cell
+    set control_pins {}
+    set line_end 0
+    set y_channel 2.0
+    set y_control 0
+
+    foreach {suffix side} {n 1 p -1} {
+        set own [pick $devices name *_$suffix]
+
+        # Switches, series pair first so that they share T
+        set switches {}
+        foreach role {ss1 ss2 sp1 sp2} {
+            set switch [lindex [pick $own name x${role}_$suffix] 0]
+            if {$switch eq ""} {error "$cell: no x${role}_$suffix in the schematic"}
+            if {[dict get $switch l] != 0.15} {error "$cell: [dict get $switch name] is not at l = 0.15"}
+            lappend switches [dict replace $switch finger [expr {[dict get $switch w] / double([dict get $switch nf])}]]
+        }
+
+        # Feeds in switch order, then bleeds and the well feed
+        set feeds [dict create]
+        foreach resistor [pick $own model *res_high_po*] {
+            if {[dict get $resistor w] != 0.35} {error "$cell: [dict get $resistor name] is not 0.35 um wide"}
+            lassign [dict get $resistor nodes] a b substrate
+            if {[string match *_$suffix $a]} {lassign [list $a $b] target control} else {lassign [list $b $a] target control}
+            dict set feeds $target [dict replace $resistor target $target control $control]
+        }
+        set ordered {}
+        foreach switch $switches {
+            lassign [dict get $switch nodes] drain gate source body
+            foreach net [list $gate $body] {
+                lappend ordered [dict get $feeds $net]
+                dict unset feeds $net
+            }
+        }
+        lappend ordered {*}[dict values $feeds]
+
+        # One channel track per feed
+        set track [dict create]
+        foreach resistor $ordered {
+            dict set track [dict get $resistor target] [expr {$y_channel + [dict size $track] * $track_pitch + 0.2}]
+        }
+        set y_bank [expr {$y_channel + [dict size $track] * $track_pitch + 1.2}]
+
+        # Resistor banks, one per length
+        # A feed longer than a switch is drawn as an odd number of bars in series, so that it still
+        # ends at the bottom of its bank.
+        set longest [expr {[tcl::mathfunc::max {*}[lmap switch $switches {dict get $switch finger}]] + 2.5}]
+        set lengths [lsort -unique -real -decreasing [lmap resistor $ordered {dict get $resistor l}]]
+        set feed_x [dict create]
+        set x 3.0
+        foreach length $lengths {
+            set group [pick $ordered l $length]
+            set bars [expr {int(ceil($length / $longest))}]
+            if {$bars % 2 == 0} {incr bars}
+            set count [expr {$bars * [llength $group]}]
+            set name xbank[lsearch $lengths $length]_$suffix
+            generate sky130_fd_pr__res_high_po_0p35 $name w 0.35 l [format %.2f [expr {$length / $bars}]] nx $count
+            lassign [place $name $x $y_bank] x1 y1 x2 y2
+            set y_control [expr {max($y_control, $y2 + 0.6)}]
+            set left [expr {($x1 + $x2 - ($count - 1) * $bar_pitch) / 2}]
+            set bar 0
+            foreach resistor $group {
+                set xs {}
+                for {set i 0} {$i < $bars} {incr i} {lappend xs [expr {$left + ($bar + $i) * $bar_pitch}]}
+                for {set i 0} {$i < $bars - 1} {incr i} {
+                    set y [expr {$i % 2 ? $y2 - $head : $y1 + $head}]
+                    draw metal1 [lindex $xs $i] [expr {$y - 0.2}] [lindex $xs $i+1] [expr {$y + 0.2}]
+                }
+                lappend control_pins [list $side [dict get $resistor control] [lindex $xs 0] [expr {$y2 - $head}]]
+                set net [dict get $resistor target]
+                riser [lindex $xs end] [expr {[dict get $track $net] - 0.16}] [expr {$y1 + $head}] [dict get $track $net]
+                dict set feed_x $net [lindex $xs end]
+                incr bar $bars
+            }
+
+            # Tie the bank ring to the substrate
+            contact [expr {$x1 + $ring_inset}] [expr {$y2 - $ring_inset}]
+            lappend control_pins [list $side $substrate [expr {$x1 + $ring_inset}] [expr {$y2 - $ring_inset - 0.145}]]
+            set x [expr {$x2 + 1.0}]
+        }
+
+        # Switches in the deep n-well, each in its own p-well
+        set well_x1 [expr {$x + 2.0}]
+        set x [expr {$well_x1 + $well_margin}]
+        set y_switch [expr {$y_bank + $well_margin}]
+        set switch_top 0
+        set placed {}
+        foreach switch $switches {
+            set name [dict get $switch name]
+            generate sky130_fd_pr__nfet_01v8 $name w [dict get $switch finger] l 0.15 nf [dict get $switch nf]
+            set box [place $name $x $y_switch]
+            lappend placed [dict replace $switch box $box]
+            set x [expr {[lindex $box 2] + $well_gap}]
+            set switch_top [expr {max([lindex $box 3], $switch_top)}]
+        }
+        set well [list $well_x1 $y_bank [expr {$x - $well_gap + $well_margin}] [expr {$switch_top + $well_margin}]]
+        lassign $well well_x1 well_y1 well_x2 well_y2
+        set y_band [expr {$well_y2 + 1.0}]
+
+        # Buses, drain left and source right of each switch
+        set buses {}
+        foreach switch $placed {
+            lassign [dict get $switch nodes] drain gate source body
+            lassign [dict get $switch box] x1 y1 x2 y2
+            set centre [expr {($x1 + $x2) / 2}]
+            if {$buses eq ""} {
+                lappend buses [list $drain $well_x1 [expr {$centre - $bus_gap / 2}]]
+            } elseif {[lindex $buses end 0] eq $drain} {
+                lset buses end 2 [expr {$centre - $bus_gap / 2}]
+            } else {
+                set middle [expr {($previous + $x1) / 2}]
+                lset buses end 2 [expr {$middle - $bus_gap / 2}]
+                lappend buses [list $drain [expr {$middle + $bus_gap / 2}] [expr {$centre - $bus_gap / 2}]]
+            }
+            lappend buses [list $source [expr {$centre + $bus_gap / 2}] {}]
+            set previous $x2
+        }
+        lset buses end 2 $well_x2
+
+        # Finger bands, drain and source in turn, each with via2 into its own bus
+        set target_x [dict create]
+        foreach switch $placed {
+            lassign [dict get $switch nodes] drain gate source body
+            lassign [dict get $switch box] x1 y1 x2 y2
+            set nf [dict get $switch nf]
+            set finger [dict get $switch finger]
+            set cx [expr {($x1 + $x2) / 2}]
+            set cy [expr {($y1 + $y2) / 2}]
+            set first [expr {$cx - $nf / 2.0 * $finger_pitch}]
+            set last [expr {$cx + $nf / 2.0 * $finger_pitch}]
+            set bands [expr {int(($finger - 0.12 + $band_gap) / ($band + $band_gap))}]
+            set y0 [expr {$cy - ($bands * ($band + $band_gap) - $band_gap) / 2}]
+            set drain_bus [lsearch -inline -real -index 2 $buses [expr {$cx - $bus_gap / 2}]]
+            set source_bus [lsearch -inline -real -index 1 $buses [expr {$cx + $bus_gap / 2}]]
+            for {set i 0} {$i < $bands} {incr i} {
+                set yb1 [expr {$y0 + $i * ($band + $band_gap)}]
+                set yb2 [expr {$yb1 + $band}]
+                draw metal2 [expr {$first - 0.13}] $yb1 [expr {$last + 0.13}] $yb2
+                for {set k [expr {1 - $i % 2}]} {$k <= $nf} {incr k 2} {
+                    set strip [expr {$first + $k * $finger_pitch}]
+                    draw metal1 [expr {$strip - 0.13}] $yb1 [expr {$strip + 0.13}] $yb2
+                    draw via1 [expr {$strip - 0.13}] [expr {$yb1 + 0.03}] [expr {$strip + 0.13}] [expr {$yb2 - 0.03}]
+                }
+                if {$i % 2 == 0} {
+                    set vx1 [expr {max($first - 0.13, [lindex $drain_bus 1]) + 0.1}]
+                    set vx2 [expr {$cx - $bus_gap / 2 - 0.1}]
+                } else {
+                    set vx1 [expr {$cx + $bus_gap / 2 + 0.1}]
+                    set vx2 [expr {min($last + 0.13, [lindex $source_bus 2]) - 0.1}]
+                }
+                draw via2 $vx1 [expr {$yb1 + 0.05}] $vx2 [expr {$yb2 - 0.05}]
+            }
+
+            # Gate bars
+            # Below l = 0.26 the generator alternates the gate contacts top and bottom, so a poly bar
+            # joins the fingers at the bottom and metal1 bars join the contacts, which are too small alone.
+            set yg [expr {$cy - $finger / 2}]
+            draw poly [expr {$first + 0.5 * $finger_pitch - 0.165}] [expr {$yg - 0.44}] \
+                [expr {$last - 0.5 * $finger_pitch + 0.165}] [expr {$yg - 0.11}]
+            draw metal1 [expr {$first + 0.5 * $finger_pitch - 0.145}] [expr {$yg - 0.39}] \
+                [expr {$last - 1.5 * $finger_pitch + 0.145}] [expr {$yg - 0.16}]
+            draw metal1 [expr {$first + 1.5 * $finger_pitch - 0.145}] [expr {$yg + $finger + 0.16}] \
+                [expr {$last - 0.5 * $finger_pitch + 0.145}] [expr {$yg + $finger + 0.39}]
+            set xg [expr {$cx - ($x2 - $x1) / 4}]
+            riser $xg [expr {[dict get $track $gate] - 0.16}] [expr {$yg - 0.2}] [dict get $track $gate]
+            tag $gate metal1 [expr {$xg - 0.13}] [expr {$yg - 1.0}] [expr {$xg + 0.13}] [expr {$yg - 0.8}]
+            dict set target_x $gate $xg
+
+            # Body tap out to the bottom edge
+            set xb [expr {$cx + ($x2 - $x1) / 4}]
+            contact $xb [expr {$y1 + $ring_inset}]
+            riser $xb 0 [expr {$y1 + $ring_inset + 0.145}] [dict get $track $body]
+            tag $body metal1 [expr {$xb - 0.13}] 0 [expr {$xb + 0.13}] 0.4
+            dict set target_x $body $xb
+        }
+
+        # Deep n-well, n-tap ring and p-well holes
+        guard_ring [expr {$well_x1 + 0.315}] [expr {$well_y1 + 0.315}] [expr {$well_x2 - 0.315}] [expr {$well_y2 - 0.315}] \
+            {plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.63}
+        foreach switch $placed {
+            at {*}[dict get $switch box]
+            erase nwell
+        }
+        draw dnwell {*}$well
+
+        # Well tap out to the bottom edge
+        set well_net [lindex [lmap net [dict keys $feeds] {expr {[lsearch -index 0 $buses $net] < 0 ? $net : [continue]}}] 0]
+        set xd [expr {([lindex $placed 1 end 2] + [lindex $placed 2 end 0]) / 2}]
+        contact $xd [expr {$well_y1 + 0.315}]
+        riser $xd 0 [expr {$well_y1 + 0.46}] [dict get $track $well_net]
+        tag $well_net metal1 [expr {$xd - 0.13}] 0 [expr {$xd + 0.13}] 0.4
+        dict set target_x $well_net $xd
+
+        # Top-plate nets in bus order
+        set mims [pick $own model *cap_mim*]
+        set bottom [lindex [dict get [lindex $mims 0] nodes] 1]
+        set plates {}
+        foreach bus $buses {
+            set net [lindex $bus 0]
+            if {[llength [pick $mims nodes "$net *"]] && $net ni $plates} {lappend plates $net}
+        }
+
+        # Bus stacks
+        # Plate buses stop their metal3 short of the T band and go on in metal4. The first bus of a
+        # bled node reaches down to its channel track.
+        foreach bus $buses {
+            lassign $bus net bx1 bx2
+            set low $y_switch
+            if {[dict exists $track $net] && ![dict exists $target_x $net]} {
+                set y [dict get $track $net]
+                set low [expr {$y - 0.3}]
+                set bx [expr {($bx1 + $bx2) / 2}]
+                draw via2 [expr {$bx - 0.5}] [expr {$y - 0.15}] [expr {$bx + 0.5}] [expr {$y + 0.15}]
+                dict set target_x $net $bx
+            }
+            if {$net in $plates} {
+                draw metal3 $bx1 $low $bx2 [expr {$y_band - 0.4}]
+                draw metal4 $bx1 $y_switch $bx2 $y_band
+                draw via3 [expr {$bx1 + 0.2}] [expr {$y_switch + 0.2}] [expr {$bx2 - 0.2}] [expr {$y_band - 0.6}]
+                dict set plate_bus $net [list $bx1 $bx2]
+            } elseif {$net eq $bottom} {
+                draw metal3 $bx1 $low $bx2 [expr {$y_band + 1.0}]
+            } else {
+                draw metal3 $bx1 $low $bx2 [expr {$switch_top - 0.5}]
+                tag $net metal3 $bx1 [expr {$y_switch + 1.0}] $bx2 [expr {$y_switch + 2.0}]
+            }
+        }
+        lassign [lsearch -inline -index 0 $buses $bottom] net bx1 bx2
+        tag $bottom metal3 $bx1 [expr {$y_switch + 1.0}] $bx2 [expr {$y_switch + 2.0}]
+
+        # Channel tracks
+        dict for {net y} $track {
+            set xa [dict get $feed_x $net]
+            set xb [dict get $target_x $net]
+            draw metal2 [expr {min($xa, $xb) - 0.3}] [expr {$y - 0.2}] [expr {max($xa, $xb) + 0.3}] [expr {$y + 0.2}]
+        }
+
+        # Capacitor columns from the centre line outward, each bus landing in its lowest unit
+        set columns {}
+        set x 1.0
+        foreach net $plates {
+            set units [pick $mims nodes "$net *"]
+            set w [dict get [lindex $units 0] w]
+            lassign [dict get $plate_bus $net] bx1 bx2
+            set width [expr {min($bx2 - $bx1, $w - 2.6)}]
+            set landing [expr {min(max($bx1, $x + 1.4), $x + $w - 1.0 - $width)}]
+            set heading [expr {$landing < $bx1 ? "left" : $landing > $bx1 ? "right" : "up"}]
+            lappend columns [list $net $x $units $landing $width $heading]
+            set x [expr {$x + [tcl::mathfunc::max {*}[lmap unit $units {dict get $unit w}]] + 1.86 + $mim_gap}]
+        }
+        set row_end [expr {max($x - $mim_gap, $well_x2)}]
+
+        # Jog levels
+        # Of the buses that jog the same way, the one further along climbs higher, so no two jogs cross.
+        set levels {}
+        for {set i 0} {$i < [llength $columns]} {incr i} {
+            set heading [lindex $columns $i 5]
+            switch $heading {
+                left {set others [lrange $columns 0 $i-1]}
+                right {set others [lrange $columns $i+1 end]}
+                up {set others {}}
+            }
+            lappend levels [llength [lsearch -all -index 5 $others $heading]]
+        }
+        set y_mim [expr {$y_band + 1.6 * ([tcl::mathfunc::max {*}$levels] + 1)}]
+        set tallest 0
+        foreach column $columns {
+            set height -1.0
+            foreach unit [lindex $column 2] {set height [expr {$height + [dict get $unit l] + 1.4}]}
+            set tallest [expr {max($tallest, $height)}]
+        }
+        set y_top [expr {$y_mim + $tallest + 3.8}]
+
+        # Capacitor units, bottom plates on T
+        foreach column $columns level $levels {
+            lassign $column net x units landing width
+            set y $y_mim
+            set below {}
+            foreach unit $units {
+                set w [dict get $unit w]
+                set l [dict get $unit l]
+                if {$w > $mim_side_max || $l > $mim_side_max} {
+                    error "$cell: [dict get $unit name] is over $mim_side_max um a side; split it into parallel units in the schematic"
+                }
+                generate sky130_fd_pr__cap_mim_m3_1 [dict get $unit name] w $w l $l
+                lassign [place [dict get $unit name] $x $y] ux1 uy1 ux2 uy2
+                set plate [list [expr {$ux1 + 0.4}] [expr {$uy1 + 0.4}] [expr {$ux1 + $w}] [expr {$uy2 - 0.4}]]
+                if {$below eq ""} {
+                    set lowest $plate
+                } else {
+                    draw metal3 $ux1 [expr {$y - 1.0}] $ux2 $y
+                    draw metal4 [expr {[lindex $plate 0] + 1.0}] [expr {[lindex $below 3] - 0.5}] \
+                        [expr {[lindex $plate 2] - 1.0}] [expr {[lindex $plate 1] + 0.5}]
+                }
+                set below $plate
+                set y [expr {$uy2 + 1.0}]
+            }
+
+            # Plate bus into the lowest unit
+            lassign [dict get $plate_bus $net] bx1 bx2
+            set yj [expr {$y_band + 1.6 * $level}]
+            draw metal4 $bx1 $y_band $bx2 [expr {$yj + 1.2}]
+            draw metal4 [expr {min($bx1, $landing)}] $yj [expr {max($bx2, $landing + $width)}] [expr {$yj + 1.2}]
+            draw metal4 $landing $yj [expr {$landing + $width}] [expr {[lindex $lowest 1] + 1.0}]
+
+            # RF pad on metal5
+            lassign $below px1 py1 px2 py2
+            set pad [expr {min($pad_width, $px2 - $px1 - 2.0)}]
+            set pad_x [expr {($px1 + $px2 - $pad) / 2}]
+            draw metal4 $pad_x [expr {$py2 - 1.0}] [expr {$pad_x + $pad}] $y_top
+            draw metal5 $pad_x [expr {$y_top - 3.0}] [expr {$pad_x + $pad}] $y_top
+            draw via4 [expr {$pad_x + 0.3}] [expr {$y_top - 2.7}] [expr {$pad_x + $pad - 0.3}] [expr {$y_top - 0.3}]
+            tag $net metal5 [expr {$pad_x + $pad / 2 - 1.0}] [expr {$y_top - 2.0}] [expr {$pad_x + $pad / 2 + 1.0}] [expr {$y_top - 1.0}]
+        }
+
+        # T band under the columns
+        draw metal3 1.0 $y_band $row_end [expr {$y_mim + 0.4}]
+        set line_end [expr {max($line_end, $row_end, $well_x2 + 0.4)}]
+        puts "$cell line $suffix: [llength $switches] switches, [llength $mims] capacitor units, [llength $ordered] resistors"
+    }
+
+    # Control buses over the banks, with trunks down the centre line
+    set side 1
+    set controls [lsort -unique [lmap pin $control_pins {lindex $pin 1}]]
+    set span [tcl::mathfunc::max {*}[lmap pin $control_pins {lindex $pin 2}]]
+    foreach net $controls {
+        set y [expr {$y_control + [lsearch $controls $net] * $track_pitch + 0.2}]
+        set x [expr {([lsearch $controls $net] - ([llength $controls] - 1) / 2.0) * $track_pitch}]
+        draw metal2 [expr {-$span - 0.3}] [expr {$y - 0.2}] [expr {$span + 0.3}] [expr {$y + 0.2}]
+        riser $x 0 [expr {$y + 0.16}] [list $y]
+        tag $net metal1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.4
+        foreach pin [lsearch -all -inline -index 1 $control_pins $net] {
+            lassign $pin side net px py
+            riser $px $py [expr {$y + 0.16}] [list $y]
+        }
+        set side 1
+    }
+
+    # Substrate ring tied to its trunk
+    # The ring generator paints its well over the whole inside, so pwell is locked while it runs.
+    set ring_x [expr {$line_end + 1.0}]
+    tech lock pwell
+    guard_ring -$ring_x 0.6 $ring_x [expr {$y_top - 0.3}] {plus_diff_type psd plus_contact_type psc sub_type pwell}
+    tech unlock *
+    contact [expr {([lsearch $controls $substrate] - ([llength $controls] - 1) / 2.0) * $track_pitch}] 0.6
+
+    gds write $out_dir/$cell.gds
+    puts "$cell: wrote $out_dir/$cell.gds"
+}
+
+# Magic exits with status 0 after a script error, so the error is turned into an exit status for make.
+snap internal
+file mkdir $out_dir
+foreach cell $cells {
+    if {[catch {draw_cell $cell} message]} {
+        puts stderr "cores.tcl: $message"
+        exit 1
+    }
+}
+quit -noprompt
