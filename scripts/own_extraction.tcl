@@ -4,8 +4,9 @@
 # Magic gives the p-well to deep n-well and deep n-well to substrate junctions as linear capacitors,
 # while core_wells at the level above holds the kit's diodes for the same junctions, with their bias
 # and corner dependence. This drops Magic's copies and keeps every other capacitor. It also joins the
-# fingers of each switch into one device with nf, summing widths, areas and perimeters, because one
-# device per finger more than doubled the CPU of the whole-circuit transients.
+# fingers of each switch into one device of m fingers with their mean areas and perimeters, because
+# one device per finger took the whole-circuit transients near their CPU budget. The same device
+# written with nf and summed areas stalled the wake transient at a clock edge.
 
 proc well_net {name} {
     regexp {^pw[1-4]_[pn]$} $name
@@ -43,6 +44,7 @@ proc farads {text} {
 #
 # Fingers share gate, body, length and the pair of channel nets. Alternate fingers come out with
 # drain and source swapped, so their areas and perimeters are swapped back before they are summed.
+# mult carries the finger count into the kit's mismatch scaling, as m carries it into the devices.
 proc join_fingers {lines} {
     set kept {}
     set groups {}
@@ -94,10 +96,12 @@ proc join_fingers {lines} {
     foreach key $order {
         set group [dict get $groups $key]
         lassign $key model gate body length
-        lappend joined [format "%s %s %s %s %s %s w=%.6g l=%s nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+        set count [dict get $group nf]
+        lappend joined [format "%s %s %s %s %s %s w=%s l=%s ad=%.6g as=%.6g pd=%.6g ps=%.6g mult=%d m=%d" \
             [dict get $group name] [dict get $group drain] $gate [dict get $group source] $body $model \
-            [dict get $group w] $length [dict get $group nf] [dict get $group ad] [dict get $group as] \
-            [dict get $group pd] [dict get $group ps]]
+            [dict get $group finger] $length [expr {[dict get $group ad] / $count}] \
+            [expr {[dict get $group as] / $count}] [expr {[dict get $group pd] / $count}] \
+            [expr {[dict get $group ps] / $count}] $count $count]
     }
     set end [lsearch -regexp $kept {^\.ends}]
     if {$end < 0} {

@@ -39,13 +39,13 @@ C3 xin dnw_p 1e-15}
 test joins_swapped_fingers {the second finger's areas are swapped back before summing} -body {
     filter [netlist joined $two_fingers] [file join $folder joined_out.spice]
     transistors [read_back [file join $folder joined_out.spice]]
-} -result {{X0 xin g t pw1_p sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=2 ad=8 as=8 pd=80 ps=80}}
+} -result {{X0 xin g t pw1_p sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=4 as=4 pd=40 ps=40 mult=2 m=2}}
 
 test keeps_orientation {unequal areas land on the first finger's drain and source} -body {
     set body [string map {ad=5 ad=2 as=7 as=9} $two_fingers]
     filter [netlist oriented $body] [file join $folder oriented_out.spice]
     transistors [read_back [file join $folder oriented_out.spice]]
-} -result {{X0 xin g t pw1_p sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=2 ad=10 as=5 pd=80 ps=80}}
+} -result {{X0 xin g t pw1_p sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=5 as=2.5 pd=40 ps=40 mult=2 m=2}}
 
 test drops_well_junctions {pw to dnw and dnw to vss go, wire capacitors stay} -body {
     filter [netlist wells $two_fingers] [file join $folder wells_out.spice]
