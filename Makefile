@@ -56,9 +56,10 @@ extract: layout
 sizing: extract
 	python3 scripts/size_network.py --extracted
 
-# datasheet plots from the last sign-off run (needs matplotlib)
+# datasheet plots from the last sign-off run (needs matplotlib) and pictures of the drawn cores
 plots:
 	python3 scripts/plot_curves.py build/signoff/clasp_beam_shifter/spec/sparam/tt build/signoff/clasp_beam_shifter/spec/wake/tt
+	klayout -zz -r scripts/plot_layout.py -rd cells="hplp45 hplp90"
 
 # sparam and wake at the crossings of the specification's ranges (once, not in CI)
 crossings: $(SEQUENCER)

@@ -6,8 +6,11 @@
 .param t_word1=1156.25n t_word2=1593.75n t_word3=2031.25n t_end=2.5u
 .param a_side=0.1414
 
-* supply
-vdd vdd 0 {vdd}
+* supply through 0.1 ohm
+* The rail's own resistance is kept, because an ideal source on vdd stalled Newton at clock
+* edges once the cores were extracted.
+vdd vdds 0 {vdd}
+rvdd vdds vdd 0.1
 
 * clock, enable and word through 50 ohm with 1 ns edges
 * Each word change comes half a period after a rising edge, one edge after ready.

@@ -5,8 +5,11 @@
 .param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n t_end=2.08u
 .param a_side=0.1414
 
-* supply
-vdd vdd 0 {vdd}
+* supply through 0.1 ohm
+* The rail's own resistance is kept, because an ideal source on vdd stalled Newton at clock
+* edges once the cores were extracted.
+vdd vdds 0 {vdd}
+rvdd vdds vdd 0.1
 
 * clock, enable and word through 50 ohm with 1 ns edges
 * en rises 10 ns after a rising clock edge, clear of the recovery and removal windows.

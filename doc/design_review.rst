@@ -27,8 +27,8 @@ First review
        (``make sizing``). Deep n-wells are fed through res_high_po, and the well diodes carry areas.
        With the textbook values the same cascade gives 4.04 deg and 12.3 dB at tt, and solved, 0.08 deg
        and 22.0 dB (see ``doc/network_sizing.rst``).
-     - ``sparam`` at tt, ss_cold and ff_hot on the schematic in CI. Extracted cores and the crossing
-       runs with the opposite passive corner: not run yet.
+     - ``sparam`` at tt, ss_cold and ff_hot on the extracted cores in CI, and ``make crossings`` with
+       the opposite passive corners (``doc/crossings.rst``).
    * - R2
      - One whole-circuit transient with an RF tone needs 24 to 37 min per corner, and compression with
        bias settling at every step up to 72 min.
@@ -40,7 +40,8 @@ First review
      - A planted fault judged on a whole-circuit row puts two long runs on the CI critical path.
      - medium
      - Every planted fault is aimed at ``sparam``, the logic bench, the flow, a layout check or the model.
-     - Not run yet: no fault is planted, and CI wall time with faults is not recorded.
+     - The planted faults ``swapped_gate_feeds`` (``sparam``) and ``body_tap_open`` (LVS of hplp45).
+       CI wall time with both, in ``doc/cpu_time.rst``. The model and logic faults: not planted yet.
    * - R4
      - The supply current window after ready can hold a word step, and gate charge still flowing after
        ready adds current.
@@ -99,8 +100,9 @@ Second review
      - high
      - Every p-well and deep n-well of a core is a core port (``pw1_p`` to ``pw4_n``, ``dnw_p``,
        ``dnw_n``). The kit's pw2dn and ps2dn diodes sit in ``clasp_rf`` on those ports, so schematic and
-       extracted runs carry the same junctions. Their areas are estimates until the cores are drawn.
-     - ``sparam`` on the schematic in CI. Extracted runs with layout areas: not run yet.
+       extracted runs carry the same junctions. Their areas and perimeters are the drawn wells.
+     - ``sparam`` on the extracted cores at every corner in CI, with Magic's linear copies of the
+       junctions taken out (F2).
    * - S2
      - ready can be high for a word that is not applied yet: a host that samples ready on the edge after
        a change still sees the old high value, and a change made before the first ready could be
@@ -110,3 +112,94 @@ Second review
        while ready is low. ready is valid from the second clock edge after a change, as the datasheet
        states.
      - ``tests/sequencer_smoke.sv`` case "second change while ready is low restarts the count".
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a whole, netlists, decks, measurement code and figures, and a multi-finger
+nfet from the kit's generator was extracted to settle the facts of the layout (F1 to F7). The plan's new
+sections on layout, the model, the logic flow and CPU were then reviewed as the plan was (P1 to P3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The switches carried 0.29 um2 of drain and source area per um of width, where the kit's
+       generator gives 0.165 um2 per finger side, so the network was solved around too much junction
+       capacitance.
+     - medium
+     - ad, as, pd and ps of every switch and the well areas come from the drawn cores. ``make sizing``
+       solves the network on the extracted netlists. With the textbook values the extracted cores give
+       9.92 deg and 8.2 dB in the sizing cascade, and with the solved values 0.10 deg and 22.0 dB.
+     - ``sparam`` on the extracted cores at every corner in CI, ``make sizing``
+       (``doc/network_sizing.rst``).
+   * - F2
+     - Magic extracts the well junctions as linear capacitors, and ``core_wells`` holds the kit's
+       diodes on the same nets, so each junction would be counted twice.
+     - high
+     - The kit's diodes stay, because they carry the reverse bias (at 1.8 V the pw2dn junction has 0.62
+       of its zero-bias capacitance and the ps2dn junction 0.48) and the capacitor corners. The netlist
+       that every run simulates is Magic's extraction with its well junction capacitors taken out by
+       ``scripts/own_extraction.tcl`` (620 fF a core, about a quarter of Magic's capacitance), given
+       through the ``extracted`` key.
+     - One ``sparam`` run at tt with each choice, fingers one device each: kit diodes 1.468 dB,
+       0.315 deg, 22.03 dB; Magic's capacitors alone 1.450 dB, 1.378 deg, 20.55 dB.
+   * - F3
+     - One transistor per finger: 48 and 24 fingers a switch would add about 1,150 devices to the
+       whole-circuit transients.
+     - high
+     - 40 um fingers (12 and 6 a switch, 72 a core), and the simulated netlist joins the fingers of
+       each switch into one device of m fingers (``doc/failures/joined_fingers_stall.rst``).
+     - CPU of every long run from the CI log, ``doc/cpu_time.rst``.
+   * - F4
+     - The MIM bottom plates couple to the substrate and sat in no wire load.
+     - medium
+     - Every bottom plate is on the T node of its line, in both lines, where the shunt arm absorbs it.
+       The extracted netlist carries the plates, and the network is solved with them.
+     - ``sparam`` and ``mismatch`` on the extracted cores.
+   * - F5
+     - The body driver's comment claimed an on nfet with vdd at 0 V, and the gate feed's comment a
+       ratio that the gate capacitance does not give.
+     - low
+     - Both comments corrected: the gate of a series switch is 0.42 pF off and 0.73 pF on at tt, so
+       40 kohm is over 250 times its reactance at 2.44 GHz.
+     - Reading of ``circuits/bias_driver.spice``, ``hplp45.spice`` and ``hplp90.spice``.
+   * - F6
+     - The worst-of picks of ``sparam`` and ``mismatch`` were ngspice control code with no test.
+     - low
+     - The decks write their data, and ``scripts/sparam_post.tcl`` and ``scripts/mismatch_post.tcl``
+       compute the figures. The tt figures were unchanged to six digits.
+     - ``tests/sparam_post.test`` and ``tests/mismatch_post.test``: known answers, lag sign and wrap,
+       the worst first and last in word, port and frequency order, missing and garbled input.
+   * - F7
+     - ``tests/cases/rc_lag.dat`` was a committed ngspice waveform.
+     - low
+     - The known-answer test runs ``tests/cases/rc_lag.cir`` in ngspice in a scratch folder.
+     - ``tests/measure.test``, which fails when ngspice is missing or fails.
+   * - P1
+     - After extraction the compression deck, with no sequencer, grows about twentyfold and becomes
+       the longest run.
+     - high
+     - Steps at 0 dBm (gain reference) and from +10 to +22 dBm in 2 dB steps of 80 ns, 0.60 us a word
+       where it was 1.57 us. The post script fails a run whose gain still drifts by more than 0.01 dB
+       within a step. Fingers joined as for F3.
+     - Compression CPU from the CI log, ``doc/cpu_time.rst``.
+   * - P2
+     - Nine long decks at 10 minutes each would take CI near an hour on two cores.
+     - medium
+     - At most 8 minutes of ngspice CPU a long deck, 60 CPU-minutes of simulation in all, and
+       ``minutes = 30`` on the long benches for slower machines.
+     - ``doc/cpu_time.rst`` from the CI run.
+   * - P3
+     - A model whose state is a parameter can't show word changes or wake-up, and a logic bench plant
+       with a typed-in time constant checks ready against nothing measured.
+     - medium
+     - The model takes b45 and b90 with the fitted gate time constant, and the logic bench's plant
+       uses the slowest settling that ``function`` measures on the extracted cores.
+     - Not run yet: the model and the logic bench are not built (``signoff/pending``).
