@@ -61,20 +61,23 @@ printed for information and never counts as a miss.
 Results
 -------
 
-The figures below come from the schematic (no core is drawn yet), from ``tclsh crossings/run.tcl
-sparam`` on 2026-12-23. ``wake`` has not been run at the crossings yet. The table is to be filled
-again from ``make crossings`` once the extracted cores are in place.
+The figures below come from ``make crossings`` of 2026-12-23 (``tclsh crossings/run.tcl sparam wake``),
+with both cores drawn and extracted. The bias drivers and the sequencer are not drawn, so signoff labels
+every run "schematic" in its Netlist column. Both benches ran at every crossing.
 
 ============== ==================================== =========== =============== =========== ============ ========
 Crossing       Conditions                           IL max (dB) RMS error (deg) RL min (dB) Wake-up (us) Idd (uA)
 ============== ==================================== =========== =============== =========== ============ ========
-ss_hot         ss, 1.62 V, 85 C, res high, cap high 2.18        1.15            16.26       -            -
-ff_hot_low_vdd ff, 1.62 V, 85 C, res low, cap low   1.68        1.31            16.24       -            -
-ss_cold_rc_low ss, 1.62 V, -20 C, res low, cap low  1.66        1.54            16.09       -            -
-ff_hot_rc_high ff, 1.98 V, 85 C, res high, cap high 1.77        1.04            19.25       -            -
-tt_cold        tt, 1.8 V, -20 C                     1.43        0.31            22.36       -            -
-tt_hot         tt, 1.8 V, 85 C                      1.62        0.30            21.47       -            -
+ss_hot         ss, 1.62 V, 85 C, res high, cap high 2.01        0.55            16.62       0.72         0.78
+ff_hot_low_vdd ff, 1.62 V, 85 C, res low, cap low   1.64        1.06            16.82       0.72         1.01
+ss_cold_rc_low ss, 1.62 V, -20 C, res low, cap low  1.56        1.35            16.55       0.71         0.85
+ff_hot_rc_high ff, 1.98 V, 85 C, res high, cap high 1.67        1.03            19.16       0.73         1.64
+tt_cold        tt, 1.8 V, -20 C                     1.39        0.28            22.18       0.71         0.89
+tt_hot         tt, 1.8 V, 85 C                      1.56        0.39            21.63       0.72         0.95
 ============== ==================================== =========== =============== =========== ============ ========
 
-Every sparam row is met at every crossing. The slow process with fast passives (ss_cold_rc_low) gives
-the lowest return loss, and the slow process at 85 C (ss_hot) the highest insertion loss.
+Every row is met at every crossing, so no crossing is kept as a row of its own or listed as a miss. The
+slow process with fast passives (ss_cold_rc_low) gives the largest RMS phase error and the slow process at
+85 C (ss_hot) the highest insertion loss. The fast process with slow passives (ff_hot_rc_high) draws
+the most supply current, from leakage at 85 C, where that row is not judged. The whole target took
+24 minutes of wall time on two cores.
