@@ -1,22 +1,28 @@
 CPU time of the long benches
 ============================
 
-Each deck prints ngspice's own analysis time (``rusage time``) into its log, so the figures below are
-read from the logs of ``signoff run signoff/clasp_beam_shifter.toml`` inside ``.ci/run`` on a clean clone,
-2026-12-22 (``build/signoff/clasp_beam_shifter/spec/BENCH/CORNER/run.log``), on the schematic. Every deck ran on one
-core with ``num_threads=1``, three corners side by side on an 8-core machine.
+Each long deck prints ngspice's own analysis time (``rusage time``) into its log. The figures below are
+read from the logs of ``bash .ci/run`` on a clean clone of main, 2026-12-23, with an empty HOME
+(``build/signoff/clasp_beam_shifter/spec/BENCH/CORNER/run.log``). Both cores were drawn and extracted,
+with the fingers of each switch joined into one device (``scripts/own_extraction.tcl``). Every deck ran on
+one core with ``num_threads=1``, the corners side by side on an 8-core machine.
 
 ============ ============ ============ ============ ==========
 Bench        tt           ss_cold      ff_hot       Budget
 ============ ============ ============ ============ ==========
-wake         263 s        250 s        261 s        15 min
-function     314 s        299 s        314 s        15 min
-compression  17 s         17 s         16 s         10 min
+wake         242 s        246 s        239 s        480 s
+function     318 s        278 s        300 s        480 s
+compression  37 s         38 s         38 s         480 s
 ============ ============ ============ ============ ==========
 
-The compression figure is ngspice's analysis time of the last of its four transients, one for each word,
-so the deck takes about four times as long (the whole bench ran in 71 s at tt under ``signoff sim``).
-On a clean clone the whole of ``.ci/run`` took 410 s of wall time, of which the spec check took 388 s.
+Compression runs one transient a word and prints the analysis time after each, so its figure is the sum
+of four lines. The nine long runs took 1,737 s of ngspice CPU. The whole of ``.ci/run`` took 6 min 54 s
+of wall time and 30.8 CPU-minutes of user time (``time``), simulation, extraction, DRC, LVS and the two
+planted faults included, against the 60 CPU-minute budget for simulation alone.
 
-The extracted cores are not drawn yet. Once they are, the cores are simulated finger by finger and these
-times must be taken again before finger widths are fixed.
+The long benches set ``minutes = 30``, so that a machine up to about five times slower than this one
+still finishes them.
+
+With one device per finger (72 a core) the wake transient took 397 s at tt in a separate run, against
+242 s with the fingers joined. Function, which runs about a fifth longer than wake, was not run with
+one device per finger.

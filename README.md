@@ -28,24 +28,32 @@ The relative phase is 45 x word[0] + 90 x word[1] degrees, as a lead. Word 00 is
 
 ## Results
 
-Every figure below comes from the schematic (`circuits/`, with junction areas, estimated well areas
-and estimated wire loads). No core is drawn yet, so no figure comes from an extracted layout, and the
-Verilog-A model is not built yet. The run is `signoff run signoff/clasp_beam_shifter.toml`
-of 2026-12-22 (report in `build/signoff/clasp_beam_shifter/report.json`).
+Both switch cores are drawn (`layout/cores.tcl`) and extracted. Every transistor figure below comes from
+the extracted cores, with the bias drivers and the sequencer (the kit's standard cells) as netlists, since
+they are not drawn. The run is `bash .ci/run` on a clean clone, 2026-12-23, which calls `make test`
+(report in `build/signoff/clasp_beam_shifter/report.json`). The Verilog-A model is not built yet.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | From |
 |---|---|---|---|---|---|---|
-| Insertion loss, every word, band | at most 5.0 dB | 1.57 dB | 2.10 dB | 1.65 dB | `sparam` | schematic |
-| RMS phase error, band | at most 5.0 deg | 0.09 deg | 1.35 deg | 1.05 deg | `sparam` | schematic |
-| Return loss, both ports | at least 10 dB | 22.0 dB | 15.3 dB | 16.8 dB | `sparam` | schematic |
-| Input P1dB, worst word | at least +3 dBm | +15.3 dBm | +14.9 dBm | +15.8 dBm | `compression` | schematic |
-| Wake-up to 2 deg | at most 1.5 us | 0.71 us | 0.71 us | 0.72 us | `wake` | schematic |
-| Supply current, clocked | at most 10 uA at tt | 1.00 uA | 0.98 uA | 1.71 uA | `wake` | schematic |
-| RMS phase error, whole circuit, 2.44 GHz | at most 5.0 deg | 0.16 deg | 1.76 deg | 0.19 deg | `function` | schematic |
-| Amplitude imbalance, 10 mismatch samples | stretch, no limit | 0.0005 to 0.0019 dB | | | `mismatch` | schematic |
-| Phase imbalance, 10 mismatch samples | stretch, no limit | 0.007 to 0.049 deg | | | `mismatch` | schematic |
+| Insertion loss, every word, band | at most 5.0 dB | 1.47 dB | 1.77 dB | 1.57 dB | `sparam` | extracted |
+| RMS phase error, band | at most 5.0 deg | 0.31 deg | 0.63 deg | 1.13 deg | `sparam` | extracted |
+| Return loss, both ports | at least 10 dB | 22.0 dB | 16.9 dB | 17.0 dB | `sparam` | extracted |
+| Input P1dB, worst word | at least +3 dBm | +15.0 dBm | +14.6 dBm | +15.3 dBm | `compression` | extracted |
+| Wake-up to 2 deg | at most 1.5 us | 0.72 us | 0.71 us | 0.72 us | `wake` | extracted |
+| Supply current, clocked | at most 10 uA at tt | 0.90 uA | | | `wake` | extracted |
+| RMS phase error, whole circuit, 2.44 GHz | at most 5.0 deg | 0.27 deg | 0.88 deg | 0.21 deg | `function` | extracted |
+| Phase step error, hplp45 alone | at most 4 deg | 0.34 deg | 0.69 deg | 1.31 deg | `unit` | extracted |
+| Phase step error, hplp90 alone | at most 4 deg | 0.21 deg | 1.31 deg | 1.03 deg | `unit` | extracted |
+| Amplitude imbalance, 10 mismatch samples | stretch, no limit | 0.0022 to 0.0047 dB | | | `mismatch` | extracted |
+| Phase imbalance, 10 mismatch samples | stretch, no limit | 0.010 to 0.032 deg | | | `mismatch` | extracted |
+| Core area, hplp45 and hplp90 | reported | 16,352 and 12,448 um2 | | | layout | layout |
 | IIP3 | at least +10 dBm | not built | | | `model` | model |
 | Model against transistors | at most 2 deg | not built | | | `model` | model |
+
+`signoff run signoff/hplp45.toml` and `signoff/hplp90.toml` end `SIGNOFF PASS` (DRC zero, LVS match,
+the unit row at every corner, the planted layout fault caught). `signoff/clasp_beam_shifter.toml` ends
+`SIGNOFF OPEN`, with only the model, logic bench and flow rows open. The crossings of the
+specification's ranges are in `doc/crossings.rst`.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which `make test` prints.
 
@@ -53,20 +61,24 @@ Rows that are not met or not built yet are listed in `signoff/pending`, which `m
 
 ![Insertion phase through wake-up with word 11 at tt](doc/plots/wake_phase.png)
 
+![The drawn 45 degree core](doc/plots/hplp45_layout.png)
+
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, Yosys, Icarus Verilog, Tcl 8.6
-with tcllib, and `signoff`, the project's sign-off tool. Only a run whose last line reads
+You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, Yosys, Icarus Verilog, Magic,
+Netgen, KLayout, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the sequencer and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
-| `make test` | What CI runs: builds from source, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make sizing` | Re-solves the network element values with the switch parasitics in place (see `doc/network_sizing.rst`) |
-| `make plots` | Redraws the plots in `doc/plots/` from the last sign-off run; needs matplotlib |
+| `make` | Synthesises the sequencer, draws and extracts both cores, and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
+| `make test` | What CI runs: builds from source, draws and extracts the cores, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout`, `make extract` | Draws both cores into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
+| `make sizing` | Re-solves the network element values on the extracted cores (see `doc/network_sizing.rst`) |
+| `make crossings` | Runs `sparam` and `wake` at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
+| `make plots` | Redraws the plots in `doc/plots/` from the last sign-off run and the drawn cores; needs matplotlib |
 
-`make test` takes about 8 minutes on 8 cores.
+`make test` takes about 7 minutes on 8 cores (`doc/cpu_time.rst`).
 
 ## Ports
 
@@ -86,8 +98,10 @@ with tcllib, and `signoff`, the project's sign-off tool. Only a run whose last l
 |---|---|
 | `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `bias_driver`, `coils` and the top level |
 | `rtl/` | `sequencer.sv` |
-| `benches/` | ngspice decks: `sparam`, `compression`, `wake`, `function`, `mismatch` |
-| `scripts/` | Sequencer synthesis and SPICE conversion, measurement scripts, network sizing |
-| `signoff/` | The sign-off configuration, the locked limits and corners, and `pending` |
-| `tests/` | Unit tests of the measurement code and the sequencer smoke test |
-| `doc/` | Datasheet, design review, network sizing, CPU time and notes on design failures |
+| `layout/` | `cores.tcl`, the Magic script that draws `hplp45` and `hplp90` from the kit's device generators |
+| `benches/` | ngspice decks: `sparam`, `compression`, `wake`, `function`, `mismatch`, and `unit_hplp45`, `unit_hplp90` for the cores alone |
+| `crossings/` | The crossing corners and the script that runs and tabulates them |
+| `scripts/` | Sequencer synthesis and SPICE conversion, the extracted netlist filter, measurement scripts, network sizing, plots |
+| `signoff/` | The sign-off configurations (the macro, and each drawn core), the locked limits and corners, and `pending` |
+| `tests/` | Unit tests of the measurement code and the netlist filter, the sequencer smoke test, and the planted faults in `tests/faults/` |
+| `doc/` | Datasheet, design review, network sizing, crossings, CPU time and notes on design failures |
