@@ -16,7 +16,7 @@
 * available power of the 100 ohm differential source, as the EMF of each side
 .func emf(p) {sqrt(8*100*1e-3*pwr(10, p/10))/2}
 
-* supply and control through 50 ohm
+* supply, and control through 50 ohm
 vdd vdd 0 {vdd}
 vb45 b45s 0 {bit45*vdd}
 rb45 b45s b45 50

@@ -4,7 +4,7 @@
 
 .param vdd=1.8 bit45=0 bit90=0
 
-* supply and control through 50 ohm
+* supply, and control through 50 ohm
 vdd vdd 0 {vdd}
 vb45 b45s 0 {bit45*vdd}
 rb45 b45s b45 50

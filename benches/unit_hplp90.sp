@@ -5,7 +5,7 @@
 
 .param vdd=1.8 bit=0
 
-* supply and control through 50 ohm
+* supply, and control through 50 ohm
 vdd vdd 0 {vdd}
 vb bs 0 {bit*vdd}
 rb bs b 50
