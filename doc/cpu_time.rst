@@ -20,6 +20,13 @@ of four lines. The nine long runs took 1,737 s of ngspice CPU. The whole of ``.c
 of wall time and 30.8 CPU-minutes of user time (``time``), simulation, extraction, DRC, LVS and the two
 planted faults included, against the 60 CPU-minute budget for simulation alone.
 
+A second clean-clone run of the same commit's figures, made an hour later on the same machine with
+nothing else running, gave the same figures to every printed digit but took 35 to 40 % more CPU: wake
+323 to 359 s, function 391 to 438 s and compression 47 to 52 s, 9 min 54 s of wall time and 42.9
+CPU-minutes in all. The machine's speed varies by that much between runs, so function at ff_hot has
+only about 10 % margin to its budget on a slow run. The next lever is the function bench's counted
+intervals: it settles at least 338 ns before ready at tt, against READY_CYCLES of 375 ns.
+
 The long benches set ``minutes = 30``, so that a machine up to about five times slower than this one
 still finishes them.
 
