@@ -1,0 +1,629 @@
+#!/usr/bin/env python3
+"""Model bench: fit the unit model to the drawn cores and compare."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQS = np.linspace(2.40e9, 2.48e9, 9)
+F_RF = 2.44e9
+R_DIFF = 100.0
+UNITS = ("45", "90")
+WORDS = ("00", "01", "10", "11")
+JUNCTIONS = [f"xj{k}_{side}" for side in "pn" for k in range(1, 5)]
+
+# power sweep of one unit: a 0 dBm reference, then steps across the knee
+P_REF = 0.0
+P_STEPS = (10.0, 13.0, 16.0, 19.0, 22.0)
+T_FIRST, T_REF, T_STEP = 10e-9, 30e-9, 80e-9
+SAMPLE = 1.0 / (F_RF * 32)
+WINDOW_CYCLES = 48
+
+# settling of one unit after a control step each way, at a small tone
+T_UP, T_DOWN, T_END = 40e-9, 340e-9, 640e-9
+P_SETTLE = -10.0
+SETTLE_DEG = 2.0
+
+# two tones 1 MHz apart at 2.44 GHz over a 1 us window, at each tone power of P_TONES
+# The off switches turn on steeply, so IIP3 falls as the tones rise and the lower figure is kept.
+F_TONES = (2.440e9, 2.441e9)
+F_PRODUCTS = (2 * F_TONES[0] - F_TONES[1], 2 * F_TONES[1] - F_TONES[0])
+P_TONES = (0.0, 10.0)
+T_SETTLE, T_WINDOW = 20e-9, 1e-6
+
+
+def fail(message):
+    print(f"model_bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def emf(power_dbm):
+    """EMF of each side of a 100 ohm differential source of this available power."""
+    return math.sqrt(8 * R_DIFF * 1e-3 * 10 ** (power_dbm / 10)) / 2
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip())
+    if not match:
+        fail(f"cannot read the value {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def coil_values():
+    """Coils of each unit, with the middle coil split as the unit benches split it."""
+    text = (ROOT / "circuits" / "clasp_beam_shifter.spice").read_text()
+    values = {}
+    for name in ("ls45", "lmid", "ls90", "lp45", "lp90"):
+        match = re.search(rf"\b{name}=(\S+)", text)
+        if not match:
+            fail(f"no {name} in circuits/clasp_beam_shifter.spice")
+        values[name] = spice_number(match.group(1))
+    share = values["lmid"] / (values["ls45"] + values["ls90"])
+    return {
+        "45": {"ls_in": values["ls45"], "ls_out": share * values["ls45"], "lp": values["lp45"]},
+        "90": {"ls_in": share * values["ls90"], "ls_out": values["ls90"], "lp": values["lp90"]},
+    }
+
+
+class Bench:
+    def __init__(self):
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+            if not os.environ.get(name):
+                fail(f"{name} is not set")
+        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.coils = coil_values()
+
+    def head(self, title):
+        return (f"* {title}\n.include {self.header}\n.include {self.netlist}\n"
+                f".include {ROOT}/circuits/clasp_beam_shifter.spice\n")
+
+    def junction_fix(self, prefixes):
+        """The kit's pw2dn diode carries a few pico-ohms of rs here, and roundoff across it
+        upsets Newton, so rs is set to zero before every analysis."""
+        names = " ".join(f"{prefix}.{junction}" for prefix in prefixes for junction in JUNCTIONS)
+        return f"foreach junction {names}\n  altermod $junction:diodeint rs=0\nend\n"
+
+    def run(self, name, deck, outputs):
+        """Run one deck in the bench folder; every named output must appear."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        print(f"model_bench: running {name}", file=sys.stderr)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|fatal", text, re.M):
+            fail(f"{name} failed, see {log}")
+        if re.search(r"unrecognized parameter", text):
+            fail(f"{name} passed a parameter that the model does not have, see {log}")
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                fail(f"{name} wrote no {output}")
+
+    def read_table(self, name, columns):
+        """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+        path = self.folder / name
+        lines = path.read_text().split("\n")
+        header = lines[0].split()
+        if not header or any(column not in header[1:] for column in columns):
+            fail(f"{name} lacks columns {columns}")
+        rows = []
+        for line in lines[1:]:
+            if line.strip():
+                try:
+                    rows.append([float(field) for field in line.split()])
+                except ValueError:
+                    fail(f"{name}: cannot read the line {line!r}")
+        table = np.array(rows)
+        if table.ndim != 2 or table.shape[1] != len(header):
+            fail(f"{name}: ragged table")
+        result = {column: table[:, header.index(column)] for column in columns}
+        result["scale"] = table[:, 0]
+        return result
+
+    # transistor runs
+
+    def unit_ports(self, unit):
+        coils = self.coils[unit]
+        return f"""
+vdd vdd 0 {{vdd}}
+vb bs 0 {{bit*vdd}}
+rb bs b 50
+xdrv b g_hp g_lp body vdd 0 bias_driver
+xdut xin_p xin_n xout_p xout_n y_p y_n g_hp g_lp body vdd 0
++ pw1_p pw2_p pw3_p pw4_p pw1_n pw2_n pw3_n pw4_n dnw_p dnw_n hplp{unit}
+xw pw1_p pw2_p pw3_p pw4_p pw1_n pw2_n pw3_n pw4_n dnw_p dnw_n 0 core_wells
+xls_in_p in_p xin_p coil l={coils['ls_in']:.6e}
+xls_in_n in_n xin_n coil l={coils['ls_in']:.6e}
+xls_out_p xout_p out_p coil l={coils['ls_out']:.6e}
+xls_out_n xout_n out_n coil l={coils['ls_out']:.6e}
+xlp y_p 0 y_n coil_ct l={coils['lp']:.6e}
+"""
+
+    def unit_sparameters(self, unit):
+        outputs = [f"unit{unit}_{state}.dat" for state in (0, 1)]
+        deck = self.head(f"hplp{unit} S-parameters") + ".param bit=0\n" + self.unit_ports(unit) + f"""
+v1 in_p in_n dc 0 ac 1 portnum 1 z0 100
+v2 out_p out_n dc 0 ac 1 portnum 2 z0 100
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+foreach state 0 1
+  alterparam bit=$state
+  reset
+{self.junction_fix(['xw'])}  sp lin {len(FREQS)} {FREQS[0]} {FREQS[-1]}
+  let s21_re = real(S_2_1)
+  let s21_im = imag(S_2_1)
+  let s11_re = real(S_1_1)
+  let s11_im = imag(S_1_1)
+  let s22_re = real(S_2_2)
+  let s22_im = imag(S_2_2)
+  wrdata unit{unit}_{{$state}}.dat s21_re s21_im s11_re s11_im s22_re s22_im
+end
+.endc
+.end
+"""
+        self.run(f"unit{unit}_sp", deck, outputs)
+        data = {}
+        for state, name in ((0, "lp"), (1, "hp")):
+            table = self.read_table(f"unit{unit}_{state}.dat", ["s21_re", "s21_im", "s11_re", "s11_im", "s22_re", "s22_im"])
+            self.check_band(table, f"unit{unit}_{state}.dat")
+            data[name] = {key: table[f"{key}_re"] + 1j * table[f"{key}_im"] for key in ("s11", "s21", "s22")}
+        return data
+
+    def check_band(self, table, name):
+        if table["scale"].size != FREQS.size or np.max(np.abs(table["scale"] - FREQS)) > 1.0:
+            fail(f"{name} does not hold the {FREQS.size} band frequencies")
+
+    def cascade_sparameters(self):
+        outputs = [f"cascade_{word}.dat" for word in WORDS]
+        prefixes = [f"xdut.xw{unit}" for unit in UNITS]
+        deck = self.head("RF path S-parameters, four words") + """.param bit45=0 bit90=0
+vdd vdd 0 {vdd}
+vb45 b45s 0 {bit45*vdd}
+rb45 b45s b45 50
+vb90 b90s 0 {bit90*vdd}
+rb90 b90s b90 50
+xdut rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd 0 clasp_rf
+v1 rf_in_p rf_in_n dc 0 ac 1 portnum 1 z0 100
+v2 rf_out_p rf_out_n dc 0 ac 1 portnum 2 z0 100
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+foreach msb 0 1
+  foreach lsb 0 1
+    alterparam bit45=$lsb
+    alterparam bit90=$msb
+    reset
+""" + self.junction_fix(prefixes) + f"""    sp lin {len(FREQS)} {FREQS[0]} {FREQS[-1]}
+    let s21_re = real(S_2_1)
+    let s21_im = imag(S_2_1)
+    wrdata cascade_{{$msb}}{{$lsb}}.dat s21_re s21_im
+  end
+end
+.endc
+.end
+"""
+        self.run("cascade_sp", deck, outputs)
+        result = {}
+        for word in WORDS:
+            table = self.read_table(f"cascade_{word}.dat", ["s21_re", "s21_im"])
+            self.check_band(table, f"cascade_{word}.dat")
+            result[word] = table["s21_re"] + 1j * table["s21_im"]
+        return result
+
+    def step_plan(self):
+        """Power and window of each step of the sweep."""
+        powers = (P_REF,) + P_STEPS
+        window = WINDOW_CYCLES / F_RF
+        plan = []
+        for index, power in enumerate(powers):
+            stop = T_FIRST + T_REF + index * T_STEP
+            plan.append((power, stop - window, stop))
+        return plan
+
+    def power_sweep(self, unit):
+        plan = self.step_plan()
+        points = ["0", "0", f"{T_FIRST:.4e}", f"{emf(P_REF):.6e}"]
+        for index, (power, _, stop) in enumerate(plan):
+            points += [f"{stop:.4e}", f"{emf(power):.6e}"]
+            if index + 1 < len(plan):
+                points += [f"{stop + 1e-9:.4e}", f"{emf(plan[index + 1][0]):.6e}"]
+        t_stop = plan[-1][2]
+        outputs = [f"power{unit}_{state}.dat" for state in (0, 1)]
+        deck = self.head(f"hplp{unit} power sweep") + ".param bit=0\n" + self.unit_ports(unit) + f"""
+bsp sp 0 v = pwl(time, {', '.join(points)}) * sin({2 * math.pi * F_RF:.9e}*time)
+bsn sn 0 v = -v(sp)
+rsp sp in_p 50
+rsn sn in_n 50
+rlp out_p 0 50
+rln out_n 0 50
+.option method=gear klu bypass=1
+.save v(out_p) v(out_n)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+foreach state 0 1
+  alterparam bit=$state
+  reset
+{self.junction_fix(['xw'])}  tran {SAMPLE:.12e} {t_stop:.6e} 0 {SAMPLE:.12e}
+  linearize v(out_p) v(out_n)
+  let vout = v(out_p) - v(out_n)
+  wrdata power{unit}_{{$state}}.dat vout
+  rusage time
+end
+.endc
+.end
+"""
+        self.run(f"power{unit}", deck, outputs)
+        sweeps = {}
+        for state, name in ((0, "lp"), (1, "hp")):
+            table = self.read_table(f"power{unit}_{state}.dat", ["vout"])
+            gains = []
+            for power, start, stop in plan:
+                mask = (table["scale"] >= start - SAMPLE / 2) & (table["scale"] < stop - SAMPLE / 2)
+                samples = table["vout"][mask]
+                if samples.size != WINDOW_CYCLES * 32:
+                    fail(f"power{unit}_{state}.dat: {samples.size} samples in the window at {power} dBm")
+                amplitude = model_fit.tone_amplitude(samples, SAMPLE, F_RF)
+                gains.append(20 * math.log10(amplitude / (2 * emf(power))))
+            sweeps[name] = {"emf": [emf(p) for p, _, _ in plan],
+                            "compression": [g - gains[0] for g in gains]}
+        return sweeps
+
+    def gate_step(self, unit):
+        """Gate voltages of both switch groups through a word change each way."""
+        deck = self.head(f"hplp{unit} gate step") + self.unit_ports(unit).replace(
+            "vb bs 0 {bit*vdd}", "vb bs 0 pwl(0 0 10n 0 11n {vdd} 210n {vdd} 211n 0)") + """
+rlp out_p 0 50
+rln out_n 0 50
+rsp in_p 0 50
+rsn in_n 0 50
+.option method=gear
+.save v(xdut.gs1_p) v(xdut.gp1_p)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+""" + self.junction_fix(["xw"]) + f"""tran 0.1n 410n 0 0.1n
+linearize v(xdut.gs1_p) v(xdut.gp1_p)
+let gate_s = v(xdut.gs1_p)
+let gate_p = v(xdut.gp1_p)
+wrdata gate{unit}.dat gate_s gate_p
+.endc
+.end
+"""
+        self.run(f"gate{unit}", deck, [f"gate{unit}.dat"])
+        table = self.read_table(f"gate{unit}.dat", ["gate_s", "gate_p"])
+        taus = {}
+        for column, key in (("gate_s", "tau_s"), ("gate_p", "tau_p")):
+            values = []
+            for start, stop in ((11e-9, 210e-9), (211e-9, 410e-9)):
+                mask = (table["scale"] >= start) & (table["scale"] <= stop)
+                values.append(model_fit.rise_time_constant(table["scale"][mask], table[column][mask]))
+            taus[key] = max(values)
+        return taus
+
+    def gate_sweep(self):
+        """Conductance of the hplp45 series pair against its gate voltage."""
+        deck = self.head("series switch conductance") + f"""
+vdd vdd 0 {{vdd}}
+vg g_lp 0 0
+vhp g_hp 0 0
+vbody body 0 0
+xdut xin_p xin_n xout_p xout_n y_p y_n g_hp g_lp body vdd 0
++ pw1_p pw2_p pw3_p pw4_p pw1_n pw2_n pw3_n pw4_n dnw_p dnw_n hplp45
+xw pw1_p pw2_p pw3_p pw4_p pw1_n pw2_n pw3_n pw4_n dnw_p dnw_n 0 core_wells
+vprobe xin_p xout_p dc 10m
+rin_n xin_n 0 1
+rout_n xout_n 0 1
+ry_p y_p 0 1
+ry_n y_n 0 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+{self.junction_fix(['xw'])}dc vg 0 {self.vdd} {self.vdd / 36:.6f}
+let conductance = -i(vprobe) / 10m
+wrdata gate_sweep.dat conductance
+.endc
+.end
+"""
+        self.run("gate_sweep", deck, ["gate_sweep.dat"])
+        table = self.read_table("gate_sweep.dat", ["conductance"])
+        conductance = table["conductance"]
+        return model_fit.fit_threshold(table["scale"], conductance - conductance[0], self.vdd)
+
+    def settling_plan(self):
+        """Control steps of the settling runs: up at T_UP, down at T_DOWN, end at T_END."""
+        return (f"pwl(0 0 {T_UP:.4e} 0 {T_UP + 1e-9:.4e} {self.vdd} "
+                f"{T_DOWN:.4e} {self.vdd} {T_DOWN + 1e-9:.4e} 0)")
+
+    def settling(self, name, samples_file):
+        """Time for the output phase to settle within 2 deg after each control step."""
+        table = self.read_table(samples_file, ["vout"])
+        times = {}
+        for edge, start, stop in (("up", T_UP, T_DOWN), ("down", T_DOWN, T_END)):
+            mask = (table["scale"] >= start - 20e-9 - SAMPLE / 2) & (table["scale"] < stop - SAMPLE / 2)
+            mids, phases = model_fit.cycle_phases(table["vout"][mask], SAMPLE, F_RF)
+            times[edge] = model_fit.settle_time(mids, phases, 20e-9, SETTLE_DEG)
+        return times
+
+    def unit_settling(self, unit):
+        deck = self.head(f"hplp{unit} settling") + self.unit_ports(unit).replace(
+            "vb bs 0 {bit*vdd}", f"vb bs 0 {self.settling_plan()}") + f"""
+bsp sp 0 v = {emf(P_SETTLE):.6e} * sin({2 * math.pi * F_RF:.9e}*time)
+bsn sn 0 v = -v(sp)
+rsp sp in_p 50
+rsn sn in_n 50
+rlp out_p 0 50
+rln out_n 0 50
+.option method=gear klu bypass=1
+.save v(out_p) v(out_n)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+{self.junction_fix(['xw'])}tran {SAMPLE:.12e} {T_END:.6e} 0 {SAMPLE:.12e}
+linearize v(out_p) v(out_n)
+let vout = v(out_p) - v(out_n)
+wrdata settle{unit}.dat vout
+rusage time
+.endc
+.end
+"""
+        self.run(f"settle{unit}", deck, [f"settle{unit}.dat"])
+        return self.settling(f"settle{unit}", f"settle{unit}.dat")
+
+    def model_settling(self, osdi, parameters, unit):
+        cards = self.model_cards(parameters)
+        deck = f"""* model settling, unit {unit}
+vb b 0 {self.settling_plan()}
+n1 in_p in_n out_p out_n b 0 unit{unit}
+{cards}
+bsp sp 0 v = {emf(P_SETTLE):.6e} * sin({2 * math.pi * F_RF:.9e}*time)
+bsn sn 0 v = -v(sp)
+rsp sp in_p 50
+rsn sn in_n 50
+rlp out_p 0 50
+rln out_n 0 50
+.save v(out_p) v(out_n)
+.control
+pre_osdi {osdi}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+tran {SAMPLE:.12e} {T_END:.6e} 0 {SAMPLE / 2:.12e}
+linearize v(out_p) v(out_n)
+let vout = v(out_p) - v(out_n)
+wrdata model_settle{unit}.dat vout
+.endc
+.end
+"""
+        self.run(f"model_settle{unit}", deck, [f"model_settle{unit}.dat"])
+        return self.settling(f"model_settle{unit}", f"model_settle{unit}.dat")
+
+    def cascade_two_tone(self, word, power):
+        """IIP3 of the transistors on one word, for the long records only."""
+        amplitude = emf(power)
+        omega = [2 * math.pi * f for f in F_TONES]
+        prefixes = [f"xdut.xw{unit}" for unit in UNITS]
+        name = f"transistor_tone_{word}_{power:g}"
+        deck = self.head("RF path two-tone") + f"""
+vdd vdd 0 {{vdd}}
+vb45 b45 0 {int(word[1]) * self.vdd}
+vb90 b90 0 {int(word[0]) * self.vdd}
+xdut rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd 0 clasp_rf
+bsp sp 0 v = {amplitude:.8e} * (sin({omega[0]:.10e}*time) + sin({omega[1]:.10e}*time))
+bsn sn 0 v = -v(sp)
+rsp sp rf_in_p 50
+rsn sn rf_in_n 50
+rlp rf_out_p 0 50
+rln rf_out_n 0 50
+.option method=gear klu bypass=1
+.save v(rf_out_p) v(rf_out_n)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+{self.junction_fix(prefixes)}tran {SAMPLE:.12e} {T_SETTLE + T_WINDOW:.6e} {T_SETTLE:.6e} {SAMPLE / 4:.12e}
+linearize v(rf_out_p) v(rf_out_n)
+let vout = v(rf_out_p) - v(rf_out_n)
+wrdata {name}.dat vout
+rusage time
+.endc
+.end
+"""
+        self.run(name, deck, [f"{name}.dat"])
+        return self.two_tone_iip3(f"{name}.dat", power)
+
+    def two_tone_iip3(self, name, power):
+        table = self.read_table(name, ["vout"])
+        samples = table["vout"][table["scale"] >= T_SETTLE - SAMPLE / 2]
+        count = int(round(T_WINDOW / SAMPLE))
+        if samples.size < count:
+            fail(f"{name}: {samples.size} samples, {count} needed")
+        samples = samples[:count]
+        tones = [model_fit.tone_amplitude(samples, SAMPLE, f) for f in F_TONES]
+        products = [model_fit.tone_amplitude(samples, SAMPLE, f) for f in F_PRODUCTS]
+        return model_fit.iip3_dbm(power, tones, products, R_DIFF)
+
+    # model runs
+
+    def compile_model(self):
+        osdi = self.folder / "hplp_unit.osdi"
+        result = subprocess.run(["openvaf", str(ROOT / "model" / "hplp_unit.va"), "-o", str(osdi)],
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not osdi.is_file():
+            fail(f"openvaf failed: {result.stdout}{result.stderr}")
+        return osdi
+
+    def model_cards(self, parameters):
+        cards = []
+        for unit in UNITS:
+            values = dict(parameters[unit], vdd=self.vdd, **self.coils[unit])
+            fields = " ".join(f"{name}={value:.8e}" for name, value in sorted(values.items()))
+            cards.append(f".model unit{unit} hplp_unit {fields}")
+        return "\n".join(cards)
+
+    def model_head(self, title, osdi, parameters, word):
+        return f"""* {title}
+.param vdd={self.vdd}
+vb45 b45 0 {int(word[1]) * self.vdd}
+vb90 b90 0 {int(word[0]) * self.vdd}
+n45 rf_in_p rf_in_n mid_p mid_n b45 0 unit45
+n90 mid_p mid_n rf_out_p rf_out_n b90 0 unit90
+{self.model_cards(parameters)}
+"""
+
+    def model_cascade(self, osdi, parameters):
+        result = {}
+        for word in WORDS:
+            deck = self.model_head("model cascade S-parameters", osdi, parameters, word) + f"""
+v1 rf_in_p rf_in_n dc 0 ac 1 portnum 1 z0 100
+v2 rf_out_p rf_out_n dc 0 ac 1 portnum 2 z0 100
+.control
+pre_osdi {osdi}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+sp lin {len(FREQS)} {FREQS[0]} {FREQS[-1]}
+let s21_re = real(S_2_1)
+let s21_im = imag(S_2_1)
+wrdata model_{word}.dat s21_re s21_im
+.endc
+.end
+"""
+            self.run(f"model_sp_{word}", deck, [f"model_{word}.dat"])
+            table = self.read_table(f"model_{word}.dat", ["s21_re", "s21_im"])
+            self.check_band(table, f"model_{word}.dat")
+            result[word] = table["s21_re"] + 1j * table["s21_im"]
+        return result
+
+    def model_two_tone(self, osdi, parameters, word, power):
+        amplitude = emf(power)
+        omega = [2 * math.pi * f for f in F_TONES]
+        t_stop = T_SETTLE + T_WINDOW
+        deck = self.model_head("model two-tone", osdi, parameters, word) + f"""
+bsp sp 0 v = {amplitude:.8e} * (sin({omega[0]:.10e}*time) + sin({omega[1]:.10e}*time))
+bsn sn 0 v = -v(sp)
+rsp sp rf_in_p 50
+rsn sn rf_in_n 50
+rlp rf_out_p 0 50
+rln rf_out_n 0 50
+.option reltol=1e-4 abstol=1e-15 vntol=1e-9
+.save v(rf_out_p) v(rf_out_n)
+.control
+pre_osdi {osdi}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran {SAMPLE:.12e} {t_stop:.6e} {T_SETTLE:.6e} {SAMPLE / 4:.12e}
+linearize v(rf_out_p) v(rf_out_n)
+let vout = v(rf_out_p) - v(rf_out_n)
+wrdata tone_{word}_{power:g}.dat vout
+.endc
+.end
+"""
+        name = f"tone_{word}_{power:g}"
+        self.run(f"model_{name}", deck, [f"{name}.dat"])
+        return self.two_tone_iip3(f"{name}.dat", power)
+
+
+def main():
+    bench = Bench()
+    print(f"model_bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {bench.vdd} V", file=sys.stderr)
+
+    # fit each unit to its block runs
+    parameters = {}
+    figures = {}
+    threshold = bench.gate_sweep()
+    for unit in UNITS:
+        data = bench.unit_sparameters(unit)
+        values, fit_phase = model_fit.fit_linear(data, bench.coils[unit], FREQS)
+        sweeps = bench.power_sweep(unit)
+        odd = {}
+        for state, suffix in (("hp", "s"), ("lp", "p")):
+            turn_on, rms = model_fit.fit_turn_on(values, bench.coils[unit], state, F_RF,
+                                                 sweeps[state]["emf"], sweeps[state]["compression"])
+            for name, value in zip(("gon", "von", "vsm"), turn_on):
+                odd[f"{name}_{suffix}"] = value
+            figures[f"fit{unit}_{state}_compression_rms_db"] = rms
+        parameters[unit] = dict(values, **odd, **threshold, **bench.gate_step(unit))
+        figures[f"fit{unit}_phase_deg"] = fit_phase
+        print(f"model_bench: hplp{unit} " + " ".join(f"{k}={v:.4g}" for k, v in sorted(parameters[unit].items())),
+              file=sys.stderr)
+
+    # write the fitted cards for use in other decks
+    cards = bench.folder / "hplp_units.spice"
+    cards.write_text(f"* HP/LP unit model cards fitted at {os.environ.get('SIGNOFF_CORNER', '?')} "
+                     f"by scripts/model_bench.py\n" + bench.model_cards(parameters) + "\n")
+
+    # compare the model cascade with the transistors
+    transistors = bench.cascade_sparameters()
+    osdi = bench.compile_model()
+    model = bench.model_cascade(osdi, parameters)
+    deltas = {word: float(np.max(np.abs(model_fit.phase_difference(model[word], transistors[word]))))
+              for word in WORDS}
+    _, phase_delta = model_fit.worst(deltas, "max")
+
+    # two tones on each word, at each tone power
+    iip3 = {}
+    for word in WORDS:
+        for power in P_TONES:
+            figures[f"iip3_{word}_tone{power:g}_dbm"] = bench.model_two_tone(osdi, parameters, word, power)
+        iip3[word] = min(figures[f"iip3_{word}_tone{power:g}_dbm"] for power in P_TONES)
+    worst_word, worst_iip3 = model_fit.worst(iip3, "min")
+
+    # settling after a control step, model against transistors
+    for unit in UNITS:
+        transistor = bench.unit_settling(unit)
+        model_times = bench.model_settling(osdi, parameters, unit)
+        for edge in ("up", "down"):
+            figures[f"settle{unit}_{edge}_ns"] = transistor[edge] * 1e9
+            figures[f"model_settle{unit}_{edge}_ns"] = model_times[edge] * 1e9
+
+    for word in WORDS:
+        print(f"phase_delta_{word}_deg = {deltas[word]:.4f}")
+        print(f"iip3_{word}_dbm = {iip3[word]:.3f}")
+    for name, value in sorted(figures.items()):
+        print(f"{name} = {value:.4f}")
+    print(f"iip3_worst_word = {int(worst_word, 2)}")
+    print(f"phase_delta_deg = {phase_delta:.4f}")
+    print(f"iip3_dbm = {worst_iip3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except model_fit.FitError as error:
+        fail(str(error))
