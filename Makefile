@@ -8,7 +8,7 @@ CONFIG := signoff/clasp_beam_shifter.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/sequencer/sequencer.spice
 
-.PHONY: all test sequencer unit-tests sign-off sizing plots characterise crossings layout extract clean
+.PHONY: all test sequencer flow unit-tests sign-off sizing plots characterise crossings layout extract model records clean
 
 # typical characterisation
 all: characterise
@@ -18,7 +18,7 @@ characterise: $(SEQUENCER) extract
 	signoff sim $(CONFIG) function --corner tt
 
 # what CI runs
-test: sequencer layout extract unit-tests sign-off
+test: sequencer flow layout extract model unit-tests sign-off
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -30,9 +30,20 @@ build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 $(SEQUENCER): build/sequencer/sequencer.v scripts/spice_netlist.tcl
 	tclsh scripts/spice_netlist.tcl
 
+# sequencer through the stock OpenROAD flow into build/flow, with its routed netlist as a subcircuit
+flow:
+	tclsh flow/run.tcl build/flow
+
 unit-tests: $(SEQUENCER)
 	tclsh tests/run_tests.tcl
-	bash scripts/run_sequencer_smoke.sh
+	python3 -m unittest discover -s tests -p '*_test.py' -v
+
+# unit model for your own decks
+model: build/model/hplp_unit.osdi
+
+build/model/hplp_unit.osdi: model/hplp_unit.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Every configuration runs whole; SIGNOFF FAIL or ERROR stops the target.
 sign-off: $(SEQUENCER)
@@ -56,10 +67,15 @@ extract: layout
 sizing: extract
 	python3 scripts/size_network.py --extracted
 
-# datasheet plots from the last sign-off run (needs matplotlib) and pictures of the drawn cores
+# datasheet plots from the last sign-off and records runs (needs matplotlib) and pictures of the drawn cores
 plots:
-	python3 scripts/plot_curves.py build/signoff/clasp_beam_shifter/spec/sparam/tt build/signoff/clasp_beam_shifter/spec/wake/tt
+	python3 scripts/plot_curves.py build/signoff/clasp_beam_shifter/spec build/signoff/clasp_beam_shifter/spec/model build/records
 	klayout -zz -r scripts/plot_layout.py -rd cells="hplp45 hplp90"
+
+# compression, AM-PM and IM3 over input power from the model fitted at tt (long, not in CI)
+records: $(SEQUENCER) extract
+	signoff sim $(CONFIG) model --corner tt
+	python3 scripts/model_records.py build/signoff/clasp_beam_shifter.sim.model/spec/model/tt
 
 # sparam and wake at the crossings of the specification's ranges (once, not in CI)
 crossings: $(SEQUENCER)

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
 finding below is a failing case worked through the plan, with the change it caused and the test or run
-that covers it now. A case marked "not run yet" belongs to a part that is not built, and that part
-stands in ``signoff/pending``.
+that covers it now.
 
 First review
 ------------
@@ -40,8 +39,9 @@ First review
      - A planted fault judged on a whole-circuit row puts two long runs on the CI critical path.
      - medium
      - Every planted fault is aimed at ``sparam``, the logic bench, the flow, a layout check or the model.
-     - The planted faults ``swapped_gate_feeds`` (``sparam``) and ``body_tap_open`` (LVS of hplp45).
-       CI wall time with both, in ``doc/cpu_time.rst``. The model and logic faults: not planted yet.
+     - The planted faults ``swapped_gate_feeds`` (``sparam``), ``body_tap_open`` (LVS of hplp45),
+       ``dropped_reference_hold`` (``logic``) and ``unbiased_deep_nwell`` (``model``). CI wall time with
+       all four, in ``doc/cpu_time.rst``.
    * - R4
      - The supply current window after ready can hold a word step, and gate charge still flowing after
        ready adds current.
@@ -53,9 +53,10 @@ First review
      - A word change after ready leaves ready high for about 0.35 us while the phase moves.
      - medium
      - ready falls on the edge that applies a change and rises READY_CYCLES later.
-     - ``tests/sequencer_smoke.sv`` cases "word change drops ready on the applying edge" and "second
-       change while ready is low restarts the count". ``function`` prints ``settle_margin_min_ns``, the
-       least time by which the phase settled before ready. The self-checking logic bench: not run yet.
+     - The ``logic`` bench (``benches/logic/sequencer_bench.sv``, RTL and gate level) checks on every
+       clock cycle that ready is never high while the modelled phase moves or differs from b90 b45,
+       through word changes with ready high and with ready low. ``function`` prints
+       ``settle_margin_min_ns``, the least time by which the phase settled before ready.
    * - R6
      - The wake-up figure can be fooled: switches that never move read 0, a lost hold shortens it, and a
        short final window hides a slow tail.
@@ -63,8 +64,9 @@ First review
      - No figure unless the final phase is 135 +/- 5 deg from the reference, and the reference held
        through the synchroniser and SETTLE_CYCLES. The final phase is taken in the last 20 ns, more than
        1 us after the switches moved.
-     - ``scripts/wake_post.tcl`` and its refusal cases in ``tests/wake_post.test``. The planted logic
-       fault that drops the hold: not run yet.
+     - ``scripts/wake_post.tcl`` and its refusal cases in ``tests/wake_post.test``. The ``logic`` bench
+       checks the hold on every wake-up, and the planted fault ``dropped_reference_hold``, which applies
+       the word before SETTLE_CYCLES have passed, fails it.
    * - R7
      - en rising 1 ns after a clock edge falls in the removal window at ss_cold, so the bench may not show
        the worst latency.
@@ -75,7 +77,12 @@ First review
      - With en high while vdd ramps, no register is cleared and the hold can be skipped.
      - low
      - en must be low while vdd ramps. The datasheet states it.
-     - The logic bench case that starts with en high: not run yet.
+     - The ``logic`` bench case that starts with en high. In simulation b45, b90 and ready stay unknown
+       until en falls, in the RTL and at gate level. Started from each of the 258 defined register
+       states of the RTL with word 11 held, 129 apply the word before the hold has passed, 96 raise
+       ready while the phase is not the word, and 1 never raises ready until the word changes or en
+       toggles. Taking en low recovers from every state. These outcomes are printed and not counted as
+       failures, and the datasheet states that en must be low while vdd ramps.
    * - R9
      - The off shunt stack carries 2 V_T / cos(theta/2), 0.68 V peak at +3 dBm in unit90.
      - low
@@ -111,7 +118,8 @@ Second review
      - After the first load every change is applied on the next edge and restarts READY_CYCLES, even
        while ready is low. ready is valid from the second clock edge after a change, as the datasheet
        states.
-     - ``tests/sequencer_smoke.sv`` case "second change while ready is low restarts the count".
+     - The ``logic`` bench: a host that samples ready from the second edge after a change always
+       finds the applied word, including a second change while ready is low.
 
 Review of the first cut
 -----------------------
@@ -202,4 +210,7 @@ sections on layout, the model, the logic flow and CPU were then reviewed as the 
      - medium
      - The model takes b45 and b90 with the fitted gate time constant, and the logic bench's plant
        uses the slowest settling that ``function`` measures on the extracted cores.
-     - Not run yet: the model and the logic bench are not built (``signoff/pending``).
+     - The ``model`` bench fits tau_s and tau_p to the gate waveforms of each core at the corner and
+       prints the 2 deg settling time after a control step each way, for the model and for the
+       transistors (``doc/datasheet.rst``, Behavioural model). The ``logic`` bench's plant settles in
+       42 ns, from ``function`` at ff_hot on the extracted cores.
