@@ -3,27 +3,31 @@ CPU time of the long benches
 
 Each long deck prints ngspice's own analysis time (``rusage time``) into its log. The figures below are
 read from the logs of ``bash .ci/run`` on a clean clone of main, 2026-12-23, with an empty HOME
-(``build/signoff/clasp_beam_shifter/spec/BENCH/CORNER/run.log``). Both cores were drawn and extracted,
-with the fingers of each switch joined into one device (``scripts/own_extraction.tcl``). Every deck ran on
-one core with ``num_threads=1``, the corners side by side on an 8-core machine.
+(``build/signoff/clasp_beam_shifter/spec/BENCH/CORNER/run.log``), the run that gives the figures of the
+datasheet. Both cores were drawn and extracted, with the fingers of each switch joined into one device
+(``scripts/own_extraction.tcl``). Every deck ran on one core with ``num_threads=1``, the corners side by
+side on an 8-core machine.
 
 ============ ============ ============ ============ ==========
 Bench        tt           ss_cold      ff_hot       Budget
 ============ ============ ============ ============ ==========
-wake         242 s        246 s        239 s        480 s
-function     318 s        278 s        300 s        480 s
-compression  37 s         38 s         38 s         480 s
+wake         251 s        260 s        258 s        480 s
+function     325 s        306 s        298 s        480 s
+compression  39 s         40 s         38 s         480 s
 ============ ============ ============ ============ ==========
 
 Compression runs one transient a word and prints the analysis time after each, so its figure is the sum
-of four lines. The nine long runs took 1,737 s of ngspice CPU. The whole of ``.ci/run`` took 6 min 54 s
-of wall time and 30.8 CPU-minutes of user time (``time``), simulation, extraction, DRC, LVS and the two
-planted faults included, against the 60 CPU-minute budget for simulation alone.
+of four lines. The nine long runs took 1,815 s of ngspice CPU. The ``model`` bench took 80, 84 and 91 s
+of wall time at tt, ss_cold and ff_hot (its folder's first and last file), on one core, fits included.
+The stock flow took 62 s and the logic bench about a second. The whole of ``.ci/run`` took 11 min 2 s of
+wall time and 43.7 CPU-minutes of user time (``time``), with the flow, extraction, DRC, LVS and the
+four planted faults included, against the 60 CPU-minute budget for simulation alone.
 
-A second clean-clone run of the same commit's figures, made an hour later on the same machine with
-nothing else running, gave the same figures to every printed digit but took 35 to 40 % more CPU: wake
-323 to 359 s, function 391 to 438 s and compression 47 to 52 s, 9 min 54 s of wall time and 42.9
-CPU-minutes in all. The machine's speed varies by that much between runs, so function at ff_hot has
+Two clean-clone runs of the commit before the model, logic and flow benches, on the same machine,
+gave the same transistor figures to every printed digit. The first took 6 min 54 s and 30.8
+CPU-minutes, with wake 239 to 246 s, function 278 to 318 s and compression 37 to 38 s. The second, an
+hour later with nothing else running, took 35 to 40 % more CPU: wake 323 to 359 s, function 391 to
+438 s and compression 47 to 52 s, 9 min 54 s of wall time and 42.9 CPU-minutes in all. The machine's speed varies by that much between runs, so function at ff_hot has
 only about 10 % margin to its budget on a slow run. The next lever is the function bench's counted
 intervals: it settles at least 338 ns before ready at tt, against READY_CYCLES of 375 ns.
 
@@ -33,3 +37,11 @@ still finishes them.
 With one device per finger (72 a core) the wake transient took 397 s at tt in a separate run, against
 242 s with the fingers joined. Function, which runs about a fifth longer than wake, was not run with
 one device per finger.
+
+The transients simulate the sequencer as synthesised by ``scripts/synth_sequencer.tcl``, not the routed
+netlist of the stock flow. The routed netlist has 504 transistors against 432, from six clock-tree
+buffers, three hold buffers and a slightly different mapping. In one ``wake`` run at tt it took 300 s
+against 241 to 270 s for the synthesised netlist on the same machine, with the same wake-up of
+0.716 us, and drew 1.71 uA against 0.90 uA. With function near 440 s at ff_hot on a slow run, another
+10 to 25 % would exceed the budget, so the routed netlist is run by hand with
+``-D sequencer_netlist=build/flow/sequencer.spice``.

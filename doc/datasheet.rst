@@ -3,8 +3,9 @@ clasp-beam-shifter datasheet
 
 clasp-beam-shifter is a differential 2-bit phase shifter for 2.40 to 2.48 GHz on SKY130. It is placed
 between a 100 ohm differential antenna port and the radio, and gives a relative phase of 0, 45, 90 or 135
-degrees (lead) with a word of two bits. The RF path is passive, so it draws no bias current, and the
-macro draws about 0.9 uA at 1.8 V and 25 C with its 16 MHz clock running.
+degrees (lead) with a word of two bits. The RF path is two cascaded switched high-pass/low-pass
+T-networks (hplp45 and hplp90) with lumped coils outside the drawn cores. It is passive, so it draws no
+bias current, and the macro draws about 0.9 uA at 1.8 V and 25 C with its 16 MHz clock running.
 
 Operation
 ---------
@@ -14,13 +15,20 @@ the macro holds the reference state (word 00) and ``ready`` is low.
 
 When ``en`` rises, the enable is synchronised over two clock edges and the reference state is held for a
 further 8 cycles (SETTLE_CYCLES). On the eleventh rising clock edge after ``en`` rises, ``word`` is
-applied, and ``ready`` rises 6 cycles later (READY_CYCLES). After that, every change of ``word`` is
-applied on the next rising clock edge, ``ready`` falls on that edge, and ``ready`` rises again 6 cycles
-after the last applied change. Sample ``ready`` from the second clock edge after a change of ``word``,
-since on the first edge it still shows the state before the change.
+applied, and ``ready`` rises 6 cycles later (READY_CYCLES), 17 edges after ``en``. After that, every
+change of ``word`` is applied on the next rising clock edge, ``ready`` falls on that edge, and ``ready``
+rises again 6 cycles after the last applied change. Sample ``ready`` from the second clock edge after a
+change of ``word``, since on the first edge it still shows the state before the change. The phase
+settles within 2 deg in at most 42 ns after the applying edge (``function`` at ff_hot), well inside the
+375 ns before ``ready`` rises.
 
-``word`` must meet the setup and hold times of the kit's standard cells at ``clk``. The benches change it
-half a clock period after a rising edge.
+If ``en`` is high while vdd ramps, the registers start at random. The word can then be applied without
+the reference hold, ``ready`` can show a word that is not applied, or ``ready`` can stay low until the
+word changes. Taking ``en`` low recovers from every such state.
+
+``word`` is timed against ``clk`` with 12.5 ns of input delay, and ``ready`` with 12.5 ns of output
+delay, at the slow and fast corners of the standard cells. The benches change ``word`` half a clock
+period after a rising edge.
 
 Ports
 -----
@@ -50,31 +58,136 @@ Source and load     100 ohm differential
 Characteristics
 ---------------
 
-From ``bash .ci/run`` on a clean clone, 2026-12-23 (``signoff run signoff/clasp_beam_shifter.toml``),
-on the extracted cores, with the bias drivers and the sequencer's standard cells as netlists. Corners:
-tt (1.80 V, 25 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
-85 C, resistors and capacitors low). Band figures are the worst over 2.40 to 2.48 GHz and the four words.
+From ``bash .ci/run`` on a clean clone of main, 2026-12-23 (``signoff run
+signoff/clasp_beam_shifter.toml``, SIGNOFF PASS). Corners: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V,
+-20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Band
+figures are the worst over 2.40 to 2.48 GHz and the four words. "Extracted" means the drawn cores as
+extracted, with the bias drivers and the sequencer's standard cells as netlists, since those are not
+drawn. "Model" means the Verilog-A model fitted to the extracted cores at that corner.
 
-=========================================== ========= ========= ========= =================
-Figure                                      tt        ss_cold   ff_hot    Limit
-=========================================== ========= ========= ========= =================
-Insertion loss (dB)                         1.47      1.77      1.57      at most 5.0
-RMS phase error, band (deg)                 0.31      0.63      1.13      at most 5.0
-Return loss, both ports (dB)                22.0      16.9      17.0      at least 10
-Input P1dB, worst word (dBm)                15.0      14.6      15.3      at least 3
-Wake-up to 2 deg (us)                       0.72      0.71      0.72      at most 1.5
-Supply current, clocked (uA)                0.90                          at most 10 at tt
-RMS phase error, whole circuit (deg)        0.27      0.88      0.21      at most 5.0
-=========================================== ========= ========= ========= =================
+=========================================== ========= ========= ========= ================ =============
+Figure                                      tt        ss_cold   ff_hot    Limit            From
+=========================================== ========= ========= ========= ================ =============
+Insertion loss (dB)                         1.47      1.77      1.57      at most 5.0      extracted
+RMS phase error, band (deg)                 0.31      0.63      1.13      at most 5.0      extracted
+Return loss, both ports (dB)                22.0      16.9      17.0      at least 10      extracted
+Input P1dB, worst word (dBm)                15.0      14.6      15.3      at least 3       extracted
+IIP3, worst word (dBm)                      22.4      21.7      23.0      at least 10      model
+Wake-up to 2 deg (us)                       0.72      0.71      0.72      at most 1.5      extracted
+Supply current, clocked (uA)                0.90                          at most 10 at tt extracted
+RMS phase error, whole circuit (deg)        0.27      0.88      0.21      at most 5.0      extracted
+Model against transistors, phase (deg)      0.05      0.05      0.04      at most 2        model
+=========================================== ========= ========= ========= ================ =============
+
+IIP3 is extrapolated from two tones 1 MHz apart at 2.44 GHz, at 0 dBm and at +10 dBm a tone, and the
+lower figure is given. Word 00 is the worst at every corner.
 
 The mismatch run (10 fixed-seed samples at tt) gives amplitude imbalance between the differential halves
 of 0.0022 to 0.0047 dB and phase imbalance of 0.010 to 0.032 deg, over the four words at 2.44 GHz. The
-fingers of each switch share one mismatch draw, scaled to the whole switch.
+fingers of each switch share one mismatch draw, scaled to the whole switch. The same RF benches at the
+crossings of the supply, temperature and passive ranges are in ``doc/crossings.rst``, and every row
+holds there too.
 
-The same run at the crossings of the supply, temperature and passive ranges is in
-``doc/crossings.rst``. Every row holds there too.
+The supply current is that of the synthesised sequencer netlist. The routed netlist of the stock flow,
+with its clock tree and hold buffers, drew 1.71 uA in one ``wake`` run at tt.
 
-IIP3 from the model is not available yet.
+.. image:: plots/phase_and_loss.png
+
+.. image:: plots/return_loss.png
+
+.. image:: plots/compression.png
+
+.. image:: plots/wake_phase.png
+
+Behavioural model
+-----------------
+
+``model/hplp_unit.va`` is one unit as its T-network equations, for both lines: the series coils and the
+centre-tapped shunt coil with their Q of 15 taken at 2.44 GHz, two series arms (Cs across the series
+switch), one shunt arm (Cp across the shunt stack) and the capacitance of the x, T and y nodes. Each
+switch conducts as its fitted on resistance times an on fraction of its gate voltage. The gates follow
+the control input (``ctrl``, 0 V or vdd, as b45 or b90) through first-order lags of tau_s and tau_p, so
+a word change or a wake-up moves the phase as the transistors do. An off switch carries an odd
+current that turns on past an onset voltage and then conducts like a resistor, which sets compression
+and intermodulation. The model is continuous-time, and OpenVAF compiles it (``make model``).
+
+The ``model`` bench fits it at each corner to block runs of the extracted cores with their own coils
+and well junctions: S-parameters of each unit in both states over the band (the network), a power sweep
+of each unit at 2.44 GHz from 0 to +22 dBm (the turn-on current), a DC sweep of a series switch's gate
+(the on fraction) and a control step (the gate time constants). It writes the cards as
+``hplp_units.spice`` in its run folder. The fitted values from the same CI run are:
+
+========= ====== ========== ========== ========== ========== ========== ==========
+Parameter Unit   hplp45 tt  45 ss_cold 45 ff_hot  hplp90 tt  90 ss_cold 90 ff_hot
+========= ====== ========== ========== ========== ========== ========== ==========
+cs        pF     3.09       3.44       2.76       1.51       1.66       1.36
+cp        pF     0.234      0.258      0.212      0.445      0.495      0.398
+cx        fF     41.6       39.5       41.6       30.3       30.2       29.3
+ct        fF     90.2       110        73.9       87.4       102        73.7
+cy        fF     33.0       36.5       28.8       31.5       34.0       28.3
+ron_s     ohm    1.56       1.63       1.75       1.56       1.63       1.75
+ron_p     ohm    10.9       10.9       12.0       7.43       7.69       8.28
+von_p     V      2.44       2.52       2.35       2.84       2.86       2.78
+vsm_p     mV     170        178        173        251        240        262
+tau_s     ns     34.7       36.9       32.4       34.7       36.9       32.4
+tau_p     ns     18.2       19.9       16.9       18.2       19.9       16.9
+vth       V      0.551      0.669      0.398      0.551      0.669      0.398
+========= ====== ========== ========== ========== ========== ========== ==========
+
+The series switches barely compress in the HP state within the sweep, so their turn-on values (gon_s,
+von_s, vsm_s) are loosely set by the fit and differ between corners. They do not set IIP3, which comes
+from the off shunt stack in the LP state.
+
+Against the transistors, in the same run:
+
+- The insertion phase of the two model units in cascade lies within 0.05 deg of the whole RF path on the
+  extracted cores, over the band and the four words, at every corner.
+- The S-parameters of each unit are fitted to within 0.04 deg, and its compression steps to at most
+  0.10 dB rms. The model's P1dB of word 00 at tt is +15.1 dBm (``make records``), against +15.0 dBm
+  from ``compression``.
+- After a control step, the model settles within 2 deg in 40 and 22 ns (hplp45, up and down) at tt,
+  against 35 and 20 ns for the transistors. The model is never faster, and it is slower by up to
+  5 ns at tt and ss_cold and up to 12 ns at ff_hot.
+- Two-tone IIP3 of word 00 at tt from ``make records``: at +10 dBm a tone the model gives 22.4 dBm and
+  the transistors 22.6 dBm. At 0 dBm a tone the model gives 35.9 dBm and the transistors 32.2 dBm.
+  Below about -65 dBc the transistor IM3 meets the transient's error floor. In two separate runs at
+  -10 dBm a tone (tones 0.5 MHz either side of 2.44 GHz), the default tolerances read 24.0 dBm and a
+  reltol of 1e-5 read 33.1 dBm, so the low-power transistor points bound IIP3 from below only.
+
+.. image:: plots/model_phase.png
+
+The records that CI can't afford come from the model: compression and AM-PM over input power, and IIP3
+over tone power, for the four words at tt (``make records``, 2026-12-23, from the tt model cards of the
+bench run it starts). IM3 rises faster than 3 dB per dB, so IIP3 falls as the tones rise, from +38 dBm
+at -10 dBm a tone to +22 dBm at +10 dBm for word 00.
+
+.. image:: plots/model_linearity.png
+
+Sequencer
+---------
+
+The sequencer RTL (``rtl/sequencer.sv``) is placed and routed on sky130hd by the stock OpenROAD flow
+(``make flow``), timed at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
+with a 5 % derate and 0.1 ns of hold margin. OpenSTA times the latch and AND gate of the counter's
+clock gate as a clock gate. In the same CI run:
+
+==================================== ==========
+Figure                               Value
+==================================== ==========
+Routing and design rule violations   0
+Worst setup slack (ns)               5.12
+Worst hold slack (ns)                0.10
+Cells and transistors, taps left out 45 and 504
+==================================== ==========
+
+The setup figure is the 5 ns bound set on the asynchronous ``en`` at the fast corner. The clocked
+paths have at least 16.45 ns of slack.
+
+The ``logic`` bench runs the RTL at two parameter sets and the routed netlist in Icarus, around a plant
+whose phase follows b45 and b90 42 ns after each change. On every clock cycle it checks that ``ready``
+is never high while the plant's phase is moving or differs from the applied word, and that the reference
+state holds through the synchroniser and SETTLE_CYCLES. It found no failure, and the reset test found
+no unknown output once ``en`` had been low.
 
 Drawn cores
 -----------

@@ -40,8 +40,9 @@ First review
      - medium
      - Every planted fault is aimed at ``sparam``, the logic bench, the flow, a layout check or the model.
      - The planted faults ``swapped_gate_feeds`` (``sparam``), ``body_tap_open`` (LVS of hplp45),
-       ``dropped_reference_hold`` (``logic``) and ``unbiased_deep_nwell`` (``model``). CI wall time with
-       all four, in ``doc/cpu_time.rst``.
+       ``dropped_reference_hold`` (``logic``, 272 failures) and ``unbiased_deep_nwell`` (``model``,
+       2.94 deg against the model at every corner). The circuit slips that did not move the model are in
+       ``doc/failures/model_fault_choice.rst``. CI wall time with all four, in ``doc/cpu_time.rst``.
    * - R4
      - The supply current window after ready can hold a word step, and gate charge still flowing after
        ready adds current.
