@@ -51,6 +51,30 @@ def emf(power_dbm):
     return math.sqrt(8 * R_DIFF * 1e-3 * 10 ** (power_dbm / 10)) / 2
 
 
+def rf_ends(source, prefix=""):
+    """A source EMF split across two 50 ohm sides, and a 50 ohm load on each output side."""
+    return (f"bsp sp 0 v = {source}\nbsn sn 0 v = -v(sp)\n"
+            f"rsp sp {prefix}in_p 50\nrsn sn {prefix}in_n 50\n"
+            f"rlp {prefix}out_p 0 50\nrln {prefix}out_n 0 50\n")
+
+
+def sine_source(envelope):
+    """A tone at F_RF under an envelope, which is a number or a pwl expression."""
+    return f"{envelope} * sin({2 * math.pi * F_RF:.9e}*time)"
+
+
+def two_tone_source(power):
+    """Two equal tones, each of this available power."""
+    omega = [2 * math.pi * f for f in F_TONES]
+    return f"{emf(power):.8e} * (sin({omega[0]:.10e}*time) + sin({omega[1]:.10e}*time))"
+
+
+def control(digits, osdi=None):
+    """Start of a control section: one thread, and wrdata tables with named columns."""
+    load = f"pre_osdi {osdi}\n" if osdi else ""
+    return f".control\n{load}set num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt={digits}"
+
+
 def spice_number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip())
@@ -161,11 +185,7 @@ xlp y_p 0 y_n coil_ct l={coils['lp']:.6e}
         deck = self.head(f"hplp{unit} S-parameters") + ".param bit=0\n" + self.unit_ports(unit) + f"""
 v1 in_p in_n dc 0 ac 1 portnum 1 z0 100
 v2 out_p out_n dc 0 ac 1 portnum 2 z0 100
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
+{control(12)}
 foreach state 0 1
   alterparam bit=$state
   reset
@@ -205,11 +225,7 @@ rb90 b90s b90 50
 xdut rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd 0 clasp_rf
 v1 rf_in_p rf_in_n dc 0 ac 1 portnum 1 z0 100
 v2 rf_out_p rf_out_n dc 0 ac 1 portnum 2 z0 100
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
+""" + control(12) + """
 foreach msb 0 1
   foreach lsb 0 1
     alterparam bit45=$lsb
@@ -250,21 +266,12 @@ end
             if index + 1 < len(plan):
                 points += [f"{stop + 1e-9:.4e}", f"{emf(plan[index + 1][0]):.6e}"]
         t_stop = plan[-1][2]
+        source = sine_source(f"pwl(time, {', '.join(points)})")
         outputs = [f"power{unit}_{state}.dat" for state in (0, 1)]
         deck = self.head(f"hplp{unit} power sweep") + ".param bit=0\n" + self.unit_ports(unit) + f"""
-bsp sp 0 v = pwl(time, {', '.join(points)}) * sin({2 * math.pi * F_RF:.9e}*time)
-bsn sn 0 v = -v(sp)
-rsp sp in_p 50
-rsn sn in_n 50
-rlp out_p 0 50
-rln out_n 0 50
-.option method=gear klu bypass=1
+{rf_ends(source)}.option method=gear klu bypass=1
 .save v(out_p) v(out_n)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=10
+{control(10)}
 foreach state 0 1
   alterparam bit=$state
   reset
@@ -303,11 +310,7 @@ rsp in_p 0 50
 rsn in_n 0 50
 .option method=gear
 .save v(xdut.gs1_p) v(xdut.gp1_p)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=10
+""" + control(10) + """
 """ + self.junction_fix(["xw"]) + f"""tran 0.1n 410n 0 0.1n
 linearize v(xdut.gs1_p) v(xdut.gp1_p)
 let gate_s = v(xdut.gs1_p)
@@ -342,11 +345,7 @@ rin_n xin_n 0 1
 rout_n xout_n 0 1
 ry_p y_p 0 1
 ry_n y_n 0 1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=10
+{control(10)}
 {self.junction_fix(['xw'])}dc vg 0 {self.vdd} {self.vdd / 36:.6f}
 let conductance = -i(vprobe) / 10m
 wrdata gate_sweep.dat conductance
@@ -376,19 +375,9 @@ wrdata gate_sweep.dat conductance
     def unit_settling(self, unit):
         deck = self.head(f"hplp{unit} settling") + self.unit_ports(unit).replace(
             "vb bs 0 {bit*vdd}", f"vb bs 0 {self.settling_plan()}") + f"""
-bsp sp 0 v = {emf(P_SETTLE):.6e} * sin({2 * math.pi * F_RF:.9e}*time)
-bsn sn 0 v = -v(sp)
-rsp sp in_p 50
-rsn sn in_n 50
-rlp out_p 0 50
-rln out_n 0 50
-.option method=gear klu bypass=1
+{rf_ends(sine_source(f'{emf(P_SETTLE):.6e}'))}.option method=gear klu bypass=1
 .save v(out_p) v(out_n)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=10
+{control(10)}
 {self.junction_fix(['xw'])}tran {SAMPLE:.12e} {T_END:.6e} 0 {SAMPLE:.12e}
 linearize v(out_p) v(out_n)
 let vout = v(out_p) - v(out_n)
@@ -406,19 +395,8 @@ rusage time
 vb b 0 {self.settling_plan()}
 n1 in_p in_n out_p out_n b 0 unit{unit}
 {cards}
-bsp sp 0 v = {emf(P_SETTLE):.6e} * sin({2 * math.pi * F_RF:.9e}*time)
-bsn sn 0 v = -v(sp)
-rsp sp in_p 50
-rsn sn in_n 50
-rlp out_p 0 50
-rln out_n 0 50
-.save v(out_p) v(out_n)
-.control
-pre_osdi {osdi}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=10
+{rf_ends(sine_source(f'{emf(P_SETTLE):.6e}'))}.save v(out_p) v(out_n)
+{control(10, osdi)}
 tran {SAMPLE:.12e} {T_END:.6e} 0 {SAMPLE / 2:.12e}
 linearize v(out_p) v(out_n)
 let vout = v(out_p) - v(out_n)
@@ -431,8 +409,6 @@ wrdata model_settle{unit}.dat vout
 
     def cascade_two_tone(self, word, power):
         """IIP3 of the transistors on one word, for the long records only."""
-        amplitude = emf(power)
-        omega = [2 * math.pi * f for f in F_TONES]
         prefixes = [f"xdut.xw{unit}" for unit in UNITS]
         name = f"transistor_tone_{word}_{power:g}"
         deck = self.head("RF path two-tone") + f"""
@@ -440,19 +416,9 @@ vdd vdd 0 {{vdd}}
 vb45 b45 0 {int(word[1]) * self.vdd}
 vb90 b90 0 {int(word[0]) * self.vdd}
 xdut rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd 0 clasp_rf
-bsp sp 0 v = {amplitude:.8e} * (sin({omega[0]:.10e}*time) + sin({omega[1]:.10e}*time))
-bsn sn 0 v = -v(sp)
-rsp sp rf_in_p 50
-rsn sn rf_in_n 50
-rlp rf_out_p 0 50
-rln rf_out_n 0 50
-.option method=gear klu bypass=1
+{rf_ends(two_tone_source(power), "rf_")}.option method=gear klu bypass=1
 .save v(rf_out_p) v(rf_out_n)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
+{control(12)}
 {self.junction_fix(prefixes)}tran {SAMPLE:.12e} {T_SETTLE + T_WINDOW:.6e} {T_SETTLE:.6e} {SAMPLE / 4:.12e}
 linearize v(rf_out_p) v(rf_out_n)
 let vout = v(rf_out_p) - v(rf_out_n)
@@ -493,7 +459,7 @@ rusage time
             cards.append(f".model unit{unit} hplp_unit {fields}")
         return "\n".join(cards)
 
-    def model_head(self, title, osdi, parameters, word):
+    def model_head(self, title, parameters, word):
         return f"""* {title}
 .param vdd={self.vdd}
 vb45 b45 0 {int(word[1]) * self.vdd}
@@ -506,15 +472,10 @@ n90 mid_p mid_n rf_out_p rf_out_n b90 0 unit90
     def model_cascade(self, osdi, parameters):
         result = {}
         for word in WORDS:
-            deck = self.model_head("model cascade S-parameters", osdi, parameters, word) + f"""
+            deck = self.model_head("model cascade S-parameters", parameters, word) + f"""
 v1 rf_in_p rf_in_n dc 0 ac 1 portnum 1 z0 100
 v2 rf_out_p rf_out_n dc 0 ac 1 portnum 2 z0 100
-.control
-pre_osdi {osdi}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
+{control(12, osdi)}
 sp lin {len(FREQS)} {FREQS[0]} {FREQS[-1]}
 let s21_re = real(S_2_1)
 let s21_im = imag(S_2_1)
@@ -529,24 +490,11 @@ wrdata model_{word}.dat s21_re s21_im
         return result
 
     def model_two_tone(self, osdi, parameters, word, power):
-        amplitude = emf(power)
-        omega = [2 * math.pi * f for f in F_TONES]
         t_stop = T_SETTLE + T_WINDOW
-        deck = self.model_head("model two-tone", osdi, parameters, word) + f"""
-bsp sp 0 v = {amplitude:.8e} * (sin({omega[0]:.10e}*time) + sin({omega[1]:.10e}*time))
-bsn sn 0 v = -v(sp)
-rsp sp rf_in_p 50
-rsn sn rf_in_n 50
-rlp rf_out_p 0 50
-rln rf_out_n 0 50
-.option reltol=1e-4 abstol=1e-15 vntol=1e-9
+        deck = self.model_head("model two-tone", parameters, word) + f"""
+{rf_ends(two_tone_source(power), "rf_")}.option reltol=1e-4 abstol=1e-15 vntol=1e-9
 .save v(rf_out_p) v(rf_out_n)
-.control
-pre_osdi {osdi}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
+{control(12, osdi)}
 tran {SAMPLE:.12e} {t_stop:.6e} {T_SETTLE:.6e} {SAMPLE / 4:.12e}
 linearize v(rf_out_p) v(rf_out_n)
 let vout = v(rf_out_p) - v(rf_out_n)

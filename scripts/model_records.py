@@ -69,21 +69,10 @@ class Records(model_bench.Bench):
             points += [f"{start + 1e-10:.4e}", f"{model_bench.emf(power):.6e}",
                        f"{start + T_HOLD:.4e}", f"{model_bench.emf(power):.6e}"]
         t_stop = len(SINGLE_POWERS) * T_HOLD
-        omega = 2 * math.pi * model_bench.F_RF
-        deck = self.model_head("model single tone", osdi, self.parameters, word) + f"""
-bsp sp 0 v = pwl(time, {', '.join(points)}) * sin({omega:.9e}*time)
-bsn sn 0 v = -v(sp)
-rsp sp rf_in_p 50
-rsn sn rf_in_n 50
-rlp rf_out_p 0 50
-rln rf_out_n 0 50
-.save v(rf_out_p) v(rf_out_n)
-.control
-pre_osdi {osdi}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
+        source = model_bench.sine_source(f"pwl(time, {', '.join(points)})")
+        deck = self.model_head("model single tone", self.parameters, word) + f"""
+{model_bench.rf_ends(source, "rf_")}.save v(rf_out_p) v(rf_out_n)
+{model_bench.control(12, osdi)}
 tran {model_bench.SAMPLE:.12e} {t_stop:.6e} 0 {model_bench.SAMPLE / 4:.12e}
 linearize v(rf_out_p) v(rf_out_n)
 let vout = v(rf_out_p) - v(rf_out_n)
