@@ -21,7 +21,10 @@ of four lines. The nine long runs took 1,815 s of ngspice CPU. The ``model`` ben
 of wall time at tt, ss_cold and ff_hot (its folder's first and last file), on one core, fits included.
 The stock flow took 62 s and the logic bench about a second. The whole of ``.ci/run`` took 11 min 2 s of
 wall time and 43.7 CPU-minutes of user time (``time``), with the flow, extraction, DRC, LVS and the
-four planted faults included, against the 60 CPU-minute budget for simulation alone.
+four planted faults included, against the 60 CPU-minute budget for simulation alone. A second
+clean-clone run, after the model decks were factored into shared pieces, gave the same figures in
+10 min 48 s and 43.2 CPU-minutes, with wake 259 to 267 s, function 306 to 311 s and compression 40 to
+42 s.
 
 Two clean-clone runs of the commit before the model, logic and flow benches, on the same machine,
 gave the same transistor figures to every printed digit. The first took 6 min 54 s and 30.8
