@@ -113,7 +113,8 @@ and intermodulation. The model is continuous-time, and OpenVAF compiles it (``ma
 
 The ``model`` bench fits it at each corner to block runs of the extracted cores with their own coils
 and well junctions: S-parameters of each unit in both states over the band (the network), a power sweep
-of each unit at 2.44 GHz from 0 to +22 dBm (the turn-on current), a DC sweep of a series switch's gate
+of each unit at 2.44 GHz from 0 to +22 dBm, each step holding its gain within 0.01 dB across
+its window (the turn-on current), a DC sweep of a series switch's gate
 (the on fraction) and a control step (the gate time constants). It writes the cards as
 ``hplp_units.spice`` in its run folder. The fitted values from the same CI run are:
 

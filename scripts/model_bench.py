@@ -27,6 +27,7 @@ P_STEPS = (10.0, 13.0, 16.0, 19.0, 22.0)
 T_FIRST, T_REF, T_STEP = 10e-9, 30e-9, 80e-9
 SAMPLE = 1.0 / (F_RF * 32)
 WINDOW_CYCLES = 48
+DRIFT_LIMIT_DB = 0.01
 
 # settling of one unit after a control step each way, at a small tone
 T_UP, T_DOWN, T_END = 40e-9, 340e-9, 640e-9
@@ -109,6 +110,7 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.coils = coil_values()
+        self.drift = 0.0
 
     def head(self, title):
         return (f"* {title}\n.include {self.header}\n.include {self.netlist}\n"
@@ -296,6 +298,13 @@ end
                     fail(f"power{unit}_{state}.dat: {samples.size} samples in the window at {power} dBm")
                 amplitude = model_fit.tone_amplitude(samples, SAMPLE, F_RF)
                 gains.append(20 * math.log10(amplitude / (2 * emf(power))))
+
+                # Fail a step whose gain still moves, as the compression bench does.
+                drift = model_fit.window_drift_db(samples, SAMPLE, F_RF)
+                if abs(drift) > DRIFT_LIMIT_DB:
+                    fail(f"power{unit}_{state}.dat: gain moves {drift:.4f} dB across the window at "
+                         f"{power} dBm, more than {DRIFT_LIMIT_DB} dB")
+                self.drift = max(self.drift, abs(drift))
             sweeps[name] = {"emf": [emf(p) for p, _, _ in plan],
                             "compression": [g - gains[0] for g in gains]}
         return sweeps
@@ -331,7 +340,10 @@ wrdata gate{unit}.dat gate_s gate_p
         return taus
 
     def gate_sweep(self):
-        """Conductance of the hplp45 series pair against its gate voltage."""
+        """Conductance of the hplp45 series pair against its gate voltage.
+
+        The gates, body and ports are held by ideal sources, because this DC sweep reads the
+        switches alone, without the driver or the network."""
         deck = self.head("series switch conductance") + f"""
 vdd vdd 0 {{vdd}}
 vg g_lp 0 0
@@ -413,8 +425,10 @@ wrdata model_settle{unit}.dat vout
         name = f"transistor_tone_{word}_{power:g}"
         deck = self.head("RF path two-tone") + f"""
 vdd vdd 0 {{vdd}}
-vb45 b45 0 {int(word[1]) * self.vdd}
-vb90 b90 0 {int(word[0]) * self.vdd}
+vb45 b45s 0 {int(word[1]) * self.vdd}
+rb45 b45s b45 50
+vb90 b90s 0 {int(word[0]) * self.vdd}
+rb90 b90s b90 50
 xdut rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd 0 clasp_rf
 {rf_ends(two_tone_source(power), "rf_")}.option method=gear klu bypass=1
 .save v(rf_out_p) v(rf_out_n)
@@ -565,6 +579,7 @@ def main():
         print(f"iip3_{word}_dbm = {iip3[word]:.3f}")
     for name, value in sorted(figures.items()):
         print(f"{name} = {value:.4f}")
+    print(f"sweep_drift_db = {bench.drift:.4f}")
     print(f"iip3_worst_word = {int(worst_word, 2)}")
     print(f"phase_delta_deg = {phase_delta:.4f}")
     print(f"iip3_dbm = {worst_iip3:.3f}")

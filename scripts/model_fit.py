@@ -270,6 +270,17 @@ def tone_amplitude(samples, step, freq):
     return 2.0 / samples.size * abs(np.sum(samples * np.exp(-2j * math.pi * freq * times)))
 
 
+def window_drift_db(samples, step, freq):
+    """Change of a tone's amplitude from the first half of a window to the second, in dB."""
+    samples = np.asarray(samples, dtype=float)
+    half = samples.size // 2
+    first = tone_amplitude(samples[:half], step, freq)
+    second = tone_amplitude(samples[half:2 * half], step, freq)
+    if first <= 0.0 or second <= 0.0:
+        raise FitError("a half window holds no tone")
+    return 20 * math.log10(second / first)
+
+
 def dbm(amplitude, resistance):
     """Power in dBm of a sine of this peak amplitude across a resistance."""
     if amplitude <= 0.0:

@@ -62,6 +62,15 @@ class TwoTone(unittest.TestCase):
         samples = 0.37 * np.cos(2 * math.pi * 1e9 * times + 0.3) + 0.1
         self.assertAlmostEqual(model_fit.tone_amplitude(samples, step, 1e9), 0.37, places=9)
 
+    def test_window_drift_known(self):
+        print("two-tone: drift of a tone that grows by 1 dB across its window")
+        step = 1e-12
+        times = np.arange(4000) * step
+        envelope = np.where(times < 2e-9, 1.0, 10 ** (1 / 20))
+        samples = envelope * np.sin(2 * math.pi * 1e9 * times)
+        self.assertAlmostEqual(model_fit.window_drift_db(samples, step, 1e9), 1.0, places=6)
+        self.assertAlmostEqual(model_fit.window_drift_db(samples[::-1], step, 1e9), -1.0, places=6)
+
     def test_garbled_inputs_fail(self):
         print("two-tone: missing, garbled and partial inputs fail")
         with self.assertRaises(model_fit.FitError):
@@ -72,6 +81,8 @@ class TwoTone(unittest.TestCase):
             model_fit.tone_amplitude([], 1e-12, 1e9)
         with self.assertRaises(model_fit.FitError):
             model_fit.iip3_dbm(0.0, [1.0], [1e-3], 100.0)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.window_drift_db(np.zeros(4000), 1e-12, 1e9)
         with self.assertRaises(model_fit.FitError):
             model_fit.iip3_dbm(0.0, [1.0, 1.0], [0.0, 1e-3], 100.0)
 
