@@ -21,10 +21,11 @@ of four lines. The nine long runs took 1,815 s of ngspice CPU. The ``model`` ben
 of wall time at tt, ss_cold and ff_hot (its folder's first and last file), on one core, fits included.
 The stock flow took 62 s and the logic bench about a second. The whole of ``.ci/run`` took 11 min 2 s of
 wall time and 43.7 CPU-minutes of user time (``time``), with the flow, extraction, DRC, LVS and the
-four planted faults included, against the 60 CPU-minute budget for simulation alone. A second
-clean-clone run, after the model decks were factored into shared pieces, gave the same figures in
-10 min 48 s and 43.2 CPU-minutes, with wake 259 to 267 s, function 306 to 311 s and compression 40 to
-42 s.
+four planted faults included, against the 60 CPU-minute budget for simulation alone. Two later
+clean-clone runs gave the same figures. After the model decks were factored into shared pieces, the
+run took 10 min 48 s and 43.2 CPU-minutes, with wake 259 to 267 s, function 306 to 311 s and
+compression 40 to 42 s. After the settling check on the model's power steps, it took 11 min 8 s and
+45.7 CPU-minutes, with wake 271 to 287 s, function 318 to 337 s and compression 42 to 44 s.
 
 Two clean-clone runs of the commit before the model, logic and flow benches, on the same machine,
 gave the same transistor figures to every printed digit. The first took 6 min 54 s and 30.8
