@@ -24,11 +24,11 @@ test: sequencer flow layout extract model unit-tests sign-off
 
 sequencer: $(SEQUENCER)
 
-build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
-	yosys -q -c scripts/synth_sequencer.tcl
+build/sequencer/sequencer.v: rtl/sequencer.sv flow/synth_sequencer.tcl
+	yosys -q -c flow/synth_sequencer.tcl
 
-$(SEQUENCER): build/sequencer/sequencer.v scripts/spice_netlist.tcl
-	tclsh scripts/spice_netlist.tcl
+$(SEQUENCER): build/sequencer/sequencer.v flow/spice_netlist.tcl
+	tclsh flow/spice_netlist.tcl
 
 # sequencer through the stock OpenROAD flow into build/flow, with its routed netlist as a subcircuit
 flow:
@@ -60,22 +60,22 @@ layout:
 extract: layout
 	@for cell in hplp45 hplp90; do \
 	  signoff extract signoff/$$cell.toml $$cell -D own_netlist= || exit 1; \
-	  tclsh scripts/own_extraction.tcl build/extracted/$$cell.spice build/extracted/own/$$cell.spice || exit 1; \
+	  tclsh layout/own_extraction.tcl build/extracted/$$cell.spice build/extracted/own/$$cell.spice || exit 1; \
 	done
 
 # network values with each state's node capacitances (design script, not in CI)
 sizing: extract
-	python3 scripts/size_network.py --extracted
+	python3 circuits/size_network.py --extracted
 
 # datasheet plots from the last sign-off and records runs (needs matplotlib) and pictures of the drawn cores
 plots:
-	python3 scripts/plot_curves.py build/signoff/clasp_beam_shifter/spec build/signoff/clasp_beam_shifter/spec/model build/records
-	klayout -zz -r scripts/plot_layout.py -rd cells="hplp45 hplp90"
+	python3 doc/plot_curves.py build/signoff/clasp_beam_shifter/spec build/signoff/clasp_beam_shifter/spec/model build/records
+	klayout -zz -r layout/plot_layout.py -rd cells="hplp45 hplp90"
 
 # compression, AM-PM and IM3 over input power from the model fitted at tt (long, not in CI)
 records: $(SEQUENCER) extract
 	signoff sim $(CONFIG) model --corner tt
-	python3 scripts/model_records.py build/signoff/clasp_beam_shifter.sim.model/spec/model/tt
+	python3 model/model_records.py build/signoff/clasp_beam_shifter.sim.model/spec/model/tt
 
 # sparam and wake at the crossings of the specification's ranges (once, not in CI)
 crossings: $(SEQUENCER)

@@ -5,7 +5,7 @@ Each long deck prints ngspice's own analysis time (``rusage time``) into its log
 read from the logs of ``bash .ci/run`` on a clean clone of main, 2026-12-23, with an empty HOME
 (``build/signoff/clasp_beam_shifter/spec/BENCH/CORNER/run.log``), the run that gives the figures of the
 datasheet. Both cores were drawn and extracted, with the fingers of each switch joined into one device
-(``scripts/own_extraction.tcl``). Every deck ran on one core with ``num_threads=1``, the corners side by
+(``layout/own_extraction.tcl``). Every deck ran on one core with ``num_threads=1``, the corners side by
 side on an 8-core machine.
 
 ============ ============ ============ ============ ==========
@@ -42,7 +42,7 @@ With one device per finger (72 a core) the wake transient took 397 s at tt in a 
 242 s with the fingers joined. Function, which runs about a fifth longer than wake, was not run with
 one device per finger.
 
-The transients simulate the sequencer as synthesised by ``scripts/synth_sequencer.tcl``, not the routed
+The transients simulate the sequencer as synthesised by ``flow/synth_sequencer.tcl``, not the routed
 netlist of the stock flow. The routed netlist has 504 transistors against 432, from six clock-tree
 buffers, three hold buffers and a slightly different mapping. In one ``wake`` run at tt it took 300 s
 against 241 to 270 s for the synthesised netlist on the same machine, with the same wake-up of

@@ -65,7 +65,7 @@ First review
      - No figure unless the final phase is 135 +/- 5 deg from the reference, and the reference held
        through the synchroniser and SETTLE_CYCLES. The final phase is taken in the last 20 ns, more than
        1 us after the switches moved.
-     - ``scripts/wake_post.tcl`` and its refusal cases in ``tests/wake_post.test``. The ``logic`` bench
+     - ``benches/wake_post.tcl`` and its refusal cases in ``tests/wake_post.test``. The ``logic`` bench
        checks the hold on every wake-up, and the planted fault ``dropped_reference_hold``, which applies
        the word before SETTLE_CYCLES have passed, fails it.
    * - R7
@@ -155,7 +155,7 @@ sections on layout, the model, the logic flow and CPU were then reviewed as the 
      - The kit's diodes stay, because they carry the reverse bias (at 1.8 V the pw2dn junction has 0.62
        of its zero-bias capacitance and the ps2dn junction 0.48) and the capacitor corners. The netlist
        that every run simulates is Magic's extraction with its well junction capacitors taken out by
-       ``scripts/own_extraction.tcl`` (620 fF a core, about a quarter of Magic's capacitance), given
+       ``layout/own_extraction.tcl`` (620 fF a core, about a quarter of Magic's capacitance), given
        through the ``extracted`` key.
      - One ``sparam`` run at tt with each choice, fingers one device each: kit diodes 1.468 dB,
        0.315 deg, 22.03 dB; Magic's capacitors alone 1.450 dB, 1.378 deg, 20.55 dB.
@@ -182,7 +182,7 @@ sections on layout, the model, the logic flow and CPU were then reviewed as the 
    * - F6
      - The worst-of picks of ``sparam`` and ``mismatch`` were ngspice control code with no test.
      - low
-     - The decks write their data, and ``scripts/sparam_post.tcl`` and ``scripts/mismatch_post.tcl``
+     - The decks write their data, and ``benches/sparam_post.tcl`` and ``benches/mismatch_post.tcl``
        compute the figures. The tt figures were unchanged to six digits.
      - ``tests/sparam_post.test`` and ``tests/mismatch_post.test``: known answers, lag sign and wrap,
        the worst first and last in word, port and frequency order, missing and garbled input.

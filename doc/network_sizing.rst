@@ -7,7 +7,7 @@ junction and well capacitance on every x, T and y node is part of the design and
 How the values are found
 ------------------------
 
-``make sizing`` extracts both drawn cores (``make extract``) and runs ``scripts/size_network.py`` on
+``make sizing`` extracts both drawn cores (``make extract``) and runs ``circuits/size_network.py`` on
 the netlists that every bench simulates, so the junction areas, the wiring and the MIM bottom plates are
 those of the layout. It takes each core, removes its MIM capacitors, brings its T nodes out, and
 extracts the differential four-port (x_in, T, x_out, y) of the remaining switch network at tt with

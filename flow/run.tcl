@@ -3,7 +3,7 @@
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
-source [file join $root scripts measure.tcl]
+source [file join $root benches measure.tcl]
 source [file join $flow_dir report.tcl]
 source [file join $flow_dir netlist.tcl]
 

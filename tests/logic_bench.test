@@ -7,7 +7,7 @@ configure -verbose {body pass error} {*}$argv
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
-source [file join $root scripts logic_summary.tcl]
+source [file join $root benches logic logic_summary.tcl]
 
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] logic_bench_tests_[pid]]
 file delete -force $scratch
@@ -33,7 +33,7 @@ proc run_bench {name args} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec [info nameofexecutable] [file join $::root scripts logic_bench.tcl] \
+    set status [catch {exec [info nameofexecutable] [file join $::root benches logic logic_bench.tcl] \
         {*}$args > $folder/stdout.txt 2> $folder/stderr.txt} message]
     unset ::env(SIGNOFF_DIR)
     set result [dict create status $status]

@@ -6,7 +6,7 @@ configure -verbose {body pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here cases waveforms.tcl]
-source [file join $here .. scripts measure.tcl]
+source [file join $here .. benches measure.tcl]
 
 set f_rf 2.44e9
 set period [expr {1.0 / $f_rf}]

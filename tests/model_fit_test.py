@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import model_fit  # noqa: E402
 
 FREQS = np.linspace(2.40e9, 2.48e9, 9)

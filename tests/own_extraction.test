@@ -5,7 +5,7 @@ namespace import tcltest::*
 configure -verbose {body pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts own_extraction.tcl]
+source [file join $here .. layout own_extraction.tcl]
 source [file join $here cases waveforms.tcl]
 set folder [waveforms::folder own_extraction]
 

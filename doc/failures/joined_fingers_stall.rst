@@ -13,7 +13,7 @@ Cause
   through. It was seen only with the extracted capacitors in the netlist.
 
 Fix
-  ``scripts/own_extraction.tcl`` writes each joined switch as one finger of the drawn width with
+  ``layout/own_extraction.tcl`` writes each joined switch as one finger of the drawn width with
   ``m`` (and the kit's ``mult``) set to the finger count, and the mean areas and perimeters of its
   fingers. That is the form LVS accepts for parallel fingers. It ran ``wake`` through, and ``sparam`` at
   tt gave 1.4674 dB, 0.3144 deg and 22.029 dB against 1.4676 dB, 0.3146 deg and 22.029 dB with one

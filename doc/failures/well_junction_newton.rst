@@ -17,7 +17,7 @@ Cause
   Taking these 16 diodes out brought 60 ns of the same word from 31,000 to 9,200 iterations.
 
 Fix
-  Every bench, and the extraction in ``scripts/size_network.py``, sets rs of those diode models to zero
+  Every bench, and the extraction in ``circuits/size_network.py``, sets rs of those diode models to zero
   with ``altermod`` before each analysis. Their junction capacitance, leakage and breakdown are
   unchanged, and a few pico-ohms in series with a reverse-biased junction has no effect on the circuit.
   The same 60 ns then took 9,200 iterations with the junctions in.

@@ -93,7 +93,7 @@ proc waveforms::run {script args} {
     variable root
     file mkdir $base
     set errors [file join $base stderr.txt]
-    set channel [open |[list [info nameofexecutable] [file join $root scripts $script] {*}$args 2> $errors] r]
+    set channel [open |[list [info nameofexecutable] [file join $root benches $script] {*}$args 2> $errors] r]
     set output [read $channel]
     set status 0
     try {

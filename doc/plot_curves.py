@@ -207,7 +207,7 @@ def phase_and_loss(signoff, plots):
     corner_legends(figure, CORNERS, labels)
     figure.suptitle("Phase error against 45 deg steps and insertion loss, extracted cores", fontsize=10)
     save(figure, "phase_and_loss.png",
-         "scripts/plot_curves.py from the sign-off runs of benches/sparam.sp at tt, ss_cold and ff_hot, extracted cores", plots, top=0.9)
+         "doc/plot_curves.py from the sign-off runs of benches/sparam.sp at tt, ss_cold and ff_hot, extracted cores", plots, top=0.9)
 
 
 def return_loss(signoff, plots):
@@ -232,7 +232,7 @@ def return_loss(signoff, plots):
     corner_legends(figure, CORNERS, labels)
     figure.suptitle("Return loss at 100 ohm differential, extracted cores", fontsize=10)
     save(figure, "return_loss.png",
-         "scripts/plot_curves.py from the sign-off runs of benches/sparam.sp at tt, ss_cold and ff_hot, extracted cores", plots, top=0.9)
+         "doc/plot_curves.py from the sign-off runs of benches/sparam.sp at tt, ss_cold and ff_hot, extracted cores", plots, top=0.9)
 
 
 def compression(signoff, plots):
@@ -273,7 +273,7 @@ def compression(signoff, plots):
     typical_axis.set_title("Every word at tt", fontsize=9)
     figure.suptitle("Compression at 2.44 GHz against the 0 dBm gain, extracted cores", fontsize=10)
     save(figure, "compression.png",
-         "scripts/plot_curves.py from the sign-off runs of benches/compression.sp at tt, ss_cold and ff_hot, extracted cores", plots)
+         "doc/plot_curves.py from the sign-off runs of benches/compression.sp at tt, ss_cold and ff_hot, extracted cores", plots)
 
 
 def model_phase(model, plots):
@@ -310,7 +310,7 @@ def model_phase(model, plots):
     corner_legends(figure, present, {corner: corner for corner in present})
     figure.suptitle("Insertion phase of the Verilog-A model against the transistors", fontsize=10)
     save(figure, "model_phase.png",
-         f"scripts/plot_curves.py from scripts/model_bench.py runs at {', '.join(present)}, "
+         f"doc/plot_curves.py from model/model_bench.py runs at {', '.join(present)}, "
          "Verilog-A model and extracted cores", plots, top=0.9)
 
 
@@ -354,7 +354,7 @@ def model_linearity(folder, plots):
     squeeze.legend(fontsize=7, loc="lower left")
     figure.suptitle("Single-tone and two-tone linearity of the Verilog-A model at 2.44 GHz", fontsize=10)
     save(figure, "model_linearity.png",
-         "scripts/plot_curves.py from the records of scripts/model_records.py, Verilog-A model (lines) and extracted cores (squares)", plots)
+         "doc/plot_curves.py from the records of model/model_records.py, Verilog-A model (lines) and extracted cores (squares)", plots)
 
 
 def wake_phase(signoff, plots):
@@ -367,7 +367,7 @@ def wake_phase(signoff, plots):
     axis.set_xlabel("time (us), en rises at 0.0725 us")
     axis.set_ylabel("insertion phase (deg)")
     axis.set_title("Wake-up with word 11, tt, extracted cores")
-    save(figure, "wake_phase.png", "scripts/plot_curves.py from the sign-off run of benches/wake.sp at tt, extracted cores", plots)
+    save(figure, "wake_phase.png", "doc/plot_curves.py from the sign-off run of benches/wake.sp at tt, extracted cores", plots)
 
 
 def main():

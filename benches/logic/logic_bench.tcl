@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Sequencer logic bench and reset test
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts logic_summary.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join [file dirname [file normalize [info script]]] logic_summary.tcl]
 
 proc stop {message} {
     puts stderr "logic_bench: FAIL: $message"
@@ -15,7 +15,7 @@ proc progress {message} {
 
 # Read the gate-level netlist argument
 if {[llength $argv] > 1} {
-    stop "usage: tclsh scripts/logic_bench.tcl ?NETLIST?"
+    stop "usage: tclsh benches/logic/logic_bench.tcl ?NETLIST?"
 }
 set netlist [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "build/sequencer/sequencer.v"}]]
 

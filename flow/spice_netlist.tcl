@@ -365,7 +365,7 @@ foreach entry [dict get $module instances] {
 # Write the subcircuit
 file mkdir [file dirname $spice_path]
 set handle [open $spice_path w]
-puts $handle "* $params(top), generated from [file tail $verilog_path] by scripts/spice_netlist.tcl"
+puts $handle "* $params(top), generated from [file tail $verilog_path] by flow/spice_netlist.tcl"
 puts $handle "* kit cells are not defined here and must be supplied by the caller"
 puts $handle ""
 puts $handle ".subckt $params(top) [join $port_nodes] vdd vss"

@@ -1,6 +1,6 @@
 # Layout pictures of the drawn cores
 #
-# Run as: klayout -zz -r scripts/plot_layout.py -rd cells="hplp45 hplp90"
+# Run as: klayout -zz -r layout/plot_layout.py -rd cells="hplp45 hplp90"
 
 import os
 

@@ -548,7 +548,7 @@ def main():
     # write the fitted cards for use in other decks
     cards = bench.folder / "hplp_units.spice"
     cards.write_text(f"* HP/LP unit model cards fitted at {os.environ.get('SIGNOFF_CORNER', '?')} "
-                     f"by scripts/model_bench.py\n" + bench.model_cards(parameters) + "\n")
+                     f"by model/model_bench.py\n" + bench.model_cards(parameters) + "\n")
 
     # compare the model cascade with the transistors
     transistors = bench.cascade_sparameters()

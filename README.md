@@ -133,14 +133,13 @@ the transistors, are in the datasheet (Behavioural model).
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `bias_driver`, `coils` and the top level |
+| `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `bias_driver`, `coils` and the top level, and `size_network.py`, which solves the network values |
 | `rtl/` | `sequencer.sv` |
-| `model/` | `hplp_unit.va`, the Verilog-A model of one unit |
-| `layout/` | `cores.tcl`, the Magic script that draws `hplp45` and `hplp90` from the kit's device generators |
-| `flow/` | The script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
-| `benches/` | ngspice decks: `sparam`, `compression`, `wake`, `function`, `mismatch`, and `unit_hplp45`, `unit_hplp90` for the cores alone; `logic/`, the sequencer's Icarus benches |
+| `model/` | `hplp_unit.va`, the Verilog-A model of one unit, with its bench, fit and long records |
+| `layout/` | `cores.tcl`, the Magic script that draws `hplp45` and `hplp90` from the kit's device generators, the extracted netlist filter and the layout pictures |
+| `flow/` | The script, configuration and constraints that take the sequencer through the stock OpenROAD flow, with its report reader and netlist tools |
+| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, and `unit_hplp45`, `unit_hplp90` for the cores alone; `logic/`, the sequencer's Icarus benches and their runner |
 | `crossings/` | The crossing corners and the script that runs and tabulates them |
-| `scripts/` | Sequencer synthesis and SPICE conversion, the extracted netlist filter, measurement scripts, the model bench and fit, the logic bench runner, network sizing, plots |
 | `signoff/` | The sign-off configurations (the macro, and each drawn core), the locked limits and corners, and `pending` |
 | `tests/` | Unit tests of the measurement code, the fits, the report readers and the netlist filters, and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review, network sizing, crossings, CPU time and notes on design failures |
+| `doc/` | Datasheet, design review, network sizing, crossings, CPU time, notes on design failures, and the plot script |
