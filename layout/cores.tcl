@@ -1,6 +1,7 @@
-# Switch cores hplp45 and hplp90
+# Switch cores hplp45 and hplp90, and the bias driver
 
 set cells {hplp45 hplp90}
+set driver bias_driver
 set out_dir build/layout
 
 # Kit generator geometry
@@ -19,6 +20,17 @@ set well_margin 1.2
 set track_pitch 0.8
 set mim_gap 1.5
 set pad_width 8.0
+
+# Kit generator geometry of a one-finger device, from its centre
+set strip_offset 0.22
+set gate_head {nfet 0.275 pfet 0.32}
+set ring_offset 0.79
+
+# Drawing rules of the driver
+set column_pitch 3.6
+set leg 1.3
+set stage_gap 1.6
+set rail_width 0.5
 
 # Read the instance lines of a subcircuit
 proc read_devices {path} {
@@ -460,6 +472,142 @@ proc draw_cell {cell} {
     puts "$cell: wrote $out_dir/$cell.gds"
 }
 
+# Draw a straight wire of one net between two points, its ends carried out by half its width
+proc wire {net layer x1 y1 x2 y2 {width 0.3}} {
+    if {$x1 != $x2 && $y1 != $y2} {
+        error "wire of $net on $layer from ($x1, $y1) to ($x2, $y2) is not straight"
+    }
+    set half [expr {$width / 2.0}]
+    draw $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Draw a via1 with its metal1 carried on in y and its metal2 in x, as via.5a and m2.5 ask
+proc via1 {x y} {
+    draw metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Place a generated cell with its centre at x and its bottom at y
+proc place_centred {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    place $name [expr {$x - ($x2 - $x1) / 400.0}] $y
+}
+
+proc draw_driver {cell} {
+    global strip_offset gate_head ring_offset column_pitch leg stage_gap rail_width out_dir side
+    set side 1
+    set devices [read_devices circuits/$cell.spice]
+    load $cell
+
+    # Stages by output, each with the net that its gates take, in the order of the cores' control pins
+    set inputs {body vdd g_hp g_lp g_lp bit}
+    set stages {}
+    foreach {output input} $inputs {
+        set stage [dict create output $output input $input]
+        foreach kind {nfet pfet} {
+            set found [lmap device $devices {
+                expr {[string match *_${kind}_* [dict get $device model]] && [lindex [dict get $device nodes] 0] eq $output ? $device : [continue]}
+            }]
+            if {[llength $found] != 1} {error "$cell: expected one $kind driving $output, found [llength $found]"}
+            set device [lindex $found 0]
+            lassign [dict get $device nodes] drain gate source body
+            if {$gate ne $input} {error "$cell: [dict get $device name] takes $gate, expected $input"}
+            if {[dict get $device l] != 0.15 || ([dict exists $device nf] && [dict get $device nf] != 1)} {
+                error "$cell: [dict get $device name] must be one finger at l = 0.15"
+            }
+            dict set stage $kind $device
+        }
+        lappend stages $stage
+    }
+
+    # Column centres, with the g_hp and g_lp outputs one pitch apart about x = 0
+    set centres [lmap offset {-1.5 -0.5 0.5} {expr {$offset * $column_pitch - $leg}}]
+    set y_vss 0.6
+    set y_nfet [expr {$y_vss + $rail_width / 2 + 0.75}]
+
+    # Devices, nfet below and pfet above
+    set columns {}
+    set pfet_top 0
+    foreach stage $stages cx $centres {
+        set nfet [dict get $stage nfet]
+        set pfet [dict get $stage pfet]
+        generate sky130_fd_pr__nfet_01v8 [dict get $nfet name] w [dict get $nfet w] l 0.15 nf 1
+        set nbox [place_centred [dict get $nfet name] $cx $y_nfet]
+        generate sky130_fd_pr__pfet_01v8 [dict get $pfet name] w [dict get $pfet w] l 0.15 nf 1
+        set pbox [place_centred [dict get $pfet name] $cx [expr {[lindex $nbox 3] + $stage_gap}]]
+        set pfet_top [expr {max($pfet_top, [lindex $pbox 3])}]
+        lappend columns [dict merge $stage [dict create cx $cx nbox $nbox pbox $pbox \
+            yn [expr {([lindex $nbox 1] + [lindex $nbox 3]) / 2}] yp [expr {([lindex $pbox 1] + [lindex $pbox 3]) / 2}]]]
+    }
+    set y_vdd [expr {$pfet_top + 0.5 + $rail_width / 2}]
+    set y_top [expr {$y_vdd + $rail_width / 2 + 1.0}]
+    set y_low [expr {[lindex [dict get [lindex $columns 0] nbox] 3] + 0.5}]
+    set y_high [expr {$y_low + 0.6}]
+
+    foreach column $columns {
+        dict with column {}
+        set wn [dict get $nfet w]
+        set wp [dict get $pfet w]
+        set gate_n [expr {$wn / 2.0 + [dict get $gate_head nfet]}]
+        set gate_p [expr {$wp / 2.0 + [dict get $gate_head pfet]}]
+
+        # Gate bar from the nfet's top contact to the pfet's bottom one
+        # The bar's squared ends stop at the contacts' outer edges, 0.14 um from the channel strips.
+        # Each outer contact gets a short stub, because a contact alone is under the metal1 area rule.
+        wire $input metal1 $cx [expr {$yn + $gate_n + 0.03}] $cx [expr {$yp - $gate_p - 0.03}] 0.29
+        wire $input metal1 $cx [expr {$yn - $gate_n - 0.03}] $cx [expr {$yn - $gate_n - 0.2}] 0.29
+        wire $input metal1 $cx [expr {$yp + $gate_p + 0.03}] $cx [expr {$yp + $gate_p + 0.2}] 0.29
+
+        # Sources tied to their tap rings and out to the rails
+        foreach y [list $yn $yp] rail [list vss vdd] y_rail [list $y_vss $y_vdd] {
+            wire $rail metal1 [expr {$cx - $strip_offset - 0.08}] $y [expr {$cx - $leg}] $y
+            contact [expr {$cx - $ring_offset}] $y
+            wire $rail metal1 [expr {$cx - $leg}] $y [expr {$cx - $leg}] $y_rail
+        }
+
+        # Drains joined outside the rings and taken up to the top edge
+        set x_out [expr {$cx + $leg}]
+        wire $output metal1 [expr {$cx + $strip_offset + 0.08}] $yn $x_out $yn
+        wire $output metal1 [expr {$cx + $strip_offset + 0.08}] $yp $x_out $yp
+        wire $output metal1 $x_out $yn $x_out $yp
+        via1 $x_out $yp
+        wire $output metal2 $x_out $yp $x_out [expr {$y_top - 0.15}]
+        tag $output metal2 [expr {$x_out - 0.15}] [expr {$y_top - 0.4}] [expr {$x_out + 0.15}] $y_top
+        dict set outputs $output $x_out
+        dict set gates $input [list $cx [expr {([lindex $nbox 3] + [lindex $pbox 1]) / 2}] $yp]
+    }
+
+    # Body stage gates on vdd through its pfet's source leg
+    lassign [dict get $gates vdd] cx y yp
+    wire vdd metal1 $cx $y [expr {$cx - $leg}] $y
+    wire vdd metal1 [expr {$cx - $leg}] $y [expr {$cx - $leg}] $yp
+
+    # g_lp into the g_hp stage, and bit in from the bottom edge
+    set x_gate [lindex [dict get $gates g_lp] 0]
+    via1 [dict get $outputs g_lp] $y_high
+    via1 $x_gate $y_high
+    wire g_lp metal2 $x_gate $y_high [dict get $outputs g_lp] $y_high
+    set x_bit [lindex [dict get $gates bit] 0]
+    via1 $x_bit $y_low
+    wire bit metal2 $x_bit 0.15 $x_bit $y_low
+    tag bit metal2 [expr {$x_bit - 0.15}] 0 [expr {$x_bit + 0.15}] 0.4
+
+    # Rails across the cell
+    set x_left [expr {[lindex $centres 0] - $leg - 0.6}]
+    set x_right [expr {[lindex $centres end] + $leg + 0.6}]
+    foreach net {vss vdd} y [list $y_vss $y_vdd] {
+        wire $net metal1 $x_left $y $x_right $y $rail_width
+        tag $net metal1 $x_left [expr {$y - 0.1}] [expr {$x_left + 0.4}] [expr {$y + 0.1}]
+    }
+
+    gds write $out_dir/$cell.gds
+    puts "$cell: [llength $columns] stages, wrote $out_dir/$cell.gds"
+}
+
 # Magic exits with status 0 after a script error, so the error is turned into an exit status for make.
 snap internal
 file mkdir $out_dir
@@ -468,5 +616,9 @@ foreach cell $cells {
         puts stderr "cores.tcl: $message"
         exit 1
     }
+}
+if {[catch {draw_driver $driver} message]} {
+    puts stderr "cores.tcl: $message"
+    exit 1
 }
 quit -noprompt
