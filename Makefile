@@ -52,16 +52,19 @@ sign-off: $(SEQUENCER)
 	  signoff run $$config || exit 1; \
 	done
 
-# switch cores from the kit's device generators
+# switch cores and bias driver from the kit's device generators, then the RF block from them
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cores.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/macro.tcl </dev/null
 
-# extracted cores, each well junction counted once
+# extracted cores, each well junction counted once, and the RF block's netlist for the kit-diode run
 extract: layout
 	@for cell in hplp45 hplp90; do \
 	  signoff extract signoff/$$cell.toml $$cell -D own_netlist= || exit 1; \
 	  tclsh layout/own_extraction.tcl build/extracted/$$cell.spice build/extracted/own/$$cell.spice || exit 1; \
 	done
+	signoff extract signoff/rf_block.toml rf_block
+	tclsh layout/own_extraction.tcl build/extracted/rf_block.spice build/extracted/own/rf_block.spice
 
 # network values with each state's node capacitances (design script, not in CI)
 sizing: extract

@@ -1,6 +1,7 @@
 * clasp-beam-shifter top level
 
 .include coils.spice
+.include rf_block.spice
 
 * coil values from make sizing
 .param ls45=0.581n lmid=2.706n ls90=1.385n lp45=7.673n lp90=4.521n
@@ -23,8 +24,9 @@ xjd_p vss dnw_p sky130_fd_pr__model__parasitic__diode_ps2dn area=1359.92 perim=1
 xjd_n vss dnw_n sky130_fd_pr__model__parasitic__diode_ps2dn area=1359.92 perim=150.12
 .ends core_wells
 
-* RF path: cores, coils, drivers and well junctions
-.subckt clasp_rf rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd vss
+* coils of the RF path, between the ports and the pins of rf_block
+.subckt rf_coils rf_in_p rf_in_n rf_out_p rf_out_n x1_p x1_n x2_p x2_n x3_p x3_n x4_p x4_n
++ y45_p y45_n y90_p y90_n vss
 
 * series coils
 xls45_p rf_in_p x1_p coil l={ls45}
@@ -37,16 +39,15 @@ xls90_n x4_n rf_out_n coil l={ls90}
 * shunt coils, centre tap on vss
 xlp45 y45_p vss y45_n coil_ct l={lp45}
 xlp90 y90_p vss y90_n coil_ct l={lp90}
+.ends rf_coils
 
-* cores
-xu45 x1_p x1_n x2_p x2_n y45_p y45_n g45_hp g45_lp body45 vdd vss
-+ pw45_1p pw45_2p pw45_3p pw45_4p pw45_1n pw45_2n pw45_3n pw45_4n dnw45_p dnw45_n hplp45
-xu90 x3_p x3_n x4_p x4_n y90_p y90_n g90_hp g90_lp body90 vdd vss
-+ pw90_1p pw90_2p pw90_3p pw90_4p pw90_1n pw90_2n pw90_3n pw90_4n dnw90_p dnw90_n hplp90
-
-* drivers
-xd45 b45 g45_hp g45_lp body45 vdd vss bias_driver
-xd90 b90 g90_hp g90_lp body90 vdd vss bias_driver
+* RF path: the drawn block, its coils and well junctions
+.subckt clasp_rf rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd vss
+xcoils rf_in_p rf_in_n rf_out_p rf_out_n x1_p x1_n x2_p x2_n x3_p x3_n x4_p x4_n
++ y45_p y45_n y90_p y90_n vss rf_coils
+xblock x1_p x1_n x2_p x2_n x3_p x3_n x4_p x4_n y45_p y45_n y90_p y90_n b45 b90 vdd vss
++ pw45_1p pw45_2p pw45_3p pw45_4p pw45_1n pw45_2n pw45_3n pw45_4n dnw45_p dnw45_n
++ pw90_1p pw90_2p pw90_3p pw90_4p pw90_1n pw90_2n pw90_3n pw90_4n dnw90_p dnw90_n rf_block
 
 * well junctions of each core
 xw45 pw45_1p pw45_2p pw45_3p pw45_4p pw45_1n pw45_2n pw45_3n pw45_4n dnw45_p dnw45_n vss core_wells

@@ -8,12 +8,13 @@
 # one device per finger took the whole-circuit transients near their CPU budget. The same device
 # written with nf and summed areas stalled the wake transient at a clock edge.
 
+# Well nets as a core names them (pw1_p, dnw_p) and as rf_block does (pw45_1p, dnw45_p)
 proc well_net {name} {
-    regexp {^pw[1-4]_[pn]$} $name
+    regexp {^pw(?:[1-4]_|\d+_[1-4])[pn]$} $name
 }
 
 proc deep_well_net {name} {
-    regexp {^dnw_[pn]$} $name
+    regexp {^dnw\d*_[pn]$} $name
 }
 
 proc substrate_net {name} {

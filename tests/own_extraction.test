@@ -85,6 +85,18 @@ test missing_size_fails {a transistor without its areas is refused} -body {
     filter [netlist sizeless [string map {"ad=1 pd=10 " ""} $two_fingers]] [file join $folder sizeless_out.spice]
 } -returnCodes error -match glob -result {*no ad*}
 
+test drops_block_junctions {the well nets of rf_block, named by their core, go the same way} -body {
+    set body {X0 x1_p g t pw45_1p sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=3 ps=30 w=40 l=0.15
+C0 pw45_1p dnw45_p 40f
+C1 dnw90_n vss 1.5e-13
+C2 pw90_4n dnw90_n 2e-14
+C3 x1_p dnw45_p 1e-15
+C4 pw45_1p vss 3e-15}
+    filter [netlist block $body] [file join $folder block_out.spice]
+    set text [read_back [file join $folder block_out.spice]]
+    lmap name {C0 C1 C2 C3 C4} {regexp -line "^$name " $text}
+} -result {0 0 0 1 1}
+
 test missing_file_fails {a missing netlist is an error} -body {
     filter [file join $folder absent.spice] [file join $folder absent_out.spice]
 } -returnCodes error -match glob -result {*absent.spice*}
