@@ -215,3 +215,51 @@ sections on layout, the model, the logic flow and CPU were then reviewed as the 
        prints the 2 deg settling time after a control step each way, for the model and for the
        transistors (``doc/datasheet.rst``, Behavioural model). The ``logic`` bench's plant settles in
        42 ns, from ``function`` at ff_hot on the extracted cores.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro and the plan for drawing the whole of it were reviewed as the plan was. The rows
+below are those that the drawn RF block and bias driver answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - With b45 and b90 inside a flat macro, an ``.sp`` deck has word 00 alone, so a band-wide RMS
+       row on the drawn macro can't be measured.
+     - high
+     - The RF part is drawn as ``rf_block``, with b45 and b90 as pins, and judged by an ``.sp`` deck on
+       its extraction.
+     - The ``rf_sparam`` row of ``signoff/rf_block.toml`` at every corner (``doc/rf_block.rst``).
+   * - M2
+     - A drawn cell whose schematic holds the kit's well diodes fails LVS, since the layout has no
+       device for them.
+     - high
+     - ``circuits/rf_block.spice`` holds no diode, and every p-well and deep n-well of the cores is one
+       of its ports. ``clasp_rf`` places ``core_wells`` on them one level up. In the block's own run
+       Magic's capacitors count each junction once.
+     - LVS of ``rf_block``. One tt run with each choice: Magic's capacitors 1.481 deg, the kit's
+       diodes 0.427 deg (``doc/rf_block.rst``, Well junctions).
+   * - M3
+     - Supply straps over the whole macro would short the cores' metal4 plate buses and add about
+       17 fF a crossing inside a core.
+     - high
+     - The straps are metal3 in the control band below the cores, and none crosses a core. The cores
+       join vdd and vss at their control edge, and only the metal5 pin stubs lie between the coil pins
+       and the cores.
+     - DRC and LVS of ``rf_block``. The block's wiring adds 0.21 to 0.23 fF to each RF pin, from its
+       extraction.
+   * - M7
+     - The bias drivers are netlists, so every whole-circuit row is met on the schematic.
+     - medium
+     - ``bias_driver`` is drawn by the cores' script, has its own configuration, and the models
+       configuration gives it its layout.
+     - LVS of ``bias_driver`` and its ``output_edge`` row at every corner. ``sparam`` and ``wake`` at
+       tt on the drawn driver (``doc/rf_block.rst``).

@@ -60,6 +60,10 @@ caught), and `signoff/hplp45.toml` and `signoff/hplp90.toml` (DRC zero, LVS matc
 corner, the planted layout fault `body_tap_open` caught). `signoff/pending` holds no row. The crossings
 of the specification's ranges are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
 
+Since that run the bias driver and the RF block (both cores and both drivers) have been drawn, each with
+its own configuration, `signoff/bias_driver.toml` and `signoff/rf_block.toml`, and the whole-circuit
+benches simulate the drawn driver. Their rows, figures and layout are in `doc/rf_block.rst`.
+
 ![Relative phase error and insertion loss over the band at three corners](doc/plots/phase_and_loss.png)
 
 ![Insertion phase through wake-up with word 11 at tt](doc/plots/wake_phase.png)
@@ -77,7 +81,7 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 |---|---|
 | `make` | Synthesises the sequencer, draws and extracts both cores, and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
 | `make test` | What CI runs: builds from source, routes the sequencer, draws and extracts the cores, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout`, `make extract` | Draws both cores into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
+| `make layout`, `make extract` | Draws both cores, the bias driver and the RF block into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
 | `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow/`, with the routed netlist as a subcircuit in `build/flow/sequencer.spice` |
 | `make model` | Compiles the unit model into `build/model/hplp_unit.osdi` |
 | `make records` | Fits the model at tt and writes compression, AM-PM and IIP3 over input power into `build/records/`, with two transistor two-tone runs for comparison (about 15 minutes) |
@@ -133,13 +137,13 @@ the transistors, are in the datasheet (Behavioural model).
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `bias_driver`, `coils` and the top level, and `size_network.py`, which solves the network values |
+| `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `bias_driver`, `rf_block`, `coils` and the top level, and `size_network.py`, which solves the network values |
 | `rtl/` | `sequencer.sv` |
 | `model/` | `hplp_unit.va`, the Verilog-A model of one unit, with its bench, fit and long records |
-| `layout/` | `cores.tcl`, the Magic script that draws `hplp45` and `hplp90` from the kit's device generators, the extracted netlist filter and the layout pictures |
+| `layout/` | `cores.tcl`, the Magic script that draws `hplp45`, `hplp90` and `bias_driver` from the kit's device generators, `macro.tcl`, which places them in `rf_block`, the extracted netlist filter and the layout pictures |
 | `flow/` | The script, configuration and constraints that take the sequencer through the stock OpenROAD flow, with its report reader and netlist tools |
-| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, and `unit_hplp45`, `unit_hplp90` for the cores alone; `logic/`, the sequencer's Icarus benches and their runner |
+| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `driver_edge` for the bias driver and `rf_block_sparam` for the RF block; `logic/`, the sequencer's Icarus benches and their runner |
 | `crossings/` | The crossing corners and the script that runs and tabulates them |
-| `signoff/` | The sign-off configurations (the macro, and each drawn core), the locked limits and corners, and `pending` |
+| `signoff/` | The sign-off configurations (the macro, and each drawn core, driver and block), the locked limits and corners, and `pending` |
 | `tests/` | Unit tests of the measurement code, the fits, the report readers and the netlist filters, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, network sizing, crossings, CPU time, notes on design failures, and the plot script |
