@@ -3,6 +3,8 @@
 .include ../circuits/clasp_beam_shifter.spice
 
 .param vdd=1.8 bit45=0 bit90=0
+.param tran_step=20p
+.csparam tran_step={tran_step}
 
 * step plan
 * A reference step at 0 dBm, where the gain is linear, is followed by steps across the knee near +15 dBm.
@@ -64,7 +66,7 @@ set wr_vecnames
 
 * hand the step plan to the post script
 let r_load = 100
-print f_rf r_load p_ref_dbm p_start_dbm p_step_db n_steps t_first t_ref t_step t_window
+print f_rf r_load p_ref_dbm p_start_dbm p_step_db n_steps t_first t_ref t_step t_window tran_step
 
 * run one transient per word, word = bit90 bit45
 * The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
@@ -78,7 +80,7 @@ foreach bit90 0 1
     foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
       altermod xdut.$junction:diodeint rs=0
     end
-    tran 20p $&t_stop 0 20p
+    tran $&tran_step $&t_stop 0 $&tran_step
     let vout = v(rf_out_p) - v(rf_out_n)
     wrdata compression_{$bit90}{$bit45}.dat vout
     rusage time

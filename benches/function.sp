@@ -5,6 +5,8 @@
 .param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n
 .param t_word1=1156.25n t_word2=1593.75n t_word3=2031.25n t_end=2.5u
 .param a_side=0.1414
+.param tran_step=20p
+.csparam tran_step={tran_step}
 
 * supply through 0.1 ohm
 * The rail's own resistance is kept, because an ideal source on vdd stalled Newton at clock
@@ -51,7 +53,8 @@ set wr_vecnames
 foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
   altermod xdut.xrf.$junction:diodeint rs=0
 end
-tran 20p 2.5u 0 20p
+print tran_step
+tran $&tran_step 2.5u 0 $&tran_step
 
 * hand the waveforms to the post script
 let vin = v(sp) - v(sn)
