@@ -8,7 +8,7 @@ CONFIG := signoff/clasp_beam_shifter.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/sequencer/sequencer.spice
 
-.PHONY: all test sequencer flow unit-tests sign-off sizing plots characterise crossings layout extract model records clean
+.PHONY: all test sequencer flow unit-tests sign-off sizing plots characterise crossings convergence layout extract model records clean
 
 # typical characterisation
 all: characterise
@@ -80,6 +80,10 @@ records: $(SEQUENCER) extract
 # sparam and wake at the crossings of the specification's ranges (once, not in CI)
 crossings: $(SEQUENCER)
 	tclsh crossings/run.tcl sparam wake
+
+# wake, function and compression at ss_cold, each at its deck's step and a quarter of it (long, not in CI)
+convergence: $(SEQUENCER)
+	tclsh benches/convergence.tcl
 
 clean:
 	rm -rf build
