@@ -112,6 +112,9 @@ class Bench:
         self.coils = coil_values()
         self.drift = 0.0
 
+        # step ceiling of the transistor transients: one sample, unless signoff sim --at tran_step= sets it
+        self.tran_step = spice_number(os.environ.get("SIGNOFF_TRAN_STEP") or f"{SAMPLE:.12e}")
+
     def head(self, title):
         return (f"* {title}\n.include {self.header}\n.include {self.netlist}\n"
                 f".include {ROOT}/circuits/clasp_beam_shifter.spice\n")
@@ -277,7 +280,7 @@ end
 foreach state 0 1
   alterparam bit=$state
   reset
-{self.junction_fix(['xw'])}  tran {SAMPLE:.12e} {t_stop:.6e} 0 {SAMPLE:.12e}
+{self.junction_fix(['xw'])}  tran {SAMPLE:.12e} {t_stop:.6e} 0 {self.tran_step:.12e}
   linearize v(out_p) v(out_n)
   let vout = v(out_p) - v(out_n)
   wrdata power{unit}_{{$state}}.dat vout
@@ -390,7 +393,7 @@ wrdata gate_sweep.dat conductance
 {rf_ends(sine_source(f'{emf(P_SETTLE):.6e}'))}.option method=gear klu bypass=1
 .save v(out_p) v(out_n)
 {control(10)}
-{self.junction_fix(['xw'])}tran {SAMPLE:.12e} {T_END:.6e} 0 {SAMPLE:.12e}
+{self.junction_fix(['xw'])}tran {SAMPLE:.12e} {T_END:.6e} 0 {self.tran_step:.12e}
 linearize v(out_p) v(out_n)
 let vout = v(out_p) - v(out_n)
 wrdata settle{unit}.dat vout
@@ -523,7 +526,8 @@ wrdata tone_{word}_{power:g}.dat vout
 
 def main():
     bench = Bench()
-    print(f"model_bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {bench.vdd} V", file=sys.stderr)
+    print(f"model_bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {bench.vdd} V, "
+          f"transistor transients at {bench.tran_step * 1e12:.3g} ps", file=sys.stderr)
 
     # fit each unit to its block runs
     parameters = {}
