@@ -3,7 +3,12 @@
 .include ../circuits/clasp_beam_shifter.spice
 
 .param vdd=1.8 bit45=0 bit90=0
-.param tran_step=20p
+
+* time step
+* At ss_cold, 20 ps read the gain 0.40 dB low and P1dB 0.5 dB low against converged runs. 10 ps cuts
+* this to 0.07 and 0.24 dB for 1.7 times the run time. Below 10 ps device bypass, not the step, sets
+* the P1dB error, which grows again to 0.57 dB at 2.5 ps.
+.param tran_step=10p
 .csparam tran_step={tran_step}
 
 * step plan

@@ -5,6 +5,10 @@
 .param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n
 .param t_word1=1156.25n t_word2=1593.75n t_word3=2031.25n t_end=2.5u
 .param a_side=0.1414
+
+* time step
+* Against 5 ps at ss_cold, 20 ps read the RMS phase error 0.41 deg high (0.88 against 0.48 deg), a tenth
+* of the margin to the limit. A finer step lengthens the run in proportion and would not fit the CPU budget.
 .param tran_step=20p
 .csparam tran_step={tran_step}
 

@@ -4,6 +4,10 @@
 
 .param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n t_end=2.08u
 .param a_side=0.1414
+
+* time step
+* Against 5 ps at ss_cold, 20 ps read wake-up 0.4 ns short and supply current 0.15 uA high, far inside
+* both margins. A finer step lengthens the run in proportion and would not fit the CPU budget.
 .param tran_step=20p
 .csparam tran_step={tran_step}
 
