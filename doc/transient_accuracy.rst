@@ -127,6 +127,8 @@ once the decks are about half as long.
 
 ``compression`` moves to 10 ps, which cuts its gain error from 0.40 to 0.07 dB and its P1dB error from
 0.51 to 0.24 dB, for 26 s more at each corner. A smaller step gains nothing while the deck uses bypass.
+At 10 ps the worst-word P1dB is 15.21 dBm at tt and 15.52 dBm at ff_hot, against 14.96 and 15.26 dBm at
+20 ps in the sign-off run of the datasheet, with 62 and 63 s of analysis time and every power step settled.
 
 The run at 10 ps and 2.5 ps (``tclsh benches/convergence.tcl compression``) gave:
 
