@@ -6,6 +6,12 @@
 .param t_word1=1156.25n t_word2=1593.75n t_word3=2031.25n t_end=2.5u
 .param a_side=0.1414
 
+* time step
+* Against 5 ps at ss_cold, 20 ps read the RMS phase error 0.41 deg high (0.88 against 0.48 deg), a tenth
+* of the margin to the limit. A finer step lengthens the run in proportion and would not fit the CPU budget.
+.param tran_step=20p
+.csparam tran_step={tran_step}
+
 * supply through 0.1 ohm
 * The rail's own resistance is kept, because an ideal source on vdd stalled Newton at clock
 * edges once the cores were extracted.
@@ -51,7 +57,8 @@ set wr_vecnames
 foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
   altermod xdut.xrf.$junction:diodeint rs=0
 end
-tran 20p 2.5u 0 20p
+print tran_step
+tran $&tran_step 2.5u 0 $&tran_step
 
 * hand the waveforms to the post script
 let vin = v(sp) - v(sn)
