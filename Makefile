@@ -6,9 +6,11 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIG := signoff/clasp_beam_shifter.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
-SEQUENCER := build/sequencer/sequencer.spice
+PYTHON_EXE ?= python3
+ROUTED := build/flow/results/sky130hd/sequencer/base
+SEQUENCER := build/flow/sequencer.gds
 
-.PHONY: all test sequencer flow unit-tests sign-off sizing plots characterise crossings layout extract model records clean
+.PHONY: all test flow unit-tests sign-off sizing plots characterise crossings layout extract model records clean
 
 # typical characterisation
 all: characterise
@@ -18,21 +20,19 @@ characterise: $(SEQUENCER) extract
 	signoff sim $(CONFIG) function --corner tt
 
 # what CI runs
-test: sequencer flow layout extract model unit-tests sign-off
+test: flow layout extract model unit-tests sign-off
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-sequencer: $(SEQUENCER)
-
-build/sequencer/sequencer.v: rtl/sequencer.sv flow/synth_sequencer.tcl
-	yosys -q -c flow/synth_sequencer.tcl
-
-$(SEQUENCER): build/sequencer/sequencer.v flow/spice_netlist.tcl
-	tclsh flow/spice_netlist.tcl
-
 # sequencer through the stock OpenROAD flow into build/flow, with its routed netlist as a subcircuit
+# and a copy of its GDS whose pins are on metal
 flow:
 	tclsh flow/run.tcl build/flow
+	$(PYTHON_EXE) flow/pin_shapes.py $(ROUTED)/6_final.gds $(SEQUENCER)
+
+# routed sequencer, when it is missing or older than its sources
+$(SEQUENCER): rtl/sequencer.sv $(wildcard flow/*)
+	$(MAKE) flow
 
 unit-tests: $(SEQUENCER)
 	tclsh tests/run_tests.tcl
@@ -77,9 +77,9 @@ records: $(SEQUENCER) extract
 	signoff sim $(CONFIG) model --corner tt
 	python3 model/model_records.py build/signoff/clasp_beam_shifter.sim.model/spec/model/tt
 
-# sparam and wake at the crossings of the specification's ranges (once, not in CI)
+# sparam, wake and function at the crossings of the specification's ranges (once, not in CI)
 crossings: $(SEQUENCER)
-	tclsh crossings/run.tcl sparam wake
+	tclsh crossings/run.tcl sparam wake function
 
 clean:
 	rm -rf build

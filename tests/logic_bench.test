@@ -118,9 +118,9 @@ test logic-14 {reset run that ends without its summary stops the runner without 
         [string match "*reset_gate_level.log: no summary line*" [dict get $run stderr]]
 } -result {1 {} 1}
 
-# Put the kit's tap, fill and decap cells into the built netlist, as the stock flow's netlist holds them
+# Put the kit's tap, fill and decap cells into the routed netlist, as the stock flow's netlist can hold them
 test logic-15 {netlist with tap, fill and decap cells} -body {
-    set handle [open [file join $root build sequencer sequencer.v]]
+    set handle [open [file join $root build flow results sky130hd sequencer base 6_final.v]]
     set text [read $handle]
     close $handle
     set physical {}

@@ -17,7 +17,7 @@ proc progress {message} {
 if {[llength $argv] > 1} {
     stop "usage: tclsh benches/logic/logic_bench.tcl ?NETLIST?"
 }
-set netlist [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "build/sequencer/sequencer.v"}]]
+set netlist [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "build/flow/results/sky130hd/sequencer/base/6_final.v"}]]
 
 # Check the tools and inputs
 foreach tool {iverilog vvp} {
