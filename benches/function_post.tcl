@@ -31,6 +31,7 @@ measure::main function_post {
 
     set phases {}
     set margins {}
+    set settlings {}
     for {set state 0} {$state < 4} {incr state} {
         set start [lindex $bounds $state]
         set end [lindex $bounds $state+1]
@@ -58,6 +59,16 @@ measure::main function_post {
             # Find when the phase settled
             set settled [measure::settled_from [measure::cycles_within $cycles $start $end] $phase 2.0]
             lappend margins [expr {($rise - $settled) * 1e9}]
+
+            # Time the settling from the edge that applied the word, where ready fell
+            if {$state > 0} {
+                set fall [lmap t $falls {if {$t < $start || $t >= $rise} continue; set t}]
+                if {[llength $fall] != 1} {
+                    measure::fail [format "%d ready falls from %.3f ns to the ready rise at %.3f ns, expected exactly one" \
+                        [llength $fall] [expr {$start * 1e9}] [expr {$rise * 1e9}]]
+                }
+                lappend settlings [expr {($settled - [lindex $fall 0]) * 1e9}]
+            }
         } trap MEASURE message {
             measure::fail "$name: $message"
         }
@@ -71,4 +82,8 @@ measure::main function_post {
         lappend figures settle_margin_${state}_ns $margin
     }
     lappend figures settle_margin_min_ns [measure::worst $margins min]
+    foreach settling $settlings state {1 2 3} {
+        lappend figures settling_${state}_ns $settling
+    }
+    lappend figures settling_max_ns [measure::worst $settlings max]
 }

@@ -25,19 +25,21 @@ proc near {value expected tolerance} {
 
 # Write a function run with ready rising the given delays after each state starts
 #
-# The phase moves to the next target 20 ns after each word change. Extra
+# The phase moves to the next target a lag after each word change, 20 ns
+# unless lags gives one for each change. Each ready pulse falls a given time
+# after the next word change, 1 ns unless fall_after says otherwise. Extra
 # ready pulses are given as {rise fall} pairs.
 proc write_function {name ready_delays args} {
     set options [dict merge [dict create pulses {} columns {time vin vout ready} \
+        lags [lrepeat 3 $::delay] fall_after 1e-9 \
         parameters [list f_rf $::f_rf vdd $::vdd t_en $::t_en t_word1 [lindex $::words 0] \
             t_word2 [lindex $::words 1] t_word3 [lindex $::words 2] t_end $::t_end]] $args]
     dict with options {}
     set folder [waveforms::folder $name]
 
-    # Ready pulses fall 1 ns after the next word change
     set starts [list $::t_en {*}$::words]
     foreach start $starts end [list {*}$::words [expr {$::t_end + 1e-9}]] ready_delay $ready_delays {
-        lappend pulses [list [expr {$start + $ready_delay}] [expr {$end + 1e-9}]]
+        lappend pulses [list [expr {$start + $ready_delay}] [expr {$end + $fall_after}]]
     }
     set breakpoints {}
     foreach pulse $pulses {
@@ -48,9 +50,9 @@ proc write_function {name ready_delays args} {
     set time [waveforms::times $::t_end [expr {$::period / 24}] [lmap t $breakpoints {if {$t >= $::t_end} continue; set t}]]
     set rows [lmap t $time {
         set phase [lindex $::targets 0]
-        foreach word $::words from [lrange $::targets 0 end-1] to [lrange $::targets 1 end] {
-            if {$t >= $word + $::delay} {
-                set phase [waveforms::approach $t [expr {$word + $::delay}] $from $to $::tau]
+        foreach word $::words lag $lags from [lrange $::targets 0 end-1] to [lrange $::targets 1 end] {
+            if {$t >= $word + $lag} {
+                set phase [waveforms::approach $t [expr {$word + $lag}] $from $to $::tau]
             }
         }
         set ready 0.0
@@ -65,20 +67,31 @@ proc write_function {name ready_delays args} {
     return $folder
 }
 
-# Return the expected settling margin in ns of a state
+# Return the time in s from a state's word change to its settling within 2 deg
 #
 # The last stray cycle lies just before the phase comes within 2 deg of the
-# state's mean, at word + delay + tau ln(step / (2 + bias)). The bias is the
+# state's mean, at word + lag + tau ln(step / (2 + bias)). The bias is the
 # mean of the approach's tail left in the averaging window after ready.
-proc expected_margin {state ready_delay} {
-    if {$state == 0} {
-        return [expr {$ready_delay * 1e9}]
-    }
+proc expected_settled {state ready_delay {lag 20e-9}} {
     set word [lindex $::words $state-1]
     set step [expr {abs([lindex $::targets $state] - [lindex $::targets $state-1])}]
     set stop [expr {$state < 3 ? [lindex $::words $state] - 5e-9 : $::t_end}]
-    set bias [expr {$step * $::tau * exp(-($ready_delay - $::delay) / $::tau) / ($stop - $word - $ready_delay)}]
-    expr {($ready_delay - $::delay - $::tau * log($step / (2.0 + $bias))) * 1e9}
+    set bias [expr {$step * $::tau * exp(-($ready_delay - $lag) / $::tau) / ($stop - $word - $ready_delay)}]
+    expr {$lag + $::tau * log($step / (2.0 + $bias))}
+}
+
+# Return the expected settling margin in ns of a state
+proc expected_margin {state ready_delay {lag 20e-9}} {
+    if {$state == 0} {
+        return [expr {$ready_delay * 1e9}]
+    }
+    expr {($ready_delay - [expected_settled $state $ready_delay $lag]) * 1e9}
+}
+
+# Return the expected settling in ns from the ready fall, which crosses half
+# the supply 100 ps into its edge
+proc expected_settling {state ready_delay {lag 20e-9} {fall_after 1e-9}} {
+    expr {([expected_settled $state $ready_delay $lag] - $fall_after - 100e-12) * 1e9}
 }
 
 # Allow for the tail of each approach inside the averaging window (0.04 deg)
@@ -98,7 +111,11 @@ test function-1 {known phases and margins, worst margin first} -body {
         lappend checks [near [dict get $figures settle_margin_${state}_ns] [expected_margin $state $ready_delay] $margin_tolerance]
     }
     lappend checks [expr {[dict get $figures settle_margin_min_ns] == [dict get $figures settle_margin_0_ns]}]
-} -result {0 {rel_phase_1_deg rel_phase_2_deg rel_phase_3_deg rms_phase_error_deg settle_margin_0_ns settle_margin_1_ns settle_margin_2_ns settle_margin_3_ns settle_margin_min_ns} 1 1 1 1 1 1 1 1 1}
+    foreach state {1 2 3} ready_delay [lrange $delays 1 end] {
+        lappend checks [near [dict get $figures settling_${state}_ns] [expected_settling $state $ready_delay] $margin_tolerance]
+    }
+    lappend checks [expr {[dict get $figures settling_max_ns] == [dict get $figures settling_3_ns]}]
+} -result {0 {rel_phase_1_deg rel_phase_2_deg rel_phase_3_deg rms_phase_error_deg settle_margin_0_ns settle_margin_1_ns settle_margin_2_ns settle_margin_3_ns settle_margin_min_ns settling_1_ns settling_2_ns settling_3_ns settling_max_ns} 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test function-2 {negative margin printed, worst margin last} -body {
     set delays {40e-9 70e-9 75e-9 45e-9}
@@ -111,37 +128,57 @@ test function-2 {negative margin printed, worst margin last} -body {
         [near [dict get $figures settle_margin_0_ns] 40.0 $margin_tolerance]
 } -result {0 1 1 1 1}
 
-test function-3 {two ready rises in one state} -body {
+test function-3 {slowest settling in the first change, ready falling 3 ns after each word change} -body {
+    set delays {40e-9 70e-9 75e-9 80e-9}
+    set lags {30e-9 20e-9 4e-9}
+    set run [waveforms::run function_post.tcl [write_function function_slow_first $delays lags $lags fall_after 3e-9]]
+    set figures [waveforms::figures [dict get $run stdout]]
+    set checks [list [dict get $run status]]
+    foreach state {1 2 3} ready_delay [lrange $delays 1 end] lag $lags {
+        lappend checks [near [dict get $figures settling_${state}_ns] [expected_settling $state $ready_delay $lag 3e-9] $margin_tolerance] \
+            [near [dict get $figures settle_margin_${state}_ns] [expected_margin $state $ready_delay $lag] $margin_tolerance]
+    }
+    lappend checks [expr {[dict get $figures settling_max_ns] == [dict get $figures settling_1_ns]}] \
+        [expr {[dict get $figures settling_1_ns] > [dict get $figures settling_3_ns] + 20.0}]
+} -result {0 1 1 1 1 1 1 1 1}
+
+test function-4 {ready falling before the word change leaves no fall to time from} -body {
+    set run [waveforms::run function_post.tcl [write_function function_early_fall {40e-9 70e-9 75e-9 80e-9} fall_after -3e-9]]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "*state 01: 0 ready falls from 200.000 ns to the ready rise at 270.* ns, expected exactly one*" [dict get $run stderr]]
+} -result {1 {} 1}
+
+test function-5 {two ready rises in one state} -body {
     set run [waveforms::run function_post.tcl [write_function function_twice {40e-9 70e-9 75e-9 80e-9} pulses {{260e-9 262e-9}}]]
     list [dict get $run status] [dict get $run stdout] \
         [string match "*state 01: 2 ready rises from 200.000 ns to 350.000 ns, expected exactly one*" [dict get $run stderr]]
 } -result {1 {} 1}
 
-test function-4 {ready never rises in the last state} -body {
+test function-6 {ready never rises in the last state} -body {
     set run [waveforms::run function_post.tcl [write_function function_never {40e-9 70e-9 75e-9 200e-9}]]
     list [dict get $run status] [dict get $run stdout] \
         [string match "*state 11: 0 ready rises from 500.000 ns to 650.000 ns*" [dict get $run stderr]]
 } -result {1 {} 1}
 
-test function-5 {ready too late leaves fewer than 10 cycles} -body {
+test function-7 {ready too late leaves fewer than 10 cycles} -body {
     set run [waveforms::run function_post.tcl [write_function function_late {40e-9 142e-9 75e-9 80e-9}]]
     list [dict get $run status] [dict get $run stdout] \
         [string match "*state 01: ready high: * output cycles from 342.* ns to 345.000 ns, fewer than 10*" [dict get $run stderr]]
 } -result {1 {} 1}
 
-test function-6 {missing ready column} -body {
+test function-8 {missing ready column} -body {
     set run [waveforms::run function_post.tcl [write_function function_no_ready {40e-9 70e-9 75e-9 80e-9} columns {time vin vout}]]
     list [dict get $run status] [dict get $run stdout] [string match "*function.dat: missing column ready*" [dict get $run stderr]]
 } -result {1 {} 1}
 
-test function-7 {missing word time} -body {
+test function-9 {missing word time} -body {
     set folder [write_function function_no_word {40e-9 70e-9 75e-9 80e-9} \
         parameters [list f_rf $f_rf vdd $vdd t_en $t_en t_word1 200e-9 t_word3 500e-9 t_end $t_end]]
     set run [waveforms::run function_post.tcl $folder]
     list [dict get $run status] [dict get $run stdout] [string match "*missing parameter t_word2*" [dict get $run stderr]]
 } -result {1 {} 1}
 
-test function-8 {garbled row} -body {
+test function-10 {garbled row} -body {
     set folder [write_function function_garbled {40e-9 70e-9 75e-9 80e-9}]
     set channel [open $folder/function.dat a]
     puts $channel " 6.51e-07 0.1 -0.2 ***"
