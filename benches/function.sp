@@ -3,7 +3,7 @@
 .include ../circuits/clasp_beam_shifter.spice
 
 .param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n
-.param t_word1=1156.25n t_word2=1593.75n t_word3=2031.25n t_end=2.5u
+.param t_word1=656.25n t_word2=906.25n t_word3=1156.25n t_end=1.44u
 .param a_side=0.1414
 
 * supply through 0.1 ohm
@@ -51,7 +51,7 @@ set wr_vecnames
 foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
   altermod xdut.xrf.$junction:diodeint rs=0
 end
-tran 20p 2.5u 0 20p
+tran 20p 1.44u 0 20p
 
 * hand the waveforms to the post script
 let vin = v(sp) - v(sn)
@@ -61,10 +61,10 @@ wrdata function.dat vin vout ready
 meas tran vdd avg v(vdd) from=10n to=20n
 let f_rf = 2.44e9
 let t_en = 72.5e-9
-let t_word1 = 1156.25e-9
-let t_word2 = 1593.75e-9
-let t_word3 = 2031.25e-9
-let t_end = 2.5e-6
+let t_word1 = 656.25e-9
+let t_word2 = 906.25e-9
+let t_word3 = 1156.25e-9
+let t_end = 1.44e-6
 print f_rf t_en t_word1 t_word2 t_word3 t_end
 
 * record the analysis time in the log

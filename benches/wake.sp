@@ -2,7 +2,7 @@
 
 .include ../circuits/clasp_beam_shifter.spice
 
-.param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n t_end=2.08u
+.param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n t_end=1.77u
 .param a_side=0.1414
 
 * supply through 0.1 ohm
@@ -50,7 +50,7 @@ set wr_vecnames
 foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
   altermod xdut.xrf.$junction:diodeint rs=0
 end
-tran 20p 2.08u 0 20p
+tran 20p 1.77u 0 20p
 
 * hand the waveforms to the post script
 let vin = v(sp) - v(sn)
@@ -59,8 +59,8 @@ wrdata wake.dat vin vout
 let f_rf = 2.44e9
 let t_en = 72.5e-9
 let t_clk = 62.5e-9
-let hold_cycles = 10
-let t_end = 2.08e-6
+let hold_cycles = 5
+let t_end = 1.77e-6
 print f_rf t_en t_clk hold_cycles t_end
 
 * take supply current over 16 cycles with the word held

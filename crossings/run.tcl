@@ -8,11 +8,11 @@ set config crossings/clasp_beam_shifter_crossings.toml
 set out build/crossings
 set jobs 2
 set benches {}
-set rows {insertion_loss rms_phase_error return_loss wake_up supply_current}
-set headings {"IL max (dB)" "RMS error (deg)" "RL min (dB)" "Wake-up (us)" "Idd (uA)"}
+set rows {insertion_loss rms_phase_error return_loss wake_up supply_current function}
+set headings {"IL max (dB)" "RMS error (deg)" "RL min (dB)" "Wake-up (us)" "Idd (uA)" "Function RMS (deg)"}
 
 # Supply current is held at the typical corner alone, so a crossing prints it without judging it.
-set judged {insertion_loss rms_phase_error return_loss wake_up}
+set judged {insertion_loss rms_phase_error return_loss wake_up function}
 
 proc usage {message} {
     puts stderr "crossings: $message"

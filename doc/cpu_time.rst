@@ -31,21 +31,35 @@ Two clean-clone runs of the commit before the model, logic and flow benches, on 
 gave the same transistor figures to every printed digit. The first took 6 min 54 s and 30.8
 CPU-minutes, with wake 239 to 246 s, function 278 to 318 s and compression 37 to 38 s. The second, an
 hour later with nothing else running, took 35 to 40 % more CPU: wake 323 to 359 s, function 391 to
-438 s and compression 47 to 52 s, 9 min 54 s of wall time and 42.9 CPU-minutes in all. The machine's speed varies by that much between runs, so function at ff_hot has
-only about 10 % margin to its budget on a slow run. The next lever is the function bench's counted
-intervals: it settles at least 338 ns before ready at tt, against READY_CYCLES of 375 ns.
+438 s and compression 47 to 52 s, 9 min 54 s of wall time and 42.9 CPU-minutes in all. The machine's speed
+varies by that much between runs, so function at ff_hot had only about 10 % margin to its budget on a
+slow run. At that time the phase settled at least 338 ns before ready at tt, against READY_CYCLES of
+375 ns, which is why the counted intervals were shortened (below).
 
 The long benches set ``minutes = 30``, so that a machine up to about five times slower than this one
 still finishes them.
 
 With one device per finger (72 a core) the wake transient took 397 s at tt in a separate run, against
-242 s with the fingers joined. Function, which runs about a fifth longer than wake, was not run with
+242 s with the fingers joined. Function, which then ran about a fifth longer than wake, was not run with
 one device per finger.
 
-The transients simulate the sequencer as synthesised by ``flow/synth_sequencer.tcl``, not the routed
-netlist of the stock flow. The routed netlist has 504 transistors against 432, from six clock-tree
-buffers, three hold buffers and a slightly different mapping. In one ``wake`` run at tt it took 300 s
-against 241 to 270 s for the synthesised netlist on the same machine, with the same wake-up of
-0.716 us, and drew 1.71 uA against 0.90 uA. With function near 440 s at ff_hot on a slow run, another
-10 to 25 % would exceed the budget, so the routed netlist is run by hand with
-``-D sequencer_netlist=build/flow/sequencer.spice``.
+Routed sequencer and shorter counted intervals
+----------------------------------------------
+
+The wake and function transients simulate the sequencer as routed by the stock flow and extracted from
+its GDS (428 transistors and 1,540 capacitors), with SETTLE_CYCLES and READY_CYCLES of 3 cycles each.
+The shorter intervals cut the simulated time of wake from 2.08 to 1.77 us and of function from 2.5 to
+1.44 us. Each bench was run once at each corner with ``signoff sim signoff/clasp_beam_shifter.toml
+BENCH --corner CORNER``, two runs at a time, on the same kind of 8-core machine while other simulations
+shared it. The analysis times (``Total analysis time`` in each ``run.log``) were:
+
+============ ============ ============ ============ ==========
+Bench        tt           ss_cold      ff_hot       Budget
+============ ============ ============ ============ ==========
+wake         243 s        230 s        225 s        480 s
+function     188 s        189 s        193 s        480 s
+============ ============ ============ ============ ==========
+
+The longest, wake at tt, would take about 340 s on a machine 40 % slower, which is within the budget.
+These runs are not a CI run. The figures at the top of this page come from the last clean-clone run
+before the change, with the synthesised sequencer and intervals of 8 and 6 cycles.

@@ -6,6 +6,8 @@ resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capac
 every slow or fast effect at the same end of its range. The specification also asks for each block's
 shortest bench to be run once, outside CI, where the ranges cross. For the RF path that bench is
 ``sparam``, and for the sequencer and the bias drivers it is ``wake``, the whole-circuit transient.
+``function`` runs there too, because the counted intervals of the sequencer are sized from the
+settling after each word change that it measures.
 
 Crossings
 ---------
@@ -33,10 +35,10 @@ Run every crossing with::
 
     make crossings
 
-This runs ``signoff sim`` for ``sparam`` and ``wake`` at one crossing after another, each into its own
-folder ``build/crossings/CROSSING``, on two cores. A ``wake`` run takes several minutes, so the whole
-target takes about six times that. When the runs are done, the script prints one table of the figures
-that the rows judge, in the form used below.
+This runs ``signoff sim`` for ``sparam``, ``wake`` and ``function`` at one crossing after another, each
+into its own folder ``build/crossings/CROSSING``, on two cores. ``wake`` and ``function`` take a few
+minutes each, side by side, so the whole target takes about six times that. When the runs are done,
+the script prints one table of the figures that the rows judge, in the form used below.
 
 You can run some benches alone, choose the number of cores, or print the table again from the last
 runs without simulating:
@@ -44,7 +46,7 @@ runs without simulating:
 .. code-block:: sh
 
     tclsh crossings/run.tcl sparam
-    tclsh crossings/run.tcl -j 1 wake
+    tclsh crossings/run.tcl -j 1 wake function
     tclsh crossings/run.tcl --table
 
 The Conditions column is read from the title line of the deck that ``signoff sim`` wrote
@@ -53,31 +55,51 @@ was asked for. The same deck includes the kit's resistor and capacitor corner fi
 ``rescap/res_low__cap_low.spice`` at ss_cold_rc_low), which you can check there as well.
 
 The script exits with an error when a run fails, when a row gives no value, or when a row that holds
-at every corner (insertion loss, RMS phase error, return loss, wake-up) is not met. The table lists
-each such row under Not met. A row that is not met at a crossing must be recorded as a listed miss
+at every corner (insertion loss, RMS phase error, return loss, wake-up, the whole circuit's RMS phase
+error) is not met. The table lists each such row under Not met. A row that is not met at a crossing must be recorded as a listed miss
 in ``signoff/pending``. The supply-current limit holds at the typical corner alone, so its figure is
 printed for information and never counts as a miss.
 
 Results
 -------
 
-The figures below come from ``make crossings`` of 2026-12-23 (``tclsh crossings/run.tcl sparam wake``),
-with both cores drawn and extracted. The bias drivers and the sequencer are not drawn, so signoff labels
-every run "schematic" in its Netlist column. Both benches ran at every crossing.
+The figures below come from ``make crossings`` (``tclsh crossings/run.tcl -j 2 sparam wake function``),
+with both cores drawn and extracted, the sequencer routed and extracted from its layout, and the counted
+intervals of 3 cycles. The bias drivers are not drawn, so signoff labels every run "schematic" in its
+Netlist column. Every bench ran at every crossing.
 
-============== ==================================== =========== =============== =========== ============ ========
-Crossing       Conditions                           IL max (dB) RMS error (deg) RL min (dB) Wake-up (us) Idd (uA)
-============== ==================================== =========== =============== =========== ============ ========
-ss_hot         ss, 1.62 V, 85 C, res high, cap high 2.01        0.55            16.62       0.72         0.78
-ff_hot_low_vdd ff, 1.62 V, 85 C, res low, cap low   1.64        1.06            16.82       0.72         1.01
-ss_cold_rc_low ss, 1.62 V, -20 C, res low, cap low  1.56        1.35            16.55       0.71         0.85
-ff_hot_rc_high ff, 1.98 V, 85 C, res high, cap high 1.67        1.03            19.16       0.73         1.64
-tt_cold        tt, 1.8 V, -20 C                     1.39        0.28            22.18       0.71         0.89
-tt_hot         tt, 1.8 V, 85 C                      1.56        0.39            21.63       0.72         0.95
-============== ==================================== =========== =============== =========== ============ ========
+============== ==================================== =========== =============== =========== ============ ======== ==================
+Crossing       Conditions                           IL max (dB) RMS error (deg) RL min (dB) Wake-up (us) Idd (uA) Function RMS (deg)
+============== ==================================== =========== =============== =========== ============ ======== ==================
+ss_hot         ss, 1.62 V, 85 C, res high, cap high 2.01        0.55            16.62       0.41         3.53     0.75
+ff_hot_low_vdd ff, 1.62 V, 85 C, res low, cap low   1.64        1.06            16.82       0.40         2.53     0.21
+ss_cold_rc_low ss, 1.62 V, -20 C, res low, cap low  1.56        1.35            16.55       0.39         2.53     0.61
+ff_hot_rc_high ff, 1.98 V, 85 C, res high, cap high 1.67        1.03            19.16       0.42         3.36     0.94
+tt_cold        tt, 1.8 V, -20 C                     1.39        0.28            22.18       0.40         2.61     0.34
+tt_hot         tt, 1.8 V, 85 C                      1.56        0.39            21.63       0.41         2.66     0.43
+============== ==================================== =========== =============== =========== ============ ======== ==================
 
 Every row is met at every crossing, so no crossing is kept as a row of its own or listed as a miss. The
 slow process with fast passives (ss_cold_rc_low) gives the largest RMS phase error and the slow process at
-85 C (ss_hot) the highest insertion loss. The fast process with slow passives (ff_hot_rc_high) draws
-the most supply current, from leakage at 85 C, where that row is not judged. The whole target took
-24 minutes of wall time on two cores.
+85 C (ss_hot) the highest insertion loss and supply current, the latter not judged there.
+
+``function`` also prints the settling of each word change, from the clock edge that applied it to the
+last RF cycle more than 2 deg from the settled phase (``settling_max_ns``), and the least time by which
+the phase settled before ``ready`` rose (``settle_margin_min_ns``). These set the counted intervals of
+the sequencer. The wake-up step is the settling of the 135 deg step of ``wake``, taken from its wake-up
+less the 365 ns from ``en`` to the applying edge.
+
+============== ================== =================== ===================
+Crossing       Word change (ns)   Wake-up step (ns)   Margin to ready (ns)
+============== ================== =================== ===================
+ss_hot         38.8               42.8                148.7
+ff_hot_low_vdd 35.0               38.3                152.5
+ss_cold_rc_low 25.5               29.2                161.9
+ff_hot_rc_high 51.7               53.8                135.8
+tt_cold        34.2               36.6                153.3
+tt_hot         41.1               44.0                146.3
+============== ================== =================== ===================
+
+The fast process at 85 C with slow passives (ff_hot_rc_high) settles slowest. Its 53.8 ns is the figure from which both intervals (187.5 ns) are sized.
+A run of the three benches took about 4 minutes a crossing, 26 minutes in all, with ``wake`` using
+231 to 251 s and ``function`` 178 to 205 s of ngspice analysis time.

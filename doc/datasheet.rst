@@ -5,7 +5,7 @@ clasp-beam-shifter is a differential 2-bit phase shifter for 2.40 to 2.48 GHz on
 between a 100 ohm differential antenna port and the radio, and gives a relative phase of 0, 45, 90 or 135
 degrees (lead) with a word of two bits. The RF path is two cascaded switched high-pass/low-pass
 T-networks (hplp45 and hplp90) with lumped coils outside the drawn cores. It is passive, so it draws no
-bias current, and the macro draws about 0.9 uA at 1.8 V and 25 C with its 16 MHz clock running.
+bias current, and the macro draws about 2.6 uA at 1.8 V and 25 C with its 16 MHz clock running.
 
 Operation
 ---------
@@ -14,13 +14,19 @@ Keep ``en`` low while vdd ramps, because ``en`` is the only reset of the sequenc
 the macro holds the reference state (word 00) and ``ready`` is low.
 
 When ``en`` rises, the enable is synchronised over two clock edges and the reference state is held for a
-further 8 cycles (SETTLE_CYCLES). On the eleventh rising clock edge after ``en`` rises, ``word`` is
-applied, and ``ready`` rises 6 cycles later (READY_CYCLES), 17 edges after ``en``. After that, every
-change of ``word`` is applied on the next rising clock edge, ``ready`` falls on that edge, and ``ready``
-rises again 6 cycles after the last applied change. Sample ``ready`` from the second clock edge after a
-change of ``word``, since on the first edge it still shows the state before the change. The phase
-settles within 2 deg in at most 42 ns after the applying edge (``function`` at ff_hot), well inside the
-375 ns before ``ready`` rises.
+further 3 cycles (SETTLE_CYCLES). On the sixth rising clock edge after ``en`` rises, ``word`` is
+applied, and ``ready`` rises 3 cycles later (READY_CYCLES), 9 edges after ``en``. The phase is within
+2 deg of its final value 0.40 to 0.41 us after ``en`` rises. After that, every change of ``word`` is
+applied on the next rising clock edge, ``ready`` falls on that edge, and ``ready`` rises again 3 cycles
+(187.5 ns) after the last applied change, so ``ready`` returns at most 250 ns after a change of
+``word``. Sample ``ready`` from the second clock edge after a change of ``word``, since on the first
+edge it still shows the state before the change.
+
+The phase settles within 2 deg in at most 44 ns after the applying edge at the sign-off corners (the
+135 deg step of ``wake`` at ff_hot) and in at most 54 ns at the crossings of the supply, temperature and
+passive ranges (ff_hot_rc_high). ``ready`` therefore rises at least 146 ns after the phase has settled at
+the corners and at least 135 ns at the crossings (``function``, ``settle_margin_min_ns``). Both counted
+intervals are at least three times the slowest settling.
 
 If ``en`` is high while vdd ramps, the registers start at random. The word can then be applied without
 the reference hold, ``ready`` can show a word that is not applied, or ``ready`` can stay low until the
@@ -59,11 +65,13 @@ Characteristics
 ---------------
 
 From ``bash .ci/run`` on a clean clone of main, 2026-12-23 (``signoff run
-signoff/clasp_beam_shifter.toml``, SIGNOFF PASS). Corners: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V,
+signoff/clasp_beam_shifter.toml``, SIGNOFF PASS), except the wake-up, supply current and whole-circuit
+rows. Those come from one ``signoff sim`` run of ``wake`` and of ``function`` at each corner, with the
+routed sequencer extracted from its layout and the counted intervals of 3 cycles. Corners: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Band
 figures are the worst over 2.40 to 2.48 GHz and the four words. "Extracted" means the drawn cores as
-extracted, with the bias drivers and the sequencer's standard cells as netlists, since those are not
-drawn. "Model" means the Verilog-A model fitted to the extracted cores at that corner.
+extracted, with the bias drivers as netlists, since they are not drawn, and in ``wake`` and
+``function`` the sequencer as routed and extracted. "Model" means the Verilog-A model fitted to the extracted cores at that corner.
 
 =========================================== ========= ========= ========= ================ =============
 Figure                                      tt        ss_cold   ff_hot    Limit            From
@@ -73,9 +81,9 @@ RMS phase error, band (deg)                 0.31      0.63      1.13      at mos
 Return loss, both ports (dB)                22.0      16.9      17.0      at least 10      extracted
 Input P1dB, worst word (dBm)                15.0      14.6      15.3      at least 3       extracted
 IIP3, worst word (dBm)                      22.4      21.7      23.0      at least 10      model
-Wake-up to 2 deg (us)                       0.72      0.71      0.72      at most 1.5      extracted
-Supply current, clocked (uA)                0.90                          at most 10 at tt extracted
-RMS phase error, whole circuit (deg)        0.27      0.88      0.21      at most 5.0      extracted
+Wake-up to 2 deg (us)                       0.40      0.40      0.41      at most 1.5      extracted
+Supply current, clocked (uA)                2.63                          at most 10 at tt extracted
+RMS phase error, whole circuit (deg)        0.36      0.80      0.20      at most 5.0      extracted
 Model against transistors, phase (deg)      0.05      0.05      0.04      at most 2        model
 =========================================== ========= ========= ========= ================ =============
 
@@ -88,8 +96,9 @@ fingers of each switch share one mismatch draw, scaled to the whole switch. The 
 crossings of the supply, temperature and passive ranges are in ``doc/crossings.rst``, and every row
 holds there too.
 
-The supply current is that of the synthesised sequencer netlist. The routed netlist of the stock flow,
-with its clock tree and hold buffers, drew 1.71 uA in one ``wake`` run at tt.
+The supply current is mostly the routed sequencer's clock tree and registers charging their extracted
+wiring. The synthesised netlist without wiring drew 0.90 uA in the CI run before the sequencer was
+simulated as routed, and the routed netlist without wiring 1.71 uA.
 
 .. image:: plots/phase_and_loss.png
 
@@ -170,7 +179,7 @@ Sequencer
 The sequencer RTL (``rtl/sequencer.sv``) is placed and routed on sky130hd by the stock OpenROAD flow
 (``make flow``), timed at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
 with a 5 % derate and 0.1 ns of hold margin. OpenSTA times the latch and AND gate of the counter's
-clock gate as a clock gate. In the same CI run:
+clock gate as a clock gate. With the counted intervals of 3 cycles, ``make flow`` gives:
 
 ==================================== ==========
 Figure                               Value
@@ -178,14 +187,19 @@ Figure                               Value
 Routing and design rule violations   0
 Worst setup slack (ns)               5.12
 Worst hold slack (ns)                0.10
-Cells and transistors, taps left out 45 and 504
+Cells and transistors, taps left out 42 and 428
 ==================================== ==========
 
 The setup figure is the 5 ns bound set on the asynchronous ``en`` at the fast corner. The clocked
-paths have at least 16.45 ns of slack.
+paths have at least 16.59 ns of slack.
+
+The whole-circuit benches simulate the routed layout, not the flow's netlist alone. ``make flow`` also
+writes ``build/flow/sequencer.gds``, a copy of the routed GDS with each pin shape drawn on its metal and
+the word pins named ``word_0`` and ``word_1``, and signoff extracts it against the routed netlist
+(428 transistors, 2 poly resistors of the tie cell and 1,540 capacitors).
 
 The ``logic`` bench runs the RTL at two parameter sets and the routed netlist in Icarus, around a plant
-whose phase follows b45 and b90 42 ns after each change. On every clock cycle it checks that ``ready``
+whose phase follows b45 and b90 54 ns after each change, the slowest settling measured. On every clock cycle it checks that ``ready``
 is never high while the plant's phase is moving or differs from the applied word, and that the reference
 state holds through the synchroniser and SETTLE_CYCLES. It found no failure, and the reset test found
 no unknown output once ``en`` had been low.

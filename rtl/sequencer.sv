@@ -1,8 +1,14 @@
 // Phase shifter control sequencer
 
 module sequencer #(
-    parameter int SETTLE_CYCLES = 8,
-    parameter int READY_CYCLES  = 6
+    // Both intervals are 187.5 ns, over three times the slowest settling to
+    // 2 deg, so each leaves at least twice that settling as margin. The slowest
+    // was 53.8 ns from the applying edge, the 135 deg step of the wake bench at
+    // the ff_hot_rc_high crossing (make crossings, routed and extracted
+    // sequencer). The function bench gave at most 51.7 ns there (settling_max_ns)
+    // and 41.1 ns at the sign-off corners (ff_hot).
+    parameter int SETTLE_CYCLES = 3,
+    parameter int READY_CYCLES  = 3
 ) (
     input  logic       clk,
     // en must be held low while vdd ramps, because it is the only reset

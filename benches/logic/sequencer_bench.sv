@@ -7,7 +7,7 @@
 // The phase reaches the state that b45 and b90 select SETTLING_NS after their
 // last change, and counts as moving until then.
 module rf_path_model #(
-    parameter real SETTLING_NS = 42.0
+    parameter real SETTLING_NS = 54.0
 ) (
     input  wire        b45,
     input  wire        b90,
@@ -47,18 +47,19 @@ endmodule
 module sequencer_bench;
 
   // The gate-level netlist is built with the default parameters
-  parameter int SETTLE_CYCLES = 8;
-  parameter int READY_CYCLES  = 6;
+  parameter int SETTLE_CYCLES = 3;
+  parameter int READY_CYCLES  = 3;
 
   localparam real PERIOD = 62.5;
 
-  // Slowest settling of the switch cores, from the function bench, ff_hot,
-  // signoff run on the extracted cores. That run printed settle_margin_min_ns =
-  // 334.04, the time from the last RF cycle more than 2 deg from the final phase
-  // to ready crossing half the supply. ready crossed 375.83 ns after the
-  // applying clock edge (READY_CYCLES of 62.5 ns plus its own delay), so the
-  // phase settled 41.79 ns after that edge. The plant rounds this up.
-  localparam real SETTLING_NS = 42.0;
+  // Slowest settling of the RF path, from the crossing runs on the extracted
+  // cores and the routed, extracted sequencer (make crossings). At
+  // ff_hot_rc_high the wake bench settled within 2 deg 0.4188 us after en rose
+  // 72.5 ns after an edge, so 53.84 ns after the applying edge, the sixth after
+  // en. The function bench's slowest word change there settled 51.73 ns after
+  // ready fell on its applying edge (settling_max_ns). The plant rounds the
+  // slower up.
+  localparam real SETTLING_NS = 54.0;
 
   localparam int SYNC_STAGES = 2;
   localparam int HOLD_EDGES  = SYNC_STAGES + SETTLE_CYCLES;
@@ -385,9 +386,9 @@ module sequencer_bench;
   // every register of the RTL and of the gate-level netlist at X, and b45, b90
   // and ready stay X until en falls, after which the wake-up is normal. The RTL
   // is also started from each defined register state with word 11 held, as
-  // silicon would start. At the default parameters 129 of the 258 states apply
-  // the word before the eleventh edge, so the reference hold is cut short or
-  // skipped, and 96 show ready high to the host while the phase is not the word.
+  // silicon would start. At the default parameters 65 of the 130 states apply
+  // the word before the sixth edge, so the reference hold is cut short or
+  // skipped, and 48 show ready high to the host while the phase is not the word.
   // One state (count at its end, b90 b45 already 11, ready low) never raises
   // ready, because the counter clock stays gated until the word changes. en
   // must therefore be low while vdd ramps.

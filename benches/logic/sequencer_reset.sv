@@ -5,8 +5,8 @@
 module sequencer_reset;
 
   // The gate-level netlist is built with the default parameters
-  parameter int SETTLE_CYCLES = 8;
-  parameter int READY_CYCLES  = 6;
+  parameter int SETTLE_CYCLES = 3;
+  parameter int READY_CYCLES  = 3;
 
   localparam real PERIOD = 62.5;
   localparam int  WAKE_EDGES = 2 + SETTLE_CYCLES + 1 + READY_CYCLES;

@@ -75,14 +75,14 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the sequencer, draws and extracts both cores, and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
+| `make` | Routes the sequencer if it is not built, draws and extracts both cores, and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
 | `make test` | What CI runs: builds from source, routes the sequencer, draws and extracts the cores, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout`, `make extract` | Draws both cores into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
-| `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow/`, with the routed netlist as a subcircuit in `build/flow/sequencer.spice` |
+| `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow/`, with the routed netlist as a subcircuit in `build/flow/sequencer.spice` and the routed GDS, its pins on metal, in `build/flow/sequencer.gds` |
 | `make model` | Compiles the unit model into `build/model/hplp_unit.osdi` |
 | `make records` | Fits the model at tt and writes compression, AM-PM and IIP3 over input power into `build/records/`, with two transistor two-tone runs for comparison (about 15 minutes) |
 | `make sizing` | Re-solves the network element values on the extracted cores (see `doc/network_sizing.rst`) |
-| `make crossings` | Runs `sparam` and `wake` at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
+| `make crossings` | Runs `sparam`, `wake` and `function` at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
 | `make plots` | Redraws the plots in `doc/plots/` from the last sign-off and records runs and the drawn cores; needs matplotlib |
 
 `make test` takes about 11 minutes on 8 cores (`doc/cpu_time.rst`).
