@@ -16,7 +16,7 @@ the macro holds the reference state (word 00) and ``ready`` is low.
 When ``en`` rises, the enable is synchronised over two clock edges and the reference state is held for a
 further 3 cycles (SETTLE_CYCLES). On the sixth rising clock edge after ``en`` rises, ``word`` is
 applied, and ``ready`` rises 3 cycles later (READY_CYCLES), 9 edges after ``en``. The phase is within
-2 deg of its final value 0.40 to 0.41 us after ``en`` rises. After that, every change of ``word`` is
+2 deg of its final value 0.40 to 0.41 us after ``en`` rises at the sign-off corners. After that, every change of ``word`` is
 applied on the next rising clock edge, ``ready`` falls on that edge, and ``ready`` rises again 3 cycles
 (187.5 ns) after the last applied change, so ``ready`` returns at most 250 ns after a change of
 ``word``. Sample ``ready`` from the second clock edge after a change of ``word``, since on the first
@@ -67,11 +67,12 @@ Characteristics
 From ``bash .ci/run`` on a clean clone of main, 2026-12-23 (``signoff run
 signoff/clasp_beam_shifter.toml``, SIGNOFF PASS), except the wake-up, supply current and whole-circuit
 rows. Those come from one ``signoff sim`` run of ``wake`` and of ``function`` at each corner, with the
-routed sequencer extracted from its layout and the counted intervals of 3 cycles. Corners: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V,
--20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Band
-figures are the worst over 2.40 to 2.48 GHz and the four words. "Extracted" means the drawn cores as
-extracted, with the bias drivers as netlists, since they are not drawn, and in ``wake`` and
-``function`` the sequencer as routed and extracted. "Model" means the Verilog-A model fitted to the extracted cores at that corner.
+routed sequencer extracted from its layout and the counted intervals of 3 cycles. Corners: tt (1.80 V,
+25 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
+resistors and capacitors low). Band figures are the worst over 2.40 to 2.48 GHz and the four words.
+"Extracted" means the drawn cores as extracted, with the bias drivers as netlists, since they are not
+drawn, and in ``wake`` and ``function`` the sequencer as routed and extracted. "Model" means the
+Verilog-A model fitted to the extracted cores at that corner.
 
 =========================================== ========= ========= ========= ================ =============
 Figure                                      tt        ss_cold   ff_hot    Limit            From
@@ -96,8 +97,8 @@ fingers of each switch share one mismatch draw, scaled to the whole switch. The 
 crossings of the supply, temperature and passive ranges are in ``doc/crossings.rst``, and every row
 holds there too.
 
-The supply current is mostly the routed sequencer's clock tree and registers charging their extracted
-wiring. The synthesised netlist without wiring drew 0.90 uA in the CI run before the sequencer was
+The supply current includes the routed sequencer's clock tree and registers charging their extracted
+wiring. At tt the synthesised netlist without wiring drew 0.90 uA in the CI run before the sequencer was
 simulated as routed, and the routed netlist without wiring 1.71 uA.
 
 .. image:: plots/phase_and_loss.png
