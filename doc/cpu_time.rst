@@ -60,6 +60,10 @@ wake         243 s        230 s        225 s        480 s
 function     188 s        189 s        193 s        480 s
 ============ ============ ============ ============ ==========
 
-The longest, wake at tt, would take about 340 s on a machine 40 % slower, which is within the budget.
+The faults check (``signoff run signoff/clasp_beam_shifter.toml --only faults -j 2``) first runs every
+row once on a clean copy, one simulation at a time. In that run wake took 226, 224 and 230 s, function
+183, 184 and 175 s and compression 38, 38 and 36 s at tt, ss_cold and ff_hot, and every row was met.
+It also caught all three planted faults. The longest run of either set, wake at tt with 243 s, would
+take about 340 s on a machine 40 % slower, which is within the budget.
 These runs are not a CI run. The figures at the top of this page come from the last clean-clone run
 before the change, with the synthesised sequencer and intervals of 8 and 6 cycles.
