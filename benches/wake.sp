@@ -2,7 +2,7 @@
 
 .include ../circuits/clasp_beam_shifter.spice
 
-.param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n t_end=2.08u
+.param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n t_end=1.77u
 .param a_side=0.1414
 
 * time step
@@ -57,7 +57,7 @@ foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2
   altermod xdut.xrf.$junction:diodeint rs=0
 end
 print tran_step
-tran $&tran_step 2.08u 0 $&tran_step
+tran $&tran_step 1.77u 0 $&tran_step
 
 * hand the waveforms to the post script
 let vin = v(sp) - v(sn)
@@ -66,8 +66,8 @@ wrdata wake.dat vin vout
 let f_rf = 2.44e9
 let t_en = 72.5e-9
 let t_clk = 62.5e-9
-let hold_cycles = 10
-let t_end = 2.08e-6
+let hold_cycles = 5
+let t_end = 1.77e-6
 print f_rf t_en t_clk hold_cycles t_end
 
 * take supply current over 16 cycles with the word held
