@@ -40,7 +40,7 @@ First review
      - medium
      - Every planted fault is aimed at ``sparam``, the logic bench, the flow, a layout check or the model.
      - The planted faults ``swapped_gate_feeds`` (``sparam``), ``body_tap_open`` (LVS of hplp45),
-       ``dropped_reference_hold`` (``logic``, 272 failures) and ``unbiased_deep_nwell`` (``model``,
+       ``dropped_reference_hold`` (``logic``, 140 failures) and ``unbiased_deep_nwell`` (``model``,
        2.94 deg against the model at every corner). The circuit slips that did not move the model are in
        ``doc/failures/model_fault_choice.rst``. CI wall time with all four, in ``doc/cpu_time.rst``.
    * - R4
@@ -79,8 +79,8 @@ First review
      - low
      - en must be low while vdd ramps. The datasheet states it.
      - The ``logic`` bench case that starts with en high. In simulation b45, b90 and ready stay unknown
-       until en falls, in the RTL and at gate level. Started from each of the 258 defined register
-       states of the RTL with word 11 held, 129 apply the word before the hold has passed, 96 raise
+       until en falls, in the RTL and at gate level. Started from each of the 130 defined register
+       states of the RTL with word 11 held, 65 apply the word before the hold has passed, 48 raise
        ready while the phase is not the word, and 1 never raises ready until the word changes or en
        toggles. Taking en low recovers from every state. These outcomes are printed and not counted as
        failures, and the datasheet states that en must be low while vdd ramps.
