@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 ROUTED := build/flow/results/sky130hd/sequencer/base
 SEQUENCER := build/flow/sequencer.gds
 
-.PHONY: all test flow unit-tests sign-off sizing plots characterise crossings layout extract model records clean
+.PHONY: all test flow unit-tests sign-off sizing plots characterise crossings layout macro extract model records clean
 
 # typical characterisation
 all: characterise
@@ -52,10 +52,15 @@ sign-off: $(SEQUENCER)
 	  signoff run $$config || exit 1; \
 	done
 
-# switch cores and bias driver from the kit's device generators, then the RF block from them
+# switch cores and bias driver from the kit's device generators, the RF block from them, and the hard
+# macro from the RF block and the routed sequencer, with its LEF
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cores.tcl </dev/null
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/macro.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/macro.tcl rf_block </dev/null
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/macro.tcl clasp_macro </dev/null
+
+# build/layout/clasp_macro.gds and clasp_macro.lef
+macro: layout
 
 # extracted cores, each well junction counted once, and the RF block's netlist for the kit-diode run
 extract: layout
@@ -70,10 +75,11 @@ extract: layout
 sizing: extract
 	python3 circuits/size_network.py --extracted
 
-# datasheet plots from the last sign-off and records runs (needs matplotlib) and pictures of the drawn cores
+# datasheet plots from the last sign-off and records runs (needs matplotlib) and pictures of the drawn
+# cores and macro
 plots:
 	python3 doc/plot_curves.py build/signoff/clasp_beam_shifter/spec build/signoff/clasp_beam_shifter/spec/model build/records
-	klayout -zz -r layout/plot_layout.py -rd cells="hplp45 hplp90"
+	klayout -zz -r layout/plot_layout.py -rd cells="hplp45 hplp90 clasp_macro"
 
 # compression, AM-PM and IM3 over input power from the model fitted at tt (long, not in CI)
 records: $(SEQUENCER) extract

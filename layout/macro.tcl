@@ -11,6 +11,14 @@ set control_depth 27.0
 set driver_offset -0.4
 set edge_margin 3.0
 
+# Drawing rules of the macro level
+set channel_depth 6.0
+set channel_pitch 1.5
+set riser_pitch 1.5
+set riser_offset 2.0
+set supply_width 1.6
+set coil_pin_depth 2.0
+
 # Set the box in um
 proc at {x1 y1 x2 y2} {
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
@@ -62,6 +70,18 @@ proc via2 {x y} {
     draw metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
+proc via3 {x y} {
+    draw metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    draw metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    draw via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via4 {x y} {
+    draw metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    draw metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    draw via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+}
+
 # Return the box of a cell in its own um
 proc bounds {cell} {
     load $cell
@@ -82,20 +102,29 @@ proc place {cell name x y} {
     select clear
 }
 
-# Return the labels of a cell as a dictionary of their centres in um
-proc pins {cell} {
+# Return the labels of a cell as a dictionary of their boxes in um
+proc label_boxes {cell} {
     load $cell
     select top cell
     set area [box values]
     select clear
     box values {*}$area
     select area labels
-    set centres [dict create]
+    set boxes [dict create]
     foreach text [setlabel text] corners [setlabel box] {
-        lassign $corners x1 y1 x2 y2
-        dict set centres $text [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+        dict set boxes $text [lmap value $corners {expr {$value / 200.0}}]
     }
     select clear
+    return $boxes
+}
+
+# Return the labels of a cell as a dictionary of their centres in um
+proc pins {cell} {
+    set centres [dict create]
+    dict for {text corners} [label_boxes $cell] {
+        lassign $corners x1 y1 x2 y2
+        dict set centres $text [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
     return $centres
 }
 
@@ -242,13 +271,230 @@ proc draw_rf_block {} {
     puts [format "rf_block: wrote %s/rf_block.gds, %.1f by %.1f um" $out_dir $right [expr {$coil_edge + $rf_stub}]]
 }
 
-# Magic exits with status 0 after a script error, so the error is turned into an exit status for make.
+# Label a pin of the macro and make it a port of the LEF
+proc lef_pin {name layer index class use x1 y1 x2 y2} {
+    tag $name $layer $x1 $y1 $x2 $y2
+    port make $index
+    port class $class
+    port use $use
+}
+
+# Find the edge of a cell that a pin centre lies on
+proc edge {bounds x y} {
+    lassign $bounds x1 y1 x2 y2
+    set distances [dict create left [expr {$x - $x1}] bottom [expr {$y - $y1}] right [expr {$x2 - $x}] top [expr {$y2 - $y}]]
+    set nearest [lindex [lsort -real -stride 2 -index 1 $distances] 0]
+    if {[dict get $distances $nearest] > 1.0} {
+        error "pin at ($x, $y) lies on no edge of its cell"
+    }
+    return $nearest
+}
+
+proc draw_clasp_macro {sequencer_gds} {
+    global out_dir wires control_depth edge_margin strap_width rf_stub stub_width
+    global channel_depth channel_pitch riser_pitch riser_offset supply_width coil_pin_depth
+    set wires [dict create]
+    set ports {x1_p x1_n x2_p x2_n x3_p x3_n x4_p x4_n y45_p y45_n y90_p y90_n en clk word_0 word_1 ready vdd vss}
+    set controls {en clk word_0 word_1 ready}
+    set bits {b45 b90}
+
+    # Read the routed sequencer, its kit cells kept as the flow wrote them
+    if {![file isfile $sequencer_gds]} {
+        error "$sequencer_gds is missing, run make flow first"
+    }
+    gds readonly true
+    gds read $sequencer_gds
+    gds readonly false
+    foreach cell {rf_block sequencer} {
+        dict set ::bounds $cell [bounds $cell]
+    }
+    set block_pins [pins rf_block]
+    set sequencer_boxes [label_boxes sequencer]
+    set sequencer_pins [pins sequencer]
+    lassign [dict get $::bounds rf_block] - - block_right block_top
+    lassign [dict get $::bounds sequencer] - - sequencer_width sequencer_height
+
+    # Sort the sequencer's pins by edge, each side pin taking a riser slot beside the sequencer
+    set routes [dict create]
+    set left_slots 0
+    set right_slots 0
+    set top_tracks 0
+    foreach net [concat $controls $bits] {
+        lassign [pin $sequencer_pins $net] px py
+        set side [edge [dict get $::bounds sequencer] $px $py]
+        set route [dict create side $side x $px y $py]
+        switch $side {
+            left {dict set route slot [incr left_slots]}
+            right {dict set route slot [incr right_slots]}
+            top {dict set route slot [incr left_slots]; dict set route track [incr top_tracks]}
+        }
+        dict set routes $net $route
+    }
+
+    # Sequencer right of the block, beyond the supply risers and the left slots, its bottom level with the block's
+    set x_vdd_riser [expr {$block_right + $riser_offset}]
+    set x_vss_riser [expr {$x_vdd_riser + $supply_width + 0.9}]
+    set x_sequencer [expr {$x_vss_riser + $supply_width / 2 + $riser_offset + ($left_slots + 1) * $riser_pitch}]
+    set y_block $channel_depth
+    set y_sequencer $channel_depth
+    load clasp_macro
+    place rf_block xrf 0 $y_block
+    place sequencer xseq $x_sequencer $y_sequencer
+
+    # Channel under the block, one metal3 track a bit
+    set tracks [dict create]
+    foreach bit $bits {
+        dict set tracks $bit [expr {$channel_depth - [dict size $tracks] * $channel_pitch - 2.0}]
+    }
+
+    # Sequencer pins out to their descents
+    set descents [dict create]
+    dict for {net route} $routes {
+        dict with route {}
+        set px [expr {$x_sequencer + $x}]
+        set py [expr {$y_sequencer + $y}]
+        switch $side {
+            bottom {
+                dict set descents $net [list $px $py 0.14]
+            }
+            left {
+                set x_slot [expr {$x_sequencer - $slot * $riser_pitch}]
+                wire $net metal3 $px $py $x_slot $py 0.3
+                via2 $x_slot $py
+                dict set descents $net [list $x_slot $py 0.2]
+            }
+            right {
+                set x_slot [expr {$x_sequencer + $sequencer_width + $slot * $riser_pitch}]
+                wire $net metal3 $px $py $x_slot $py 0.3
+                via2 $x_slot $py
+                dict set descents $net [list $x_slot $py 0.2]
+            }
+            top {
+                set x_slot [expr {$x_sequencer - $slot * $riser_pitch}]
+                set y_track [expr {$y_sequencer + $sequencer_height + $track * $riser_pitch}]
+                wire $net metal2 $px $py $px $y_track 0.14
+                via2 $px $y_track
+                wire $net metal3 $px $y_track $x_slot $y_track 0.3
+                via2 $x_slot $y_track
+                dict set descents $net [list $x_slot $y_track 0.2]
+            }
+        }
+    }
+
+    # Check that every via clears the other nets' wires, descents in x and side stubs in y
+    dict for {net descent} $descents {
+        dict for {other next} $descents {
+            if {$net ne $other && abs([lindex $descent 0] - [lindex $next 0]) < 0.5} {
+                error "clasp_macro: the descents of $net and $other lie under 0.5 um apart"
+            }
+        }
+    }
+    dict for {net route} $routes {
+        dict for {other next} $routes {
+            if {$net ne $other && [dict get $route side] in {left right} && [dict get $route side] eq [dict get $next side]
+                    && abs([dict get $route y] - [dict get $next y]) < 0.8} {
+                error "clasp_macro: the stubs of $net and $other lie under 0.8 um apart"
+            }
+        }
+    }
+
+    # Controls straight down to the control edge
+    foreach net $controls {
+        lassign [dict get $descents $net] x y width
+        wire $net metal2 $x $y $x [expr {$width / 2}] $width
+        set class [expr {$net eq "ready" ? "output" : "input"}]
+        lef_pin $net metal2 [expr {[lsearch $ports $net] + 1}] $class signal [expr {$x - $width / 2}] 0 [expr {$x + $width / 2}] 0.4
+    }
+
+    # Bits down to their channel tracks and along them to the block's bit pins
+    foreach bit $bits {
+        lassign [dict get $descents $bit] x y width
+        set y_track [dict get $tracks $bit]
+        lassign [pin $block_pins $bit] bx by
+        set by [expr {$y_block + $by}]
+        wire $bit metal2 $x $y $x $y_track $width
+        via2 $x $y_track
+        wire $bit metal3 $x $y_track $bx $y_track 0.3
+        via2 $bx $y_track
+        wire $bit metal2 $bx $y_track $bx $by 0.3
+        tag $bit metal3 [expr {$bx + 1.0}] [expr {$y_track - 0.15}] [expr {$bx + 2.0}] [expr {$y_track + 0.15}]
+    }
+
+    # Block's supply pins down to the control edge
+    # rf_block brings vdd out on metal3 and vss on metal2, which passes under the vdd strap.
+    foreach net {vdd vss} layer {metal3 metal2} width {0.5 0.4} use {power ground} {
+        lassign [pin $block_pins $net] x y
+        wire $net $layer $x [expr {$y_block + $y}] $x [expr {$width / 2}] $width
+        lef_pin $net $layer [expr {[lsearch $ports $net] + 1}] inout $use [expr {$x - $width / 2}] 0 [expr {$x + $width / 2}] 0.4
+    }
+
+    # Block's straps out to metal4 risers, and the risers up to the sequencer's metal5 supply pins
+    # The straps end at the block's edge margin; the risers stand in the gap, clear of every core.
+    set strap_end [expr {$block_right - $edge_margin}]
+    foreach net {vdd vss} y_strap [list [expr {$y_block + $control_depth - 4.0}] [expr {$y_block + $control_depth - 2.0}]] \
+        x_riser [list $x_vdd_riser $x_vss_riser] {
+        set name [string toupper $net]
+        if {![dict exists $sequencer_boxes $name]} {
+            error "clasp_macro: the sequencer has no $name pin"
+        }
+        lassign [dict get $sequencer_boxes $name] - y1 - y2
+        set y_stripe [expr {$y_sequencer + ($y1 + $y2) / 2}]
+        lassign [pin $sequencer_pins $name] x_stripe
+        wire $net metal3 $strap_end $y_strap $x_riser $y_strap $strap_width
+        via3 $x_riser $y_strap
+        wire $net metal4 $x_riser $y_strap $x_riser $y_stripe $supply_width
+        via4 $x_riser $y_stripe
+        wire $net metal5 $x_riser $y_stripe [expr {$x_sequencer + $x_stripe}] $y_stripe [expr {$y2 - $y1}]
+    }
+
+    # Coil pins on metal5 over the block's pads at the coil edge, every one the same
+    foreach net [lrange $ports 0 11] {
+        lassign [pin $block_pins $net] x
+        set top [expr {$y_block + $block_top}]
+        set half [expr {$coil_pin_depth / 2}]
+        wire $net metal5 [expr {$x - $stub_width / 2 + $half}] [expr {$top - $half}] [expr {$x + $stub_width / 2 - $half}] [expr {$top - $half}] $coil_pin_depth
+        lef_pin $net metal5 [expr {[lsearch $ports $net] + 1}] inout signal [expr {$x - 1.0}] [expr {$top - 1.5}] [expr {$x + 1.0}] [expr {$top - 0.5}]
+    }
+
+    check_pairs clasp_macro
+    gds write $out_dir/clasp_macro.gds
+    lef write $out_dir/clasp_macro.lef -hide
+    select top cell
+    lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
+    select clear
+    puts [format "clasp_macro: wrote %s/clasp_macro.gds and .lef, %.1f by %.1f um" $out_dir [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Draw the cell named last on the command line
+# Each cell gets a Magic run of its own, because a second gds write in one run left the
+# high-resistance poly marker (86/20) out of the resistors. Magic exits with status 0 after a
+# script error, so the error is turned into an exit status for make.
 snap internal
 gds noduplicates true
-foreach cell {hplp45 hplp90 bias_driver} {
-    gds read $out_dir/$cell.gds
+set target [lindex $argv end]
+switch -- $target {
+    rf_block {
+        set inputs [lmap cell {hplp45 hplp90 bias_driver} {file join $out_dir $cell.gds}]
+        set step draw_rf_block
+    }
+    clasp_macro {
+        set inputs [list [file join $out_dir rf_block.gds]]
+        set step {draw_clasp_macro build/flow/sequencer.gds}
+    }
+    default {
+        puts stderr "usage: magic -dnull -noconsole -rcfile RC layout/macro.tcl rf_block|clasp_macro"
+        exit 1
+    }
 }
-if {[catch {draw_rf_block} message]} {
+if {[catch {
+    foreach path $inputs {
+        if {![file isfile $path]} {
+            error "$path is missing"
+        }
+        gds read $path
+    }
+    {*}$step
+} message]} {
     puts stderr "macro.tcl: $message"
     exit 1
 }
