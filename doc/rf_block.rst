@@ -2,7 +2,8 @@ RF block and bias driver
 ========================
 
 ``rf_block`` is the drawn RF part of the macro: both switch cores, both bias drivers and the wiring
-between them. The coils stay lumped models outside it, and the sequencer joins it one level up.
+between them. The coils stay lumped models outside it, and the sequencer joins it one level up, in
+the hard macro ``clasp_macro`` (``doc/macro.rst``).
 ``make layout`` draws the cores and the bias driver with ``layout/cores.tcl``, then places them in
 ``rf_block`` with ``layout/macro.tcl``. Each script only places cells from the kit's generators and
 draws named straight wires, and each writes its GDS into ``build/layout/``.
@@ -45,7 +46,8 @@ Area                    reported 167 um2
 The models configuration gives the driver its layout, so every whole-circuit bench simulates the drawn,
 extracted driver. With it, ``sparam`` at tt reads 1.4674 dB, 0.3144 deg and 22.029 dB, as with the
 schematic driver, ``wake`` at tt reads 0.716 us and 0.900 uA, and ``model`` at tt reads 0.046 deg of
-model agreement.
+model agreement. Since the whole-circuit benches simulate the routed, extracted sequencer, ``wake`` at
+tt reads 0.717 us and 3.50 uA, most of it drawn by the sequencer's clock tree (``doc/macro.rst``).
 
 RF block
 --------

@@ -1,6 +1,6 @@
-# Layout pictures of the drawn cores
+# Layout pictures of the drawn cells
 #
-# Run as: klayout -zz -r layout/plot_layout.py -rd cells="hplp45 hplp90"
+# Run as: klayout -zz -r layout/plot_layout.py -rd cells="hplp45 hplp90 clasp_macro"
 
 import os
 
@@ -23,5 +23,9 @@ for cell in cells.split():
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 900, 700)
+
+    # fit the picture's height to the cell, so a wide cell leaves no empty band
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = min(700, max(300, round(900 * box.height() / box.width()) + 60))
+    view.save_image(target, 900, height)
     print(f"plot_layout: wrote {os.path.relpath(target, root)}")
