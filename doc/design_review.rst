@@ -256,10 +256,35 @@ below are those that the drawn RF block and bias driver answer.
        and the cores.
      - DRC and LVS of ``rf_block``. The block's wiring adds 0.21 to 0.23 fF to each RF pin, from its
        extraction.
+   * - M4
+     - The routed, extracted sequencer adds 10 to 25 % to ``function``, which was already near 440 s on
+       slow runs, because SETTLE_CYCLES = 8 and READY_CYCLES = 6 (500 and 375 ns) were 8 to 9 times
+       the slowest settling.
+     - high
+     - Both intervals are 3 cycles (187.5 ns), over three times the slowest settling to 2 deg from the
+       applying edge (53.8 ns, ``wake`` at the ff_hot_rc_high crossing), so each leaves at least twice
+       that settling as margin. ``function`` prints the settling of each word change, and the logic
+       bench's plant settles in 54 ns.
+     - CPU of every long run from the CI log (``doc/cpu_time.rst``). ``settle_margin_min_ns`` of
+       ``function`` at every corner and at the crossings (``doc/crossings.rst``), never negative.
    * - M7
-     - The bias drivers are netlists, so every whole-circuit row is met on the schematic.
+     - The whole-circuit transients simulate a Yosys netlist converted by a script of the project's
+       own, and the bias drivers are netlists, so every whole-circuit row is met on the schematic.
      - medium
      - ``bias_driver`` is drawn by the cores' script, has its own configuration, and the models
-       configuration gives it its layout.
-     - LVS of ``bias_driver`` and its ``output_edge`` row at every corner. ``sparam`` and ``wake`` at
-       tt on the drawn driver (``doc/rf_block.rst``).
+       configuration gives it its layout. The sequencer's layout there is the flow's routed GDS, with
+       its pins copied onto metal by ``flow/pin_shapes.py``, and its schematic the flow's own netlist,
+       so ``wake`` and ``function`` simulate the routed sequencer as extracted. The separate synthesis
+       and its converter are retired.
+     - LVS of ``bias_driver`` and its ``output_edge`` row at every corner. LVS and extraction of the
+       sequencer in every ``wake`` and ``function`` run of ``signoff/clasp_beam_shifter.toml``.
+   * - M8
+     - The transients' Gear step of 20 ps damps the signal and shifts the relative phases, so
+       ``function``'s 0.88 deg at ss_cold was mostly time step.
+     - medium
+     - Each long deck sets its step once (``tran_step``). ``make convergence`` runs ``wake``,
+       ``function`` and ``compression`` at ss_cold at their step and at a quarter of it, outside CI.
+       ``compression`` moved to 10 ps. ``wake`` and ``function`` keep 20 ps, whose error is a tenth of
+       the row's margin or less, because 10 ps would not fit the CPU budget.
+     - ``make convergence`` (``doc/transient_accuracy.rst``). The datasheet gives the error beside
+       every transient figure.
