@@ -54,7 +54,7 @@ sign-off: $(SEQUENCER)
 
 # switch cores and bias driver from the kit's device generators, the RF block from them, and the hard
 # macro from the RF block and the routed sequencer, with its LEF
-layout:
+layout: $(SEQUENCER)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cores.tcl </dev/null
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/macro.tcl rf_block </dev/null
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/macro.tcl clasp_macro </dev/null
