@@ -3,12 +3,23 @@
 
 namespace eval convergence {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable config signoff/clasp_beam_shifter.toml
-    variable benches {wake function compression}
+    variable benches {wake function compression supply edge}
     variable figures {
         wake {wake_us idd_ua}
         function {rms_phase_error_deg settle_margin_min_ns}
         compression {p1db_dbm}
+        supply {idd_ua}
+        edge {edge_ns}
+    }
+
+    # configuration, deck and corner of each transient bench
+    # The macro's supply current is held at tt alone, so it is checked there.
+    variable sources {
+        wake {signoff/clasp_beam_shifter.toml benches/wake.sp ss_cold}
+        function {signoff/clasp_beam_shifter.toml benches/function.sp ss_cold}
+        compression {signoff/clasp_beam_shifter.toml benches/compression.sp ss_cold}
+        supply {signoff/clasp_macro.toml benches/macro_supply.sp tt}
+        edge {signoff/bias_driver.toml benches/driver_edge.sp ss_cold}
     }
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
@@ -194,11 +205,11 @@ proc convergence::usage {message} {
 
 proc convergence::main {arguments} {
     variable root
-    variable config
     variable benches
     variable figures
+    variable sources
 
-    set corner ss_cold
+    set corner ""
     set out build/convergence
     set table_only 0
     set chosen {}
@@ -225,8 +236,8 @@ proc convergence::main {arguments} {
             }
         }
     }
-    if {$corner eq "" || $out eq ""} {
-        usage "--corner and --out each take a value"
+    if {$out eq ""} {
+        usage "--out takes a value"
     }
     if {![llength $chosen]} {
         set chosen $benches
@@ -238,14 +249,18 @@ proc convergence::main {arguments} {
     if {!$table_only} {
         file mkdir $out
         foreach bench $chosen {
+            lassign [dict get $sources $bench] config deck bench_corner
+            if {$corner ne ""} {
+                set bench_corner $corner
+            }
             try {
-                set step [deck_step benches/$bench.sp]
+                set step [deck_step $deck]
             } trap CONVERGENCE message {
                 lappend failures "$bench: $message"
                 continue
             }
             set steps [picoseconds $step],[picoseconds [expr {$step / 4.0}]]
-            set command [list signoff sim $config $bench --corner $corner --at tran_step=$steps -j 2 --out $out/$bench]
+            set command [list signoff sim $config $bench --corner $bench_corner --at tran_step=$steps -j 2 --out $out/$bench]
             puts "== $bench: [join $command]"
             flush stdout
             set channel [open |[list {*}$command 2>@1] r]
@@ -268,8 +283,9 @@ proc convergence::main {arguments} {
     set figure_rows {}
     set cpu_rows {}
     foreach bench $chosen {
+        set bench_corner [expr {$corner ne "" ? $corner : [lindex [dict get $sources $bench] 2]}]
         try {
-            lassign [bench_runs $out $bench $corner] normal quarter
+            lassign [bench_runs $out $bench $bench_corner] normal quarter
             lassign [rows $bench $normal $quarter] rows cpu_row
             lappend figure_rows {*}$rows
             lappend cpu_rows $cpu_row
@@ -296,7 +312,7 @@ proc convergence::main {arguments} {
         }
         exit 1
     }
-    puts "convergence: [llength $chosen] benches at $corner, table in $out/table.rst"
+    puts "convergence: [llength $chosen] benches, table in $out/table.rst"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

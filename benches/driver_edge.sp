@@ -6,6 +6,11 @@
 .param vdd=1.8 t_rise=20n t_fall=520n
 .csparam rail_level={vdd}
 
+* step ceiling
+* 0.1 ns puts ten points on each 1 ns bit edge. make convergence checks it at a quarter.
+.param tran_step=0.1n
+.csparam tran_step={tran_step}
+
 * supply, and bit through 50 ohm with 1 ns edges
 * Each level is held 500 ns, over ten gate time constants, so the gates settle between the edges.
 vdd vdd 0 {vdd}
@@ -43,7 +48,8 @@ set wr_vecnames
 foreach junction xw.xj1_p xw.xj2_p xw.xj3_p xw.xj4_p xw.xj1_n xw.xj2_n xw.xj3_n xw.xj4_n
   altermod $junction:diodeint rs=0
 end
-tran 20p 1.02u 0 0.1n
+print tran_step
+tran 20p 1.02u 0 $&tran_step
 
 * hand the waveforms to driver_edge_post.tcl
 let bit = v(bit)
@@ -52,5 +58,8 @@ let g_lp = v(g_lp)
 wrdata driver_edge.dat bit g_hp g_lp
 let rail = rail_level
 print rail
+
+* record the analysis time in the log
+rusage time
 .endc
 .end

@@ -4,6 +4,11 @@
 
 .param vdd=1.8 t_clk=62.5n t_en=72.5n
 
+* step ceiling
+* With no RF tone, 1 ns resolves the 1 ns clock edges. make convergence checks it at a quarter.
+.param tran_step=1n
+.csparam tran_step={tran_step}
+
 * supply through 0.1 ohm
 vdd vdds 0 {vdd}
 rvdd vdds vdd 0.1
@@ -40,7 +45,8 @@ cready ready 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 2.1u 0 1n
+print tran_step
+tran 0.1n 2.1u 0 $&tran_step
 
 * hand the bits and the supply current to the post script
 * The window opens 300 ns, over five gate time constants, after the last change of b45 or b90, and

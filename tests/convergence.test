@@ -107,11 +107,11 @@ test deck-step-2 {a deck without the step, or with two, fails} -body {
     "[file join $waveforms::base deck_step_bad two.sp]: expected one '.param tran_step=VALUE' line, found 2" \
     "[file join $waveforms::base deck_step_bad missing.sp] is missing"]
 
-test deck-step-3 {every long deck gives its step once} -body {
+test deck-step-3 {every transient deck gives its step once} -body {
     lmap bench $convergence::benches {
-        expr {[convergence::deck_step [file join $here .. benches $bench.sp]] > 0}
+        expr {[convergence::deck_step [file join $here .. [lindex [dict get $convergence::sources $bench] 1]]] > 0}
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 # Run folders
 

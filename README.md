@@ -26,49 +26,97 @@ the phase word after a counted settling interval and then raises `ready`.
 
 The relative phase is 45 x word[0] + 90 x word[1] degrees, as a lead. Word 00 is the reference state.
 
+The hard macro, `clasp_macro`, is everything but the coils, which stay lumped models outside it. It is
+drawn in two levels. `rf_block` holds both switch cores and both bias drivers, with b45 and b90 as pins,
+and `clasp_macro` adds the sequencer routed by the stock OpenROAD flow:
+
+```
+        Ls45       Lmid        Ls90        Lp45        Lp90       lumped coils, outside the macro
+       /    \     /    \      /    \      /    \      /     rf_in      x1   x2    x3    x4    rf_out y45_p y45_n y90_p y90_n  (x1 to x4 each _p and _n)
+ +---------------------------------------------------------------------+
+ | coil edge: metal5 pins                                              |
+ | +-------------------------------------------------+                 |
+ | | rf_block                                        |                 |
+ | |  +----------------+      +----------------+     |                 |
+ | |  | hplp45 core    |      | hplp90 core    |     |                 |
+ | |  +----------------+      +----------------+     |  +-----------+  |
+ | |   bias_driver (b45)       bias_driver (b90)     |  | sequencer |  |
+ | +-------------------------------------------------+  +-----------+  |
+ | control edge: en, clk, word_0, word_1, ready, vdd, vss              |
+ +---------------------------------------------------------------------+
+   clasp_macro
+```
+
 ## Results
 
-Both switch cores are drawn (`layout/cores.tcl`) and extracted. Every transistor figure below comes from
-the extracted cores, with the bias drivers and the sequencer (the kit's standard cells) as netlists, since
-they are not drawn. The model figures come from the Verilog-A model fitted to the extracted cores at
-each corner. The run is `bash .ci/run` on a clean clone, 2026-12-23, which calls `make test` (report in
-`build/signoff/clasp_beam_shifter/report.json`).
+Every block is drawn. The whole-circuit rows of `signoff/clasp_beam_shifter.toml` simulate the drawn
+cores and bias drivers and the routed sequencer, each as extracted from its layout ("extracted" below),
+and the model rows use the Verilog-A model fitted to the extracted cores at each corner. The
+`rf_block` and `clasp_macro` rows come from the flat extraction of that block. The run is
+`bash .ci/run` on a clean clone, 2026-12-23, which calls `make test` (reports in
+`build/signoff/CONFIG/report.json`).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | From |
 |---|---|---|---|---|---|---|
 | Insertion loss, every word, band | at most 5.0 dB | 1.47 dB | 1.77 dB | 1.57 dB | `sparam` | extracted |
 | RMS phase error, band | at most 5.0 deg | 0.31 deg | 0.63 deg | 1.13 deg | `sparam` | extracted |
 | Return loss, both ports | at least 10 dB | 22.0 dB | 16.9 dB | 17.0 dB | `sparam` | extracted |
-| Input P1dB, worst word | at least +3 dBm | +15.0 dBm | +14.6 dBm | +15.3 dBm | `compression` | extracted |
+| Input P1dB, worst word | at least +3 dBm | +15.2 dBm | +14.9 dBm | +15.5 dBm | `compression` | extracted |
 | IIP3, worst word | at least +10 dBm | +22.4 dBm | +21.7 dBm | +23.0 dBm | `model` | model |
 | Model against transistors, insertion phase | at most 2 deg | 0.05 deg | 0.05 deg | 0.04 deg | `model` | model and extracted |
-| Wake-up to 2 deg | at most 1.5 us | 0.72 us | 0.71 us | 0.72 us | `wake` | extracted |
-| Supply current, clocked | at most 10 uA at tt | 0.90 uA | | | `wake` | extracted |
-| RMS phase error, whole circuit, 2.44 GHz | at most 5.0 deg | 0.27 deg | 0.88 deg | 0.21 deg | `function` | extracted |
-| Phase step error, hplp45 alone | at most 4 deg | 0.34 deg | 0.69 deg | 1.31 deg | `unit` | extracted |
-| Phase step error, hplp90 alone | at most 4 deg | 0.21 deg | 1.31 deg | 1.03 deg | `unit` | extracted |
+| Wake-up to 2 deg | at most 1.5 us | 0.40 us | 0.40 us | 0.41 us | `wake` | extracted |
+| Supply current, clocked | at most 10 uA at tt | 2.62 uA | | | `wake` | extracted |
+| RMS phase error, whole circuit, 2.44 GHz | at most 5.0 deg | 0.36 deg | 0.80 deg | 0.20 deg | `function` | extracted |
+| Phase step error, hplp45 alone | at most 4 deg | 0.34 deg | 0.69 deg | 1.31 deg | `unit` | extracted hplp45 |
+| Phase step error, hplp90 alone | at most 4 deg | 0.21 deg | 1.31 deg | 1.03 deg | `unit` | extracted hplp90 |
+| Bias driver output edge into a core's gate net | at most 35 ns | 0.41 ns | 1.30 ns | 0.37 ns | `edge` | extracted bias_driver |
+| RMS phase error of the RF block, band | at most 5.0 deg | 1.48 deg | 1.65 deg | 0.58 deg | `rf_sparam` | extracted rf_block |
+| Supply current of the macro, clocked, no RF | at most 10 uA at tt | 2.46 uA | | | `supply` | extracted clasp_macro |
+| RF wiring outside the cores, worst node | at most 20 fF | 0.23 fF | | | `wiring` | extracted clasp_macro |
 | Sequencer bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | | `logic` | RTL and routed netlist |
 | Sequencer routing and design rule violations | 0 | 0 | | | `flow` | routed |
 | Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 5.12 and 0.10 ns | | | `flow` | routed |
 | Amplitude imbalance, 10 mismatch samples | stretch, no limit | 0.0022 to 0.0047 dB | | | `mismatch` | extracted |
 | Phase imbalance, 10 mismatch samples | stretch, no limit | 0.010 to 0.032 deg | | | `mismatch` | extracted |
-| Core area, hplp45 and hplp90 | reported | 16,352 and 12,448 um2 | | | layout | layout |
+| Area: hplp45, hplp90, bias_driver | reported | 16,352, 12,448 and 167 um2 | | | layout | layout |
+| Area: rf_block, clasp_macro | reported | 41,963 and 55,309 um2 | | | layout | layout |
 
-`signoff run` ends `SIGNOFF PASS` on every configuration: `signoff/clasp_beam_shifter.toml` (every row
-above, with the planted faults `swapped_gate_feeds`, `dropped_reference_hold` and `unbiased_deep_nwell`
-caught), and `signoff/hplp45.toml` and `signoff/hplp90.toml` (DRC zero, LVS match, the unit row at every
-corner, the planted layout fault `body_tap_open` caught). `signoff/pending` holds no row. The crossings
-of the specification's ranges are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
+`signoff run` ends `SIGNOFF PASS` on every configuration: `signoff/clasp_beam_shifter.toml` (the
+specification's rows, with the planted faults `swapped_gate_feeds`, `dropped_reference_hold` and
+`unbiased_deep_nwell` caught), `signoff/hplp45.toml` and `signoff/hplp90.toml` (the planted layout fault
+`body_tap_open` caught), `signoff/bias_driver.toml`, `signoff/rf_block.toml`, and
+`signoff/clasp_macro.toml` (with its LEF, and the planted fault `exchanged_driver_outputs` caught). Each
+drawn cell's configuration holds DRC zero and an LVS match. `signoff/pending` holds no row.
 
-Since that run the bias driver and the RF block (both cores and both drivers) have been drawn, each with
-its own configuration, `signoff/bias_driver.toml` and `signoff/rf_block.toml`, and the whole-circuit
-benches simulate the drawn driver. Their rows, figures and layout are in `doc/rf_block.rst`.
+The RF block's own row reads Magic's linear well capacitors, where the whole-circuit rows use the kit's
+well diodes with their bias, so it reads higher at tt and ss_cold (`doc/rf_block.rst`). The transient
+figures carry a time-step error that `make convergence` measures, given beside each in the datasheet.
+The crossings of the specification's ranges are in `doc/crossings.rst`, and the datasheet is
+`doc/datasheet.rst`.
 
 ![Relative phase error and insertion loss over the band at three corners](doc/plots/phase_and_loss.png)
 
 ![Insertion phase through wake-up with word 11 at tt](doc/plots/wake_phase.png)
 
-![The drawn 45 degree core](doc/plots/hplp45_layout.png)
+![The drawn hard macro, rf_block on the left and the routed sequencer on the right](doc/plots/clasp_macro_layout.png)
+
+## Macro pins
+
+The coil values are those of `rf_coils` in `circuits/clasp_beam_shifter.spice`. `doc/macro.rst` gives
+the floorplan and the LEF.
+
+| Pin | Layer, edge | Connects to |
+|---|---|---|
+| x1_p, x1_n | metal5, top | Ls45, whose other end is rf_in_p, rf_in_n |
+| x2_p, x2_n | metal5, top | Lmid, hplp45 end |
+| x3_p, x3_n | metal5, top | Lmid, hplp90 end |
+| x4_p, x4_n | metal5, top | Ls90, whose other end is rf_out_p, rf_out_n |
+| y45_p, y45_n | metal5, top | Ends of the centre-tapped shunt coil Lp45, tap on vss |
+| y90_p, y90_n | metal5, top | Ends of the centre-tapped shunt coil Lp90, tap on vss |
+| en, clk, word_0, word_1 | metal2, bottom | Sequencer inputs |
+| ready | metal2, bottom | Sequencer output |
+| vdd | metal3, bottom | Supply, 1.62 to 1.98 V |
+| vss | metal2, bottom | Ground, also the RF ground |
 
 ## Getting started
 
@@ -79,15 +127,17 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 
 | Command | What it does |
 |---|---|
-| `make` | Routes the sequencer if it is not built, draws and extracts both cores, and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
-| `make test` | What CI runs: builds from source, routes the sequencer, draws and extracts the cores, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout`, `make extract` | Draws both cores, the bias driver and the RF block into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
+| `make` | Routes the sequencer if it is not built, draws and extracts every cell, and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
+| `make test` | What CI runs: builds from source, routes the sequencer, draws and extracts every cell, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout`, `make extract` | Draws both cores, the bias driver, the RF block and the macro into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
+| `make macro` | Writes the hard macro's GDS and LEF, `build/layout/clasp_macro.gds` and `build/layout/clasp_macro.lef` (the same as `make layout`; needs `make flow` first) |
 | `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow/`, with the routed netlist as a subcircuit in `build/flow/sequencer.spice` and the routed GDS, its pins on metal, in `build/flow/sequencer.gds` |
 | `make model` | Compiles the unit model into `build/model/hplp_unit.osdi` |
 | `make records` | Fits the model at tt and writes compression, AM-PM and IIP3 over input power into `build/records/`, with two transistor two-tone runs for comparison (about 15 minutes) |
 | `make sizing` | Re-solves the network element values on the extracted cores (see `doc/network_sizing.rst`) |
 | `make crossings` | Runs `sparam`, `wake` and `function` at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
-| `make plots` | Redraws the plots in `doc/plots/` from the last sign-off and records runs and the drawn cores; needs matplotlib |
+| `make convergence` | Runs each transient bench at its time step and at a quarter of it, outside CI, and tabulates the difference (see `doc/transient_accuracy.rst`, about 40 minutes) |
+| `make plots` | Redraws the plots in `doc/plots/` from the last sign-off and records runs and the drawn cores and macro; needs matplotlib |
 
 `make test` takes about 11 minutes on 8 cores (`doc/cpu_time.rst`).
 
@@ -121,7 +171,10 @@ pre_osdi build/model/hplp_unit.osdi
 OSDI instance names start with `n`. The fitted values at each corner, and how the model compares with
 the transistors, are in the datasheet (Behavioural model).
 
-## Ports
+## Ports with the coils
+
+With the coils in place, the shifter (`clasp_beam_shifter` in `circuits/clasp_beam_shifter.spice`, which
+the whole-circuit benches simulate) has these ports.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -137,13 +190,13 @@ the transistors, are in the datasheet (Behavioural model).
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `bias_driver`, `rf_block`, `coils` and the top level, and `size_network.py`, which solves the network values |
+| `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `bias_driver`, `rf_block`, `clasp_macro`, `coils` and the top level, and `size_network.py`, which solves the network values |
 | `rtl/` | `sequencer.sv` |
 | `model/` | `hplp_unit.va`, the Verilog-A model of one unit, with its bench, fit and long records |
-| `layout/` | `cores.tcl`, the Magic script that draws `hplp45`, `hplp90` and `bias_driver` from the kit's device generators, `macro.tcl`, which places them in `rf_block`, the extracted netlist filter and the layout pictures |
+| `layout/` | `cores.tcl`, the Magic script that draws `hplp45`, `hplp90` and `bias_driver` from the kit's device generators, `macro.tcl`, which places them in `rf_block` and that with the routed sequencer in `clasp_macro`, the extracted netlist filter, the wiring capacitance reader and the layout pictures |
 | `flow/` | The script, configuration and constraints that take the sequencer through the stock OpenROAD flow, with its report reader and netlist tools |
-| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `driver_edge` for the bias driver and `rf_block_sparam` for the RF block; `logic/`, the sequencer's Icarus benches and their runner |
+| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `driver_edge` for the bias driver, `rf_block_sparam` for the RF block and `macro_supply` for the macro, with the convergence runner; `logic/`, the sequencer's Icarus benches and their runner |
 | `crossings/` | The crossing corners and the script that runs and tabulates them |
-| `signoff/` | The sign-off configurations (the macro, and each drawn core, driver and block), the locked limits and corners, and `pending` |
+| `signoff/` | The sign-off configurations (the whole circuit, and each drawn cell: cores, driver, RF block and macro), the locked limits and corners, and `pending` |
 | `tests/` | Unit tests of the measurement code, the fits, the report readers and the netlist filters, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, network sizing, crossings, CPU time, notes on design failures, and the plot script |
