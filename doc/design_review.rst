@@ -220,7 +220,8 @@ Review of the signed-off macro
 ------------------------------
 
 The signed-off macro and the plan for drawing the whole of it were reviewed as the plan was. The rows
-below are those that the drawn RF block and bias driver answer.
+below are those that the drawn macro answers. M5 and M6 belong to the 180 degree unit, which is not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +237,11 @@ below are those that the drawn RF block and bias driver answer.
        row on the drawn macro can't be measured.
      - high
      - The RF part is drawn as ``rf_block``, with b45 and b90 as pins, and judged by an ``.sp`` deck on
-       its extraction.
-     - The ``rf_sparam`` row of ``signoff/rf_block.toml`` at every corner (``doc/rf_block.rst``).
+       its extraction. ``clasp_macro`` adds the sequencer and is judged by DRC, LVS, its LEF and its
+       supply current.
+     - The ``rf_sparam`` row of ``signoff/rf_block.toml`` at every corner (``doc/rf_block.rst``), and
+       the ``supply`` row of ``signoff/clasp_macro.toml`` at tt, a short transient of the extracted
+       macro with no RF tone (``doc/macro.rst``).
    * - M2
      - A drawn cell whose schematic holds the kit's well diodes fails LVS, since the layout has no
        device for them.
@@ -253,9 +257,11 @@ below are those that the drawn RF block and bias driver answer.
      - high
      - The straps are metal3 in the control band below the cores, and none crosses a core. The cores
        join vdd and vss at their control edge, and only the metal5 pin stubs lie between the coil pins
-       and the cores.
-     - DRC and LVS of ``rf_block``. The block's wiring adds 0.21 to 0.23 fF to each RF pin, from its
-       extraction.
+       and the cores. In ``clasp_macro`` the straps reach the sequencer's own metal5 supply stripes
+       through two metal4 risers in the gap between the two cells.
+     - DRC and LVS of ``rf_block`` and ``clasp_macro``. The ``rf_wiring`` row of
+       ``signoff/clasp_macro.toml`` prints the capacitance that the macro's wiring adds to each RF node
+       outside the cores, from its flat extraction (0.21 to 0.23 fF against 20 fF, ``doc/macro.rst``).
    * - M4
      - The routed, extracted sequencer adds 10 to 25 % to ``function``, which was already near 440 s on
        slow runs, because SETTLE_CYCLES = 8 and READY_CYCLES = 6 (500 and 375 ns) were 8 to 9 times
