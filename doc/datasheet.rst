@@ -154,8 +154,8 @@ Against the transistors, in the same run:
 - The insertion phase of the two model units in cascade lies within 0.05 deg of the whole RF path on the
   extracted cores, over the band and the four words, at every corner.
 - The S-parameters of each unit are fitted to within 0.04 deg, and its compression steps to at most
-  0.10 dB rms. The model's P1dB of word 00 at tt is +15.1 dBm (``make records``), against +15.0 dBm
-  from ``compression``.
+  0.10 dB rms. The model's P1dB of word 00 at tt is +15.1 dBm (``make records``), against +15.2 dBm
+  from ``compression`` at its 10 ps step.
 - After a control step, the model settles within 2 deg in 40 and 22 ns (hplp45, up and down) at tt,
   against 35 and 20 ns for the transistors. The model is never faster, and it is slower by up to
   5 ns at tt and ss_cold and up to 12 ns at ff_hot.
@@ -205,7 +205,61 @@ is never high while the plant's phase is moving or differs from the applied word
 state holds through the synchroniser and SETTLE_CYCLES. It found no failure, and the reset test found
 no unknown output once ``en`` had been low.
 
-Drawn cores
+Hard macro
+----------
+
+``clasp_macro`` is everything but the coils: ``rf_block``, which holds both switch cores and both bias
+drivers, and the sequencer as routed by the stock flow. The coils are placed outside it, on its coil
+pins. Build the GDS and LEF with::
+
+   make flow
+   make macro
+
+which write ``build/layout/clasp_macro.gds`` and ``build/layout/clasp_macro.lef`` (CLASS BLOCK, every
+pin on its own net's metal, the rest as obstruction). The macro is 364.4 by 151.8 um.
+
+=============================== ============== =========================================================
+Pin                             Layer, edge    Connects to
+=============================== ============== =========================================================
+x1_p, x1_n                      metal5, top    Ls45, whose other end is rf_in_p, rf_in_n
+x2_p, x2_n                      metal5, top    Lmid, hplp45 end
+x3_p, x3_n                      metal5, top    Lmid, hplp90 end
+x4_p, x4_n                      metal5, top    Ls90, whose other end is rf_out_p, rf_out_n
+y45_p, y45_n                    metal5, top    Ends of the centre-tapped shunt coil Lp45, tap on vss
+y90_p, y90_n                    metal5, top    Ends of the centre-tapped shunt coil Lp90, tap on vss
+en, clk, word_0, word_1         metal2, bottom Sequencer inputs
+ready                           metal2, bottom Sequencer output
+vdd                             metal3, bottom Supply
+vss                             metal2, bottom Ground, also the RF ground
+=============================== ============== =========================================================
+
+Each coil is the specification's lumped model with a Q of 15, and its value is that of ``rf_coils`` in
+``circuits/clasp_beam_shifter.spice``: Ls45 0.581 nH, Lmid 2.706 nH, Ls90 1.385 nH, and 7.673 nH
+(Lp45) and 4.521 nH (Lp90) in each half of a shunt coil. No supply strap crosses a core. The cores
+join vdd and vss at their control edge, and the sequencer through its own metal5 supply stripes.
+
+Each drawn level has its own configuration, with DRC zero and an LVS match, in the same CI run:
+
+=============================================== ========== ========= ========= ========= ===================
+Figure                                          Limit      tt        ss_cold   ff_hot    From
+=============================================== ========== ========= ========= ========= ===================
+RMS phase error of rf_block, band (deg)         at most 5  1.48      1.65      0.58      extracted rf_block
+Supply current of the macro, no RF tone (uA)    at most 10 2.46                          extracted macro
+RF wiring outside the cores, worst node (fF)    at most 20 0.23                          extracted macro
+Area of rf_block and of the macro (um2)         reported   41,963 and 55,309
+=============================================== ========== ========= ========= ========= ===================
+
+The ``rf_block`` row puts the coils and 100 ohm ports on the block's flat extraction, with b45 and b90
+driven through 50 ohm. In that extraction Magic gives each well junction as a linear capacitor at zero
+bias, where the whole-circuit rows use the kit's well diodes with their reverse bias and corners. Run
+with the kit's diodes instead, the block reads 0.43 deg at tt (``doc/rf_block.rst``). The macro's supply
+current is the mean over 16 clock cycles at 16 MHz with word 11 held, from 300 ns after b45 and b90
+rose, and most of it is the routed clock tree. The macro's wiring adds 0.21 to 0.23 fF to each RF node,
+the same on both pins of a pair (``doc/macro.rst``).
+
+.. image:: plots/clasp_macro_layout.png
+
+Drawn cells
 -----------
 
 Each core holds both lines of one unit: the series switches (12 fingers of 40 um), the shunt stack
@@ -225,6 +279,12 @@ Phase step error alone, worst corner (deg) 1.31 ff_hot  1.31 ss_cold
 
 The phase step error is the worst difference over the band between the unit's HP-to-LP step and 45 or
 90 deg, with its own coils between 100 ohm ports. It must stay within 4 deg.
+
+The bias driver is three inverter stages of one nfet (1 um) and one pfet (4 um) each, drawn by the
+cores' script: g_lp is the bit inverted, g_hp is g_lp inverted, and the body stage holds the body line
+at vss. Its output reaches 90 % of its swing 0.41, 1.30 and 0.37 ns after the bit crosses half swing at
+tt, ss_cold and ff_hot, into the gate feeds and gates of a core (limit 35 ns, a tenth of the 0.35 us
+that the wake-up budget gives the gate nets), and it takes 167 um2.
 
 .. image:: plots/hplp45_layout.png
 

@@ -17,20 +17,24 @@ exception is ``compression``, whose device bypass adds an error of its own (see 
 Running the check
 -----------------
 
-After ``make extract``, run::
+After ``make flow`` and ``make extract``, run::
 
     make convergence
 
-For ``wake``, ``function`` and ``compression`` in turn, this reads ``tran_step`` from the deck and runs::
+For each transient bench in turn (``wake``, ``function`` and ``compression`` of the whole circuit,
+``supply`` of the macro and ``edge`` of the bias driver), this reads ``tran_step`` from the deck and
+runs::
 
-    signoff sim signoff/clasp_beam_shifter.toml BENCH --corner ss_cold --at tran_step=STEP,QUARTER -j 2 --out build/convergence/BENCH
+    signoff sim CONFIG BENCH --corner CORNER --at tran_step=STEP,QUARTER -j 2 --out build/convergence/BENCH
 
-so the two runs of one bench go side by side on two cores. The quarter-step runs of ``wake`` and
-``function`` take about 16 and 18 minutes, so the whole target takes about 40 minutes. The script then
-prints two tables, the figures at both steps with their difference and the ngspice analysis time of each
-run, and writes them to ``build/convergence/table.rst``.
+so the two runs of one bench go side by side on two cores. Every bench runs at ss_cold, where the error
+was first seen, except ``supply``, which runs at tt, the only corner of its row. The quarter-step runs
+of ``wake`` and ``function`` take about 16 and 12 minutes, so the whole target takes about 35 minutes.
+The script then prints two tables, the figures at both steps with their difference and the ngspice
+analysis time of each run, and writes them to ``build/convergence/table.rst``.
 
-You can run one bench, choose another corner, or print the tables again from the last runs:
+You can run one bench, choose another corner for every bench, or print the tables again from the last
+runs:
 
 .. code-block:: sh
 
@@ -46,37 +50,41 @@ number.
 Results
 -------
 
-The figures below come from ``make convergence`` of 2026-12-23 at ss_cold, with both cores drawn and
-extracted, the synthesised sequencer as in CI, and every deck at 20 ps. The CPU figures are ngspice's own
-analysis times. The machine was shared with other simulations (a load average of 3 to 11 on 8 cores).
+The figures below come from ``make convergence`` of 2026-12-23 on the decks as signed off: every cell
+drawn and extracted, the routed sequencer, counted intervals of 3 cycles. ``wake``, ``function`` and
+``compression`` ran in one clone of main, ``supply`` and ``edge`` in another at the same commit of the
+circuits and decks. The CPU figures are ngspice's own analysis times, on a machine shared with other
+simulations.
 
-=========== ========================================= =========== =========== ==========
-Bench       Figure                                    20 ps       5 ps        Difference
-=========== ========================================= =========== =========== ==========
-wake        Wake-up (``wake_us``)                     0.71147 us  0.71187 us  -0.0004 us
-wake        Supply current (``idd_ua``)               0.84471 uA  0.69828 uA  +0.146 uA
-function    RMS phase error (``rms_phase_error_deg``) 0.88439 deg 0.47871 deg +0.406 deg
-function    Settle margin (``settle_margin_min_ns``)  343.52 ns   343.11 ns   +0.41 ns
-compression Input P1dB (``p1db_dbm``)                 14.637 dBm  14.955 dBm  -0.318 dB
-=========== ========================================= =========== =========== ==========
+=========== ========================================= ========= ========== ========== ==========
+Bench       Figure                                    Corner    Step       Quarter    Difference
+=========== ========================================= ========= ========== ========== ==========
+wake        Wake-up (``wake_us``)                     ss_cold   0.4004 us  0.4008 us  -0.0004 us
+wake        Supply current (``idd_ua``)               ss_cold   2.526 uA   2.380 uA   +0.145 uA
+function    RMS phase error (``rms_phase_error_deg``) ss_cold   0.804 deg  0.459 deg  +0.345 deg
+function    Settle margin (``settle_margin_min_ns``)  ss_cold   155.34 ns  155.34 ns  +0.005 ns
+compression Input P1dB (``p1db_dbm``)                 ss_cold   14.908 dBm 14.583 dBm +0.325 dB
+supply      Macro supply current (``idd_ua``)         tt        2.462 uA   2.514 uA   -0.052 uA
+edge        Driver output edge (``edge_ns``)          ss_cold   1.3025 ns  1.3028 ns  -0.0003 ns
+=========== ========================================= ========= ========== ========== ==========
 
-=========== ============ =========== =====
-Bench       CPU at 20 ps CPU at 5 ps Ratio
-=========== ============ =========== =====
-wake        232 s        942 s       4.06
-function    284 s        1,097 s     3.87
-compression 37 s         111 s       3.01
-=========== ============ =========== =====
+=========== ====== ======= ============ ======= =====
+Bench       Step   CPU (s) Quarter step CPU (s) Ratio
+=========== ====== ======= ============ ======= =====
+wake        20 ps  274     5 ps         973     3.55
+function    20 ps  189     5 ps         720     3.80
+compression 10 ps  68      2.5 ps       228     3.36
+supply      1 ns   17      250 ps       30      1.80
+edge        100 ps 1       25 ps        3       3.79
+=========== ====== ======= ============ ======= =====
 
-The ``function`` figure at 20 ps is about twice the converged one. An S-parameter analysis of the same RF
-path at ss_cold and 2.44 GHz (the transistor cascade of the ``model`` bench) gives relative phases of
-44.24, 90.46 and 134.81 deg and an RMS error of 0.454 deg. The transient gives 44.26, 90.60 and 135.08 deg
-(0.479 deg) at 5 ps and 44.28, 91.30 and 135.96 deg (0.884 deg) at 20 ps, so the 5 ps run is within
-0.03 deg of the converged figure. The absolute insertion phase of the reference word also moves, by 5.0
-deg from 20 ps to 5 ps, which the wake-up figure does not see because it compares phases of one run.
-
-The supply current at ss_cold reads 0.15 uA (21 %) higher at 20 ps. Its cause was not traced. The row
-holds at tt alone, where the figure is 0.9 uA against a limit of 10 uA.
+For ``supply`` and ``edge``, which carry no RF tone, the step is the ceiling of the ``tran`` line and
+the clock and bit edges set the steps that ngspice takes. The ``function`` figure at 20 ps is close to
+twice the converged one, as first seen with the earlier, longer decks (0.884 against 0.479 deg). An
+S-parameter analysis of the same RF path at ss_cold and 2.44 GHz (the transistor cascade of the
+``model`` bench) gave an RMS error of 0.454 deg then, so the 5 ps run lies within about 0.03 deg of the
+converged figure. The supply current of ``wake`` at ss_cold reads 0.15 uA (6 %) higher at 20 ps. Its
+cause was not traced. The row holds at tt alone, where the figure is 2.62 uA against a limit of 10 uA.
 
 Device bypass in compression
 ----------------------------
@@ -84,7 +92,9 @@ Device bypass in compression
 In ``compression`` the difference between two steps is not the whole error, because device bypass
 (``bypass=1`` on the deck's option line) adds one of its own that grows as the step shrinks. The same
 deck without bypass, run from a copy outside the project with every other line unchanged, converges.
-At ss_cold the worst-word P1dB and the reference gain of word 00 read:
+At ss_cold the worst-word P1dB and the reference gain of word 00 read as below. These runs were made
+before the bias driver was drawn, and at 10 ps the signed-off deck now reads 14.908 dBm, against 14.911
+dBm then.
 
 ====== ============ =============== =============== =========== ==============
 Step   P1dB, bypass P1dB, no bypass Gain 00, bypass CPU, bypass CPU, no bypass
@@ -109,36 +119,30 @@ Choice of step
 A step is chosen so that its error stays well inside the row's margin and the deck stays within 8
 minutes of ngspice CPU with room for a machine 40 % slower, that is within about 343 s here.
 
-=========== ===== ============================== ================== ========== =========
-Bench       Step  Error of the judged figure     Margin at ss_cold  CPU before CPU after
-=========== ===== ============================== ================== ========== =========
-wake        20 ps 0.4 ns and 0.15 uA             0.79 us and 9.2 uA 232 s      232 s
-function    20 ps 0.41 deg (0.43 deg against AC) 4.1 deg            284 s      284 s
-compression 10 ps -0.24 dB (-0.51 dB at 20 ps)   11.6 dB            37 s       63 s
-=========== ===== ============================== ================== ========== =========
+=========== ====== ============================== =================== =========
+Bench       Step   Error of the judged figure     Margin at the corner CPU
+=========== ====== ============================== =================== =========
+wake        20 ps  0.4 ns and 0.15 uA             1.10 us and 7.4 uA  274 s
+function    20 ps  0.35 deg                       4.2 deg             189 s
+compression 10 ps  -0.24 dB (bypass, see above)   11.9 dB             68 s
+supply      1 ns   -0.05 uA                       7.5 uA              17 s
+edge        100 ps 0.3 ps                         33.7 ns             1 s
+=========== ====== ============================== =================== =========
 
 ``wake`` and ``function`` keep 20 ps. Their run time grows in proportion to 1/h, so 10 ps would take
-about 570 s for ``function``, over the 480 s budget. Their errors are a tenth of the margin or less. Note
-that ngspice 45 holds one step ceiling for a whole transient: it reads the ceiling once when the analysis
-starts, a ``resume`` after ``stop`` keeps it, and breakpoints drop the integration to first order, which
-damps more than Gear at the same step. A finer step over the measuring windows alone would therefore need
-a second transient started from the state of the first, which ngspice cannot do. A finer step fits only
-once the decks are about half as long.
+``wake`` near 550 s, over the 480 s budget, and ``function`` near 380 s, over the room kept for a slower
+machine. Their errors are a tenth of the margin or less. Note that ngspice 45 holds one step ceiling for
+a whole transient: it reads the ceiling once when the analysis starts, a ``resume`` after ``stop`` keeps
+it, and breakpoints drop the integration to first order, which damps more than Gear at the same step. A
+finer step over the measuring windows alone would therefore need a second transient started from the
+state of the first, which ngspice cannot do.
 
-``compression`` moves to 10 ps, which cuts its gain error from 0.40 to 0.07 dB and its P1dB error from
-0.51 to 0.24 dB, for 26 s more at each corner. A smaller step gains nothing while the deck uses bypass.
-At 10 ps the worst-word P1dB is 15.21 dBm at tt and 15.52 dBm at ff_hot, against 14.96 and 15.26 dBm at
-20 ps in the sign-off run of the datasheet, with 62 and 63 s of analysis time and every power step settled.
+``compression`` moved from 20 to 10 ps, which cut its gain error from 0.40 to 0.07 dB and its P1dB
+error from 0.51 to 0.24 dB, for about 30 s more at each corner. A smaller step gains nothing while the
+deck uses bypass. ``supply`` and ``edge`` keep their ceilings, whose errors are far below a tenth of the
+margin.
 
-The run at 10 ps and 2.5 ps (``tclsh benches/convergence.tcl compression``) gave:
-
-=========== ========================= ========== ========== ==========
-Bench       Figure                    10 ps      2.5 ps     Difference
-=========== ========================= ========== ========== ==========
-compression Input P1dB (``p1db_dbm``) 14.911 dBm 14.583 dBm +0.328 dB
-=========== ========================= ========== ========== ==========
-
-Its difference is the bypass error of the 2.5 ps run, as described above.
+The datasheet gives each of these errors beside its transient figure.
 
 Model bench
 -----------
