@@ -5,7 +5,9 @@ clasp-beam-shifter is a differential 2-bit phase shifter for 2.40 to 2.48 GHz on
 between a 100 ohm differential antenna port and the radio, and gives a relative phase of 0, 45, 90 or 135
 degrees (lead) with a word of two bits. The RF path is two cascaded switched high-pass/low-pass
 T-networks (hplp45 and hplp90) with lumped coils outside the drawn cores. It is passive, so it draws no
-bias current, and the macro draws about 2.6 uA at 1.8 V and 25 C with its 16 MHz clock running.
+bias current, and the macro draws about 2.6 uA at 1.8 V and 25 C with its 16 MHz clock running. The hard
+macro (``clasp_macro``) holds both cores, their bias drivers and the sequencer, and the coils are placed
+outside it on its coil pins.
 
 Operation
 ---------
@@ -39,6 +41,8 @@ period after a rising edge.
 Ports
 -----
 
+With the coils in place on the macro's coil pins (Hard macro, below), the shifter has these ports.
+
 =================== ========= =====================================================================
 Port                Direction Description
 =================== ========= =====================================================================
@@ -65,14 +69,12 @@ Characteristics
 ---------------
 
 From ``bash .ci/run`` on a clean clone of main, 2026-12-23 (``signoff run
-signoff/clasp_beam_shifter.toml``, SIGNOFF PASS), except the wake-up, supply current and whole-circuit
-rows. Those come from one ``signoff sim`` run of ``wake`` and of ``function`` at each corner, with the
-routed sequencer extracted from its layout and the counted intervals of 3 cycles. Corners: tt (1.80 V,
-25 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
-resistors and capacitors low). Band figures are the worst over 2.40 to 2.48 GHz and the four words.
-"Extracted" means the drawn cores as extracted, with the bias drivers as netlists, since they are not
-drawn, and in ``wake`` and ``function`` the sequencer as routed and extracted. "Model" means the
-Verilog-A model fitted to the extracted cores at that corner.
+signoff/clasp_beam_shifter.toml``, SIGNOFF PASS). Corners: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V,
+-20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Band
+figures are the worst over 2.40 to 2.48 GHz and the four words. "Extracted" means every cell as
+extracted from its layout: both switch cores, both bias drivers and, in ``wake`` and ``function``, the
+sequencer as routed by the stock flow, with the coils and the kit's well diodes at the level above.
+"Model" means the Verilog-A model fitted to the extracted cores at that corner.
 
 =========================================== ========= ========= ========= ================ =============
 Figure                                      tt        ss_cold   ff_hot    Limit            From
@@ -80,10 +82,10 @@ Figure                                      tt        ss_cold   ff_hot    Limit 
 Insertion loss (dB)                         1.47      1.77      1.57      at most 5.0      extracted
 RMS phase error, band (deg)                 0.31      0.63      1.13      at most 5.0      extracted
 Return loss, both ports (dB)                22.0      16.9      17.0      at least 10      extracted
-Input P1dB, worst word (dBm)                15.0      14.6      15.3      at least 3       extracted
+Input P1dB, worst word (dBm)                15.2      14.9      15.5      at least 3       extracted
 IIP3, worst word (dBm)                      22.4      21.7      23.0      at least 10      model
 Wake-up to 2 deg (us)                       0.40      0.40      0.41      at most 1.5      extracted
-Supply current, clocked (uA)                2.63                          at most 10 at tt extracted
+Supply current, clocked (uA)                2.62                          at most 10 at tt extracted
 RMS phase error, whole circuit (deg)        0.36      0.80      0.20      at most 5.0      extracted
 Model against transistors, phase (deg)      0.05      0.05      0.04      at most 2        model
 =========================================== ========= ========= ========= ================ =============
@@ -91,15 +93,36 @@ Model against transistors, phase (deg)      0.05      0.05      0.04      at mos
 IIP3 is extrapolated from two tones 1 MHz apart at 2.44 GHz, at 0 dBm and at +10 dBm a tone, and the
 lower figure is given. Word 00 is the worst at every corner.
 
+The transient rows carry a numerical error from their integration step. Each bench was run at ss_cold at
+its step and at a quarter of it (``make convergence``, 2026-12-23, on the decks as signed off), and the
+difference is the error of the figure above:
+
+====================================== ======= ============================ ==========================
+Figure                                 Step    Error at ss_cold             Sign
+====================================== ======= ============================ ==========================
+Input P1dB, worst word                 10 ps   0.24 dB                      reads low (device bypass)
+Wake-up to 2 deg                       20 ps   0.4 ns                       reads short
+Supply current, clocked                20 ps   0.15 uA                      reads high
+RMS phase error, whole circuit         20 ps   0.35 deg                     reads high
+Supply current of the macro (tt)       1 ns    0.05 uA                      reads low
+Bias driver output edge                100 ps  0.3 ps                       reads short
+====================================== ======= ============================ ==========================
+
+At 20 ps the whole-circuit phase error at ss_cold is close to twice its converged value (0.46 deg at
+5 ps). The P1dB error comes from ngspice's device bypass rather than from the step itself
+(``doc/transient_accuracy.rst``).
+
 The mismatch run (10 fixed-seed samples at tt) gives amplitude imbalance between the differential halves
 of 0.0022 to 0.0047 dB and phase imbalance of 0.010 to 0.032 deg, over the four words at 2.44 GHz. The
 fingers of each switch share one mismatch draw, scaled to the whole switch. The same RF benches at the
 crossings of the supply, temperature and passive ranges are in ``doc/crossings.rst``, and every row
 holds there too.
 
-The supply current includes the routed sequencer's clock tree and registers charging their extracted
-wiring. At tt the synthesised netlist without wiring drew 0.90 uA in the CI run before the sequencer was
-simulated as routed, and the routed netlist without wiring 1.71 uA.
+The supply current is mostly the routed sequencer's clock tree charging its extracted wiring, since the
+RF path draws only leakage. Before the sequencer was simulated as routed and extracted, its synthesised
+netlist without wiring drew 0.90 uA at tt. The phase of each word in ``function`` is read while
+``ready`` is high, 187.5 ns after the applying edge, when the phase has settled to within about 0.2 deg
+of its final value.
 
 .. image:: plots/phase_and_loss.png
 

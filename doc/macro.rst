@@ -83,21 +83,22 @@ The wiring bench runs ``layout/wiring_capacitance.tcl`` on the macro's flat extr
 node it sums Magic's capacitors and takes out those of the node's core port in the core's own
 extraction (``build/extracted/hplp45.spice`` and ``hplp90.spice``, written by ``make extract``).
 
-``signoff run signoff/clasp_macro.toml`` ends ``SIGNOFF PASS``:
+``signoff run signoff/clasp_macro.toml`` ends ``SIGNOFF PASS`` in ``bash .ci/run`` on a clean clone of
+main, 2026-12-23:
 
 =================================================== ========== ============ ======== =================
 Figure                                              Limit      Value        Corner   Bench
 =================================================== ========== ============ ======== =================
-Supply current, clocked, word held                  10 uA      3.35 uA      tt       ``supply``
+Supply current, clocked, word held                  10 uA      2.46 uA      tt       ``supply``
 RF wiring capacitance outside the cores, worst node 20 fF      0.232 fF     none     ``wiring``
 Area                                                reported   55,309 um2
 =================================================== ========== ============ ======== =================
 
-In that run b45 and b90 rose at 0.752 us, so the window opened at 1.052 us, and the analysis took
-18 s. ready rises at 1.127 us, inside the window. In a copy of the deck with more windows, the current
-was 2.95 uA before en rose and 2.47 uA after ready, so most of it is the routed clock tree, which runs
-while en is low. ``wake`` in the whole-circuit configuration, run on the same build at tt, reads
-3.50 uA.
+In that run b45 and b90 rose at 0.439 us, so the window opened at 0.739 us, and the analysis took
+14 s. The current is mostly the routed clock tree, which runs whether ``en`` is high or not. Before the
+counted intervals were shortened, a copy of the deck with more windows drew 2.95 uA before ``en`` rose
+and 2.47 uA after ``ready``. ``wake`` in the whole-circuit configuration reads 2.62 uA at tt in the same
+run, with an RF tone at -10 dBm.
 
 The wiring adds the same capacitance to both pins of every pair:
 

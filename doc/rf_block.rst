@@ -45,9 +45,10 @@ Area                    reported 167 um2
 
 The models configuration gives the driver its layout, so every whole-circuit bench simulates the drawn,
 extracted driver. With it, ``sparam`` at tt reads 1.4674 dB, 0.3144 deg and 22.029 dB, as with the
-schematic driver, ``wake`` at tt reads 0.716 us and 0.900 uA, and ``model`` at tt reads 0.046 deg of
-model agreement. Since the whole-circuit benches simulate the routed, extracted sequencer, ``wake`` at
-tt reads 0.717 us and 3.50 uA, most of it drawn by the sequencer's clock tree (``doc/macro.rst``).
+schematic driver, ``wake`` at tt read 0.716 us and 0.900 uA with the synthesised sequencer, and ``model`` at
+tt reads 0.046 deg of model agreement. With the routed, extracted sequencer and counted intervals of 3
+cycles, ``wake`` at tt reads 0.404 us and 2.62 uA in the clean-clone CI run, most of the current drawn
+by the sequencer's clock tree (``doc/macro.rst``).
 
 RF block
 --------
