@@ -122,7 +122,7 @@ Kit diodes                                     ff_hot     1.578 dB 1.012 deg   1
 At tt Magic's capacitors read 1.05 deg more RMS error. Magic's capacitor does not follow the junction's
 reverse bias, while at 1.8 V the kit's pw2dn junction has 0.62 of its zero-bias capacitance and the
 ps2dn junction 0.48, and it does not move with the capacitor corners either. The signed-off row
-therefore reads high at tt and ss_cold and low at ff_hot. At ss_cold it passes the 1.5 deg design
+therefore reads high at tt and ss_cold and low at ff_hot. At ss_cold it exceeds the 1.5 deg design
 target (1.65 deg), with 3.3 deg left to the specification's limit. The kit-diode runs stay within
 1.01 deg at all three corners. The network is not solved again on Magic's capacitors, because that
 would tune it to a capacitance that the junctions do not have. The filter also takes out the well pin

@@ -139,7 +139,7 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 | `make convergence` | Runs each transient bench at its time step and at a quarter of it, outside CI, and tabulates the difference (see `doc/transient_accuracy.rst`, about 40 minutes) |
 | `make plots` | Redraws the plots in `doc/plots/` from the last sign-off and records runs and the drawn cores and macro; needs matplotlib |
 
-`make test` takes about 11 minutes on 8 cores (`doc/cpu_time.rst`).
+`make test` takes 11 to 13 minutes on 8 cores (`doc/cpu_time.rst`).
 
 ## Using the model
 
