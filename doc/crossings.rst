@@ -64,19 +64,19 @@ Results
 -------
 
 The figures below come from ``make crossings`` (``tclsh crossings/run.tcl -j 2 sparam wake function``),
-with both cores drawn and extracted, the sequencer routed and extracted from its layout, and the counted
-intervals of 3 cycles. The bias drivers are not drawn, so signoff labels every run "schematic" in its
-Netlist column. Every bench ran at every crossing.
+on a clean clone of main, 2026-12-23, with every cell drawn and extracted (both cores, both bias
+drivers, and the sequencer as routed), and the counted intervals of 3 cycles. signoff labels every run
+"configured" in its Netlist column. Every bench ran at every crossing.
 
 ============== ==================================== =========== =============== =========== ============ ======== ==================
 Crossing       Conditions                           IL max (dB) RMS error (deg) RL min (dB) Wake-up (us) Idd (uA) Function RMS (deg)
 ============== ==================================== =========== =============== =========== ============ ======== ==================
-ss_hot         ss, 1.62 V, 85 C, res high, cap high 2.01        0.55            16.62       0.41         3.53     0.75
-ff_hot_low_vdd ff, 1.62 V, 85 C, res low, cap low   1.64        1.06            16.82       0.40         2.53     0.21
+ss_hot         ss, 1.62 V, 85 C, res high, cap high 2.01        0.55            16.62       0.41         3.53     0.74
+ff_hot_low_vdd ff, 1.62 V, 85 C, res low, cap low   1.64        1.06            16.82       0.40         2.58     0.21
 ss_cold_rc_low ss, 1.62 V, -20 C, res low, cap low  1.56        1.35            16.55       0.39         2.53     0.61
-ff_hot_rc_high ff, 1.98 V, 85 C, res high, cap high 1.67        1.03            19.16       0.42         3.36     0.94
+ff_hot_rc_high ff, 1.98 V, 85 C, res high, cap high 1.67        1.03            19.16       0.42         3.46     0.94
 tt_cold        tt, 1.8 V, -20 C                     1.39        0.28            22.18       0.40         2.61     0.34
-tt_hot         tt, 1.8 V, 85 C                      1.56        0.39            21.63       0.41         2.66     0.43
+tt_hot         tt, 1.8 V, 85 C                      1.56        0.39            21.63       0.41         2.67     0.43
 ============== ==================================== =========== =============== =========== ============ ======== ==================
 
 Every row is met at every crossing, so no crossing is kept as a row of its own or listed as a miss. The
@@ -93,7 +93,7 @@ less the 365 ns from ``en`` to the applying edge.
 Crossing       Word change (ns)   Wake-up step (ns)   Margin to ready (ns)
 ============== ================== =================== ===================
 ss_hot         38.8               42.8                148.7
-ff_hot_low_vdd 35.0               38.3                152.5
+ff_hot_low_vdd 35.4               38.3                152.1
 ss_cold_rc_low 25.5               29.2                161.9
 ff_hot_rc_high 51.7               53.8                135.8
 tt_cold        34.2               36.6                153.3
@@ -101,5 +101,5 @@ tt_hot         41.1               44.0                146.3
 ============== ================== =================== ===================
 
 The fast process at 85 C with slow passives (ff_hot_rc_high) settles slowest. Its 53.8 ns is the figure from which both intervals (187.5 ns) are sized.
-A run of the three benches took about 4 minutes a crossing, 26 minutes in all, with ``wake`` using
-231 to 251 s and ``function`` 178 to 205 s of ngspice analysis time.
+An earlier run with the bias drivers as schematics (2 um pfets) gave the same settling and margins
+within 0.4 ns. The run of the three benches took 23 minutes in all, three runs at a time.
