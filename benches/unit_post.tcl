@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Phase step of one core, HP against LP
+# Phase step of one unit, HP against LP or cross against straight
 
 source [file join [file dirname [file normalize [info script]]] sparam_post.tcl]
 
@@ -7,8 +7,8 @@ measure::main unit_post {
     set folder [measure::run_folder $argv]
     set band [sparam::read_band $folder]
     set step [dict get [measure::read_parameters [file join $folder run.log] {step_deg}] step_deg]
-    if {!($step > 0.0 && $step < 180.0)} {
-        measure::fail "step_deg = $step must lie between 0 and 180 deg"
+    if {!($step > 0.0 && $step <= 180.0)} {
+        measure::fail "step_deg = $step must lie above 0 and at most 180 deg"
     }
     set lp [sparam::read_state [file join $folder unit_0.dat] $band]
     set hp [sparam::read_state [file join $folder unit_1.dat] $band]

@@ -108,6 +108,15 @@ test unit-6 {an error past 180 deg wraps} -body {
     lindex [run_unit [write_unit unit_wrap 45 45 [band 200.0]]] 0
 } -result 160.0000
 
+test unit-6a {swap step of 180 deg, known error either side} -body {
+    list [lindex [run_unit [write_unit unit_swap_high 180 180 [band 0.2 4 0.7]]] 0] \
+        [lindex [run_unit [write_unit unit_swap_low 180 180 [band 0.2 4 -0.7]]] 0]
+} -result {0.7000 0.7000}
+
+test unit-6b {swap step read as the same state gives 180 deg} -body {
+    lindex [run_unit [write_unit unit_swap_none 180 0 [band 0.0]]] 0
+} -result 180.0000
+
 # Loss and match
 
 test unit-7 {worst LP loss first, HP last, worst match LP S11} -body {
@@ -137,8 +146,9 @@ test unit-10 {step missing from the log} -body {
 } -result {1 {} 1}
 
 test unit-11 {step outside 0 to 180 deg} -body {
-    run_failure [write_unit unit_bad_step 0 45 [band 0.0]] {*step_deg = 0.0 must lie between 0 and 180 deg*}
-} -result {1 {} 1}
+    list [run_failure [write_unit unit_bad_step 0 45 [band 0.0]] {*step_deg = 0.0 must lie above 0 and at most 180 deg*}] \
+        [run_failure [write_unit unit_past_step 181 45 [band 0.0]] {*step_deg = 181.0 must lie above 0 and at most 180 deg*}]
+} -result {{1 {} 1} {1 {} 1}}
 
 test unit-12 {one point short} -body {
     set folder [write_unit unit_short 45 45 [band 0.0]]
