@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Loss, match and phase error of the four words
+# Loss, match and phase error of every word
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -49,6 +49,20 @@ proc sparam::read_state {path band} {
     return $state
 }
 
+# Read the word width printed by the deck and list its words, 00 to 11 or 000 to 111
+proc sparam::read_words {folder} {
+    set word_bits [dict get [measure::read_parameters [file join $folder run.log] {word_bits}] word_bits]
+    if {$word_bits != 2 && $word_bits != 3} {
+        measure::fail "word_bits = $word_bits must be 2 or 3"
+    }
+    set word_bits [expr {int($word_bits)}]
+    set words {}
+    for {set word 0} {$word < (1 << $word_bits)} {incr word} {
+        lappend words [format %0${word_bits}b $word]
+    }
+    return $words
+}
+
 # Return -20 log10 |S| of an {re im} pair
 proc sparam::loss_db {value what} {
     lassign $value re im
@@ -93,11 +107,11 @@ if {[file normalize [info script]] ne [file normalize $::argv0]} {
 measure::main sparam_post {
     set folder [measure::run_folder $argv]
     set band [sparam::read_band $folder]
-    set words {00 01 10 11}
+    set words [sparam::read_words $folder]
     foreach word $words {
         set state($word) [sparam::read_state [file join $folder sparam_$word.dat] $band]
     }
-    puts stderr "sparam_post: 4 words of [dict get $band n_points] frequencies from $folder"
+    puts stderr "sparam_post: [llength $words] words of [dict get $band n_points] frequencies from $folder"
 
     # Take the loss of each word and the match of both ports
     set figures {}
@@ -123,7 +137,9 @@ measure::main sparam_post {
     for {set index 0} {$index < [dict get $band n_points]} {incr index} {
         set point [lmap word $words {lindex $phases($word) $index}]
         lappend rms_errors [measure::rms_phase_error $point 45.0]
-        foreach word [lrange $words 1 end] phase [lrange $point 1 end] step {45 90 135} {
+        set step 0.0
+        foreach word [lrange $words 1 end] phase [lrange $point 1 end] {
+            set step [expr {$step + 45.0}]
             lappend relative($word) [expr {$step + [measure::wrap [expr {$phase - [lindex $point 0] - $step}]]}]
         }
     }

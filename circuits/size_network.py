@@ -195,6 +195,174 @@ def textbook(theta):
             z / (w * np.sin(np.radians(theta))), np.sin(np.radians(theta)) / (2 * w * z)]
 
 
+def netlist(cell):
+    """The drawn cell's netlist where the layout is extracted, else the schematic."""
+    drawn = ROOT / "build" / "extracted" / "own" / f"{cell}.spice"
+    if drawn.is_file():
+        return drawn
+    if "--extracted" in sys.argv:
+        sys.exit(f"no extracted netlist {drawn}: run make extract first")
+    return ROOT / "circuits" / f"{cell}.spice"
+
+
+def sparameters(name, cells, body, ports, rs_zero):
+    """Differential S-parameters of a deck body at tt, returned as Y matrices over the band."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    includes = "\n".join(f".include {netlist(cell)}" for cell in cells)
+    sources = "\n".join(f"v{k + 1} {p} {n} dc 0 ac 1 portnum {k + 1} z0 {Z0}" for k, (p, n) in enumerate(ports))
+    count = len(ports)
+    vectors = " ".join(f"S_{i}_{j}" for i in range(1, count + 1) for j in range(1, count + 1))
+    # The kit's pw2dn model has rs of a few pico-ohms here, and roundoff across it upsets the
+    # operating point, so rs is set to zero.
+    deck = f"""* {name}
+.lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/circuits/clasp_beam_shifter3.spice
+.include {ROOT}/circuits/bias_driver.spice
+{includes}
+{body}
+{sources}
+.control
+foreach junction {" ".join(rs_zero)}
+  altermod $junction:diodeint rs=0
+end
+sp lin {len(FREQS)} {FREQS[0]} {FREQS[-1]}
+set wr_singlescale
+wrdata {OUT}/{name}.dat {vectors}
+.endc
+.end
+"""
+    path = OUT / f"{name}.sp"
+    path.write_text(deck)
+    (OUT / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=OUT, capture_output=True, text=True)
+    if done.returncode or "rror" in done.stdout:
+        sys.exit(f"ngspice failed on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    data = np.loadtxt(OUT / f"{name}.dat")
+    s = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(len(FREQS), count, count)
+    eye = np.eye(count)
+    return np.array([np.linalg.solve((eye + m).T, (eye - m).T).T / Z0 for m in s])
+
+
+def drawn_core(unit, state):
+    """Three-port (x_in, x_out, y) of a drawn core with its MIMs, driven as in the benches."""
+    bit = "1.8" if state == "hp" else "0"
+    wells = " ".join(f"pw{k}_{side}" for side in "pn" for k in range(1, 5)) + " dnw_p dnw_n"
+    body = f"""vdd vdd 0 1.8
+vb b 0 {bit}
+xdrv b g_hp g_lp body vdd 0 bias_driver
+xdut xi_p xi_n xo_p xo_n y_p y_n g_hp g_lp body vdd 0 {wells} {unit}
+xw {wells} 0 core_wells"""
+    junctions = [f"xw.xj{k}_{side}" for side in "pn" for k in range(1, 5)]
+    return sparameters(f"{unit}_{state}_drawn", [unit], body,
+                       [("xi_p", "xi_n"), ("xo_p", "xo_n"), ("y_p", "y_n")], junctions)
+
+
+def drawn_swap(state):
+    """Two-port (c1, c2) of the swap with its driver and well junctions."""
+    bit = "1.8" if state == "cross" else "0"
+    wells = "pwa1_p pwa2_p pwa1_n pwa2_n pwb1_p pwb2_p pwb1_n pwb2_n dnw"
+    body = f"""vdd vdd 0 1.8
+vb b 0 {bit}
+xdrv b g_hp g_lp body vdd 0 bias_driver
+xdut c1_p c1_n c2_p c2_n g_hp g_lp body vdd 0 {wells} cross180
+xw {wells} 0 swap_wells
+xrb1_p c1_p 0 0 sky130_fd_pr__res_high_po w=0.35 l=20.6
+xrb1_n c1_n 0 0 sky130_fd_pr__res_high_po w=0.35 l=20.6"""
+    junctions = [f"xw.xj{path}{k}_{side}" for path in "ab" for k in (1, 2) for side in "pn"]
+    return sparameters(f"cross180_{state}", ["cross180"], body, [("c1_p", "c1_n"), ("c2_p", "c2_n")], junctions)
+
+
+def response3(coils, blocks, word):
+    """Differential S21, S11 and S22 over the band for one 3-bit word, coils in the order of COILS3."""
+    ls45, lmid45, lmid90, ls90, lp45, lp90 = coils
+    core45 = blocks["hplp45"]["hp" if word & 1 else "lp"]
+    core90 = blocks["hplp90"]["hp" if word & 2 else "lp"]
+    swap = blocks["cross180"]["cross" if word & 4 else "straight"]
+    s21, s11, s22 = [], [], []
+    for n, f in enumerate(FREQS):
+        # nodes: 0 p1, 1 x1, 2 x2, 3 c1, 4 c2, 5 x3, 6 x4, 7 y45, 8 y90, 9 p2
+        y = np.zeros((10, 10), complex)
+
+        def branch(a, b, admittance):
+            y[a, a] += admittance
+            y[b, b] += admittance
+            y[a, b] -= admittance
+            y[b, a] -= admittance
+
+        # Each differential coil is two line coils in series across the port pair.
+        branch(0, 1, 1 / (2 * coil(ls45, f)))
+        branch(2, 3, 1 / (2 * coil(lmid45, f)))
+        branch(4, 5, 1 / (2 * coil(lmid90, f)))
+        branch(6, 9, 1 / (2 * coil(ls90, f)))
+        y[7, 7] += 1 / (2 * coil(lp45, f))
+        y[8, 8] += 1 / (2 * coil(lp90, f))
+        for order, matrix in (((1, 2, 7), core45[n]), ((3, 4), swap[n]), ((5, 6, 8), core90[n])):
+            for i, a in enumerate(order):
+                for j, b in enumerate(order):
+                    y[a, b] += matrix[i, j]
+        outer, inner = [0, 9], list(range(1, 9))
+        reduced = y[np.ix_(outer, outer)] - y[np.ix_(outer, inner)] @ np.linalg.solve(y[np.ix_(inner, inner)], y[np.ix_(inner, outer)])
+        eye = np.eye(2)
+        s = (eye - Z0 * reduced) @ np.linalg.inv(eye + Z0 * reduced)
+        s21.append(s[1, 0])
+        s11.append(s[0, 0])
+        s22.append(s[1, 1])
+    return np.array(s21), np.array(s11), np.array(s22)
+
+
+def figures3(coils, blocks):
+    phases, il, rl = [], 0.0, 99.0
+    for word in range(8):
+        s21, s11, s22 = response3(coils, blocks, word)
+        phases.append(np.angle(s21, deg=True))
+        il = max(il, -20 * np.log10(np.abs(s21)).min())
+        rl = min(rl, -20 * np.log10(np.abs(np.concatenate([s11, s22]))).max())
+    errors = [(phases[k] - phases[0] - 45 * k + 180) % 360 - 180 for k in range(8)]
+    rms = np.sqrt(np.mean(np.square(errors), axis=0)).max()
+    return rms, il, rl
+
+
+COILS3 = ["l3_s45", "l3_mid45", "l3_mid90", "l3_s90", "l3_p45", "l3_p90"]
+
+
+def main3():
+    # Extract the drawn cores with their MIMs, and the swap
+    blocks = {}
+    for unit in ("hplp45", "hplp90"):
+        print(f"extracting {unit} from {netlist(unit).relative_to(ROOT)}", flush=True)
+        blocks[unit] = {state: drawn_core(unit, state) for state in ("lp", "hp")}
+    print(f"extracting cross180 from {netlist('cross180').relative_to(ROOT)}", flush=True)
+    blocks["cross180"] = {state: drawn_swap(state) for state in ("straight", "cross")}
+
+    # Start from the 2-bit coils, with Lmid split in proportion to the outer series coils
+    text = (ROOT / "circuits" / "clasp_beam_shifter.spice").read_text()
+    two_bit = {name: float(re.search(rf"\b{name}=(\S+)n", text).group(1)) * 1e-9
+               for name in ("ls45", "lmid", "ls90", "lp45", "lp90")}
+    share = two_bit["lmid"] / (two_bit["ls45"] + two_bit["ls90"])
+    start = np.array([two_bit["ls45"], share * two_bit["ls45"], share * two_bit["ls90"], two_bit["ls90"],
+                      two_bit["lp45"], two_bit["lp90"]])
+    rms, il, rl = figures3(start, blocks)
+    print(f"2-bit coils with the swap: rms {rms:.2f} deg, il {il:.2f} dB, rl {rl:.1f} dB")
+
+    # Solve the coils alone, since the cores' capacitors are drawn
+    def cost3(scaled):
+        rms, il, rl = figures3(start * np.exp(scaled), blocks)
+        return rms ** 2 + 0.5 * max(0.0, 22 - rl) ** 2 + 0.2 * il ** 2
+
+    scaled = np.zeros(len(start))
+    for round_ in range(3):
+        scaled = nelder_mead(cost3, scaled, step=0.15 / (round_ + 1), iterations=400)
+        values = start * np.exp(scaled)
+        rms, il, rl = figures3(values, blocks)
+        print(f"round {round_ + 1}: rms {rms:.2f} deg, il {il:.2f} dB, rl {rl:.1f} dB", flush=True)
+
+    print("\n| coil | start | solved |\n|---|---|---|")
+    for name, old, new in zip(COILS3, start, values):
+        print(f"| {name} | {old * 1e9:.3f} nH | {new * 1e9:.3f} nH |")
+    print("\n.param " + " ".join(f"{name}={value * 1e9:.3f}n" for name, value in zip(COILS3, values)))
+    print(f"\nrms_phase_error_deg = {rms:.3f}\nil_max_db = {il:.3f}\nrl_min_db = {rl:.2f}")
+
+
 def main():
     # Extract the switch networks
     cores = {}
@@ -235,4 +403,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if "--word-bits" in sys.argv and sys.argv[sys.argv.index("--word-bits") + 1:][:1] == ["3"]:
+        main3()
+    else:
+        main()

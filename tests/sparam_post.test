@@ -56,7 +56,10 @@ proc write_state {path phases losses s11 s22 {count {}}} {
 # falls 45 deg a point from 170 deg, so every word wraps across 180 deg.
 proc write_sparam {name {words {}} args} {
     set folder [waveforms::folder $name]
-    foreach word {00 01 10 11} step {0 45 90 135} {
+    set word_bits [expr {[dict exists $args word_bits] ? [dict get $args word_bits] : 2}]
+    for {set index 0} {$index < (1 << $word_bits)} {incr index} {
+        set word [format %0${word_bits}b $index]
+        set step [expr {45.0 * $index}]
         set spec [dict merge [dict create errors [band 0.0] losses [band 1.0] s11 [band 20.0] s22 [band 20.0]] \
             [expr {[dict exists $words $word] ? [dict get $words $word] : {}}]]
         set phases {}
@@ -65,7 +68,7 @@ proc write_sparam {name {words {}} args} {
         }
         write_state $folder/sparam_$word.dat $phases [dict get $spec losses] [dict get $spec s11] [dict get $spec s22]
     }
-    waveforms::write_log $folder/run.log [dict merge [list n_points $::n_points f_start $::f_start f_stop $::f_stop] $args]
+    waveforms::write_log $folder/run.log [dict merge [list n_points $::n_points f_start $::f_start f_stop $::f_stop word_bits 2] $args]
     return $folder
 }
 
@@ -123,6 +126,24 @@ test sparam-4 {a lagging shifter is 90 deg wrong per bit, not right} -body {
 test sparam-5 {an error past 180 deg wraps} -body {
     set figures [run_sparam [write_sparam sparam_wrap [dict create 11 [dict create errors [band 190.0]]]]]
     near [dict get $figures rms_phase_error_deg] [expr {170.0 / 2}] 1e-6
+} -result 1
+
+test sparam-5a {eight words: known RMS error and the swap word's mean phase} -body {
+    set figures [run_sparam [write_sparam sparam_eight [dict create \
+        001 [dict create errors [band 1.0 4 2.0]] \
+        100 [dict create errors [band -3.0 4 -4.0]] \
+        111 [dict create errors [band 0.5 4 6.0]]] word_bits 3]]
+    list [llength [lsearch -all -glob [dict keys $figures] {il_[01][01][01]_db}]] \
+        [near [dict get $figures rms_phase_error_deg] [expr {sqrt(56.0 / 8)}] 5e-4] \
+        [near [dict get $figures rel_100_deg] [expr {177.0 - 1.0 / 9}] 5e-4] \
+        [near [dict get $figures rel_111_deg] [expr {315.5 + 5.5 / 9}] 5e-4]
+} -result {8 1 1 1}
+
+test sparam-5b {eight words: a swap that does not move reads 180 deg in four words} -body {
+    set figures [run_sparam [write_sparam sparam_stuck_swap [dict create \
+        100 [dict create errors [band -180.0]] 101 [dict create errors [band -180.0]] \
+        110 [dict create errors [band -180.0]] 111 [dict create errors [band -180.0]]] word_bits 3]]
+    near [dict get $figures rms_phase_error_deg] [expr {sqrt(4 * 32400.0 / 8)}] 5e-4
 } -result 1
 
 # Loss and match
@@ -186,6 +207,14 @@ test sparam-12 {frequency off the sweep} -body {
     close $channel
     run_failure $folder {*sparam_00.dat: frequency 2445000000.0 Hz at point 4, expected 2440000000.0 Hz*}
 } -result {1 {} 1}
+
+test sparam-12a {word width missing from the log, or not 2 or 3} -body {
+    set folder [write_sparam sparam_no_width]
+    waveforms::write_log $folder/run.log [list n_points 9 f_start $f_start f_stop $f_stop]
+    set missing [run_failure $folder {*run.log: missing parameter word_bits*}]
+    waveforms::write_log $folder/run.log [list n_points 9 f_start $f_start f_stop $f_stop word_bits 4]
+    list $missing [run_failure $folder {*word_bits = 4* must be 2 or 3*}]
+} -result {{1 {} 1} {1 {} 1}}
 
 test sparam-13 {band missing from the log} -body {
     set folder [write_sparam sparam_log]
