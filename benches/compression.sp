@@ -2,94 +2,11 @@
 
 .include ../circuits/clasp_beam_shifter.spice
 
-.param vdd=1.8 bit45=0 bit90=0
-
-* time step
-* At ss_cold, 20 ps read the gain 0.40 dB low and P1dB 0.5 dB low against converged runs. 10 ps cuts
-* this to 0.07 and 0.24 dB for 1.7 times the run time. Below 10 ps device bypass, not the step, sets
-* the P1dB error, which grows again to 0.57 dB at 2.5 ps.
-.param tran_step=10p
-.csparam tran_step={tran_step}
-
-* step plan
-* A reference step at 0 dBm, where the gain is linear, is followed by steps across the knee near +15 dBm.
-* Each step lasts about four of the slowest body and gate time constants seen on the waveform (20 ns),
-* and the post script fails any step whose gain still moves across its measuring window (the last t_window).
-.param f_rf=2.44e9 p_ref=0 t_first=10n t_ref=30n
-.param p_start=10 p_step=2 n_steps=7 t_step=80n t_window=20n t_ramp=1n
-.func step_end(k) {t_first + t_ref + k*t_step}
-.csparam t_stop={step_end(n_steps)}
-
-* available power of the 100 ohm differential source, as the EMF of each side
-.func emf(p) {sqrt(8*100*1e-3*pwr(10, p/10))/2}
-
-* supply, and control through 50 ohm
-vdd vdd 0 {vdd}
-vb45 b45s 0 {bit45*vdd}
-rb45 b45s b45 50
-vb90 b90s 0 {bit90*vdd}
-rb90 b90s b90 50
-
-* tone at 0 dBm, then from 10 to 22 dBm, 50 ohm each side
-* Above 24 dBm the p-wells forward-bias and the step control fails, far past compression.
-* The source spells out n_steps = 7 steps, so change both together.
-bsp sp 0 v = pwl(time, 0, 0, {t_first}, {emf(p_ref)},
-+ {step_end(0)}, {emf(p_ref)}, {step_end(0)+t_ramp}, {emf(p_start)},
-+ {step_end(1)}, {emf(p_start)}, {step_end(1)+t_ramp}, {emf(p_start+1*p_step)},
-+ {step_end(2)}, {emf(p_start+1*p_step)}, {step_end(2)+t_ramp}, {emf(p_start+2*p_step)},
-+ {step_end(3)}, {emf(p_start+2*p_step)}, {step_end(3)+t_ramp}, {emf(p_start+3*p_step)},
-+ {step_end(4)}, {emf(p_start+3*p_step)}, {step_end(4)+t_ramp}, {emf(p_start+4*p_step)},
-+ {step_end(5)}, {emf(p_start+4*p_step)}, {step_end(5)+t_ramp}, {emf(p_start+5*p_step)},
-+ {step_end(6)}, {emf(p_start+5*p_step)}, {step_end(6)+t_ramp}, {emf(p_start+6*p_step)},
-+ {step_end(7)}, {emf(p_start+6*p_step)}) * sin({6.283185307*f_rf}*time)
-bsn sn 0 v = -v(sp)
-rsp sp rf_in_p 50
-rsn sn rf_in_n 50
+.param word_bits=2 core_word=0
 xdut rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 vdd 0 clasp_rf
-rlp rf_out_p 0 50
-rln rf_out_n 0 50
 
-* Gear rides through the fast edges where trapezoidal integration stalled.
-.option method=gear klu bypass=1
+* The 2-bit path has no swap, so b180 is loaded and left.
+rb180_load b180 0 1meg
 
-.save v(rf_out_p) v(rf_out_n)
-
-* plan as vectors for the post script
-.csparam f_rf={f_rf}
-.csparam p_ref_dbm={p_ref}
-.csparam p_start_dbm={p_start}
-.csparam p_step_db={p_step}
-.csparam n_steps={n_steps}
-.csparam t_first={t_first}
-.csparam t_ref={t_ref}
-.csparam t_step={t_step}
-.csparam t_window={t_window}
-
-.control
-set wr_singlescale
-set wr_vecnames
-
-* hand the step plan to the post script
-let r_load = 100
-print f_rf r_load p_ref_dbm p_start_dbm p_step_db n_steps t_first t_ref t_step t_window tran_step
-
-* run one transient per word, word = bit90 bit45
-* The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
-* Roundoff across that conductance stalled Newton and upset the operating point, so rs is set
-* to zero before every analysis. Each transient's analysis time goes into the log.
-foreach bit90 0 1
-  foreach bit45 0 1
-    alterparam bit45=$bit45
-    alterparam bit90=$bit90
-    reset
-    foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n
-      altermod xdut.$junction:diodeint rs=0
-    end
-    tran $&tran_step $&t_stop 0 $&tran_step
-    let vout = v(rf_out_p) - v(rf_out_n)
-    wrdata compression_{$bit90}{$bit45}.dat vout
-    rusage time
-  end
-end
-.endc
+.include compression.inc
 .end

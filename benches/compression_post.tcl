@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Input 1 dB compression of every state
+# Input 1 dB compression of every word run
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -47,6 +47,23 @@ proc compression::window_gain {table f_rf r_load power start stop} {
     list $gain [expr {$second - $first}]
 }
 
+# List the words of the run: every 2-bit word, or the core word with the swap straight and crossed
+proc compression::words {folder} {
+    set word_bits [dict get [measure::read_parameters [file join $folder run.log] {word_bits}] word_bits]
+    if {$word_bits == 2} {
+        return {00 01 10 11}
+    }
+    if {$word_bits != 3} {
+        measure::fail "word_bits = $word_bits must be 2 or 3"
+    }
+    set core_word [dict get [measure::read_parameters [file join $folder run.log] {core_word}] core_word]
+    if {$core_word != round($core_word) || $core_word < 0 || $core_word > 3} {
+        measure::fail "core_word = $core_word must be a whole number from 0 to 3"
+    }
+    set core [format %02b [expr {int(round($core_word))}]]
+    return [list 0$core 1$core]
+}
+
 # Return how many steps, from the reference, the P1dB reads
 proc compression::steps_read {gains} {
     set target [expr {[lindex $gains 0] - 1.0}]
@@ -70,7 +87,7 @@ measure::main compression_post {
     set figures {}
     set worst {}
     set worst_drift 0.0
-    foreach state {00 01 10 11} {
+    foreach state [compression::words $folder] {
         set table [measure::read_table [file join $folder compression_$state.dat] {vout}]
         puts stderr "compression_post: state $state, [llength [dict get $table time]] samples"
 

@@ -13,12 +13,13 @@ namespace eval convergence {
     }
 
     # configuration, deck and corner of each transient bench
-    # The macro's supply current is held at tt alone, so it is checked there.
+    # The macro's supply current is held at tt alone, so it is checked there. Function and compression
+    # take their steps from the includes that both word widths share, as does the supply current.
     variable sources {
         wake {signoff/clasp_beam_shifter.toml benches/wake.sp ss_cold}
-        function {signoff/clasp_beam_shifter.toml benches/function.sp ss_cold}
-        compression {signoff/clasp_beam_shifter.toml benches/compression.sp ss_cold}
-        supply {signoff/clasp_macro.toml benches/macro_supply.sp tt}
+        function {signoff/clasp_beam_shifter.toml benches/function.inc ss_cold}
+        compression {signoff/clasp_beam_shifter.toml benches/compression.inc ss_cold}
+        supply {signoff/clasp_macro.toml benches/supply.inc tt}
         edge {signoff/bias_driver.toml benches/driver_edge.sp ss_cold}
     }
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}

@@ -3,19 +3,45 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
+namespace eval function {}
+
+# Read the word of each state: 00 to 11 in turn for two bits, the order the deck prints for three
+proc function::words {folder} {
+    set log [file join $folder run.log]
+    set word_bits [dict get [measure::read_parameters $log {word_bits}] word_bits]
+    if {$word_bits == 2} {
+        return {0 1 2 3}
+    }
+    if {$word_bits != 3} {
+        measure::fail "word_bits = $word_bits must be 2 or 3"
+    }
+    set names [lmap state {0 1 2 3 4 5 6 7} {string cat word_ $state}]
+    set words [lmap {name value} [measure::read_parameters $log $names] {expr {int(round($value))}}]
+    if {[lsort -integer $words] ne {0 1 2 3 4 5 6 7}} {
+        measure::fail "the words [join $words {, }] must hold each of 0 to 7 once"
+    }
+    if {[lindex $words 0] != 3} {
+        measure::fail "the first word is [lindex $words 0], but wake-up is read from word 3 (135 deg)"
+    }
+    return $words
+}
+
 measure::main function_post {
     set folder [measure::run_folder $argv]
-    set parameters [measure::read_parameters [file join $folder run.log] {f_rf vdd t_en t_word1 t_word2 t_word3 t_end}]
+    set words [function::words $folder]
+    set count [llength $words]
+    set changes [lmap state [lrange $words 1 end] {incr index; string cat t_word $index}]
+    set parameters [measure::read_parameters [file join $folder run.log] [list f_rf vdd t_en {*}$changes t_end]]
     dict with parameters {}
     set table [measure::read_table [file join $folder function.dat] {vin vout ready}]
     set time [dict get $table time]
-    puts stderr "function_post: [llength $time] samples from $folder"
+    puts stderr "function_post: $count words, [llength $time] samples from $folder"
 
-    # Bound the four states
-    set bounds [list $t_en $t_word1 $t_word2 $t_word3 $t_end]
+    # Bound the states
+    set bounds [list $t_en {*}[lmap name $changes {set $name}] $t_end]
     foreach earlier [lrange $bounds 0 end-1] later [lrange $bounds 1 end] {
         if {$later <= $earlier} {
-            measure::fail "state times must rise: t_en, t_word1, t_word2, t_word3, t_end = [join $bounds {, }]"
+            measure::fail "state times must rise: t_en, [join $changes {, }], t_end = [join $bounds {, }]"
         }
     }
     if {[lindex $time end] < $t_end - 1e-3 / $f_rf} {
@@ -32,10 +58,11 @@ measure::main function_post {
     set phases {}
     set margins {}
     set settlings {}
-    for {set state 0} {$state < 4} {incr state} {
+    set windows {}
+    for {set state 0} {$state < $count} {incr state} {
         set start [lindex $bounds $state]
         set end [lindex $bounds $state+1]
-        set name [format "state %d%d" [expr {$state >> 1}] [expr {$state & 1}]]
+        set name "state [format %0*b [expr {$count == 8 ? 3 : 2}] [lindex $words $state]]"
 
         try {
             # Find the one ready rise of this state
@@ -46,7 +73,7 @@ measure::main function_post {
             }
 
             # Average the phase while ready is high, short of the next word change
-            set stop [expr {$state < 3 ? $end - 5e-9 : $end + 1e-3 / $f_rf}]
+            set stop [expr {$state < $count - 1 ? $end - 5e-9 : $end + 1e-3 / $f_rf}]
             foreach fall $falls {
                 if {$fall > $rise && $fall < $stop} {
                     set stop $fall
@@ -55,6 +82,7 @@ measure::main function_post {
             }
             set phase [measure::window_phase $cycles $rise $stop "ready high"]
             lappend phases $phase
+            lappend windows [list $rise $stop]
 
             # Find when the phase settled
             set settled [measure::settled_from [measure::cycles_within $cycles $start $end] $phase 2.0]
@@ -74,16 +102,31 @@ measure::main function_post {
         }
     }
 
-    set figures [list rms_phase_error_deg [measure::rms_phase_error $phases 45.0]]
-    foreach relative [lrange [measure::relative_phases $phases] 1 end] state {1 2 3} {
-        lappend figures rel_phase_${state}_deg $relative
+    # Order the phases by word
+    set by_word [lrepeat $count 0.0]
+    foreach word $words phase $phases {
+        lset by_word $word $phase
     }
-    foreach margin $margins state {0 1 2 3} {
-        lappend figures settle_margin_${state}_ns $margin
+    set figures [list rms_phase_error_deg [measure::rms_phase_error $by_word 45.0]]
+    foreach relative [lrange [measure::relative_phases $by_word] 1 end] word [lrange [lsort -integer $words] 1 end] {
+        lappend figures rel_phase_${word}_deg $relative
+    }
+    for {set state 0} {$state < $count} {incr state} {
+        lappend figures settle_margin_${state}_ns [lindex $margins $state]
     }
     lappend figures settle_margin_min_ns [measure::worst $margins min]
-    foreach settling $settlings state {1 2 3} {
-        lappend figures settling_${state}_ns $settling
+    set state 0
+    foreach settling $settlings {
+        lappend figures settling_[incr state]_ns $settling
     }
     lappend figures settling_max_ns [measure::worst $settlings max]
+
+    # Read wake-up from the first state, whose word steps the phase 135 deg
+    if {$count == 8} {
+        set wake [dict get [measure::read_parameters [file join $folder run.log] {t_clk hold_cycles}]]
+        lassign [lindex $windows 0] final_start final_stop
+        lappend figures {*}[measure::wake_up $cycles $f_rf $t_en [dict get $wake t_clk] [dict get $wake hold_cycles] \
+            $final_start $final_stop]
+    }
+    set figures
 }

@@ -27,15 +27,22 @@ proc window_mean {time values start stop} {
 
 measure::main macro_supply_post {
     set folder [measure::run_folder $argv]
-    set parameters [measure::read_parameters [file join $folder run.log] {v_switch t_clk cycles delay}]
+    set parameters [measure::read_parameters [file join $folder run.log] {v_switch t_clk cycles delay word_bits}]
     dict with parameters {}
-    set table [measure::read_table [file join $folder macro_supply.dat] {b45 b90 idd}]
+    if {$word_bits == 2} {
+        set bits {b45 b90}
+    } elseif {$word_bits == 3} {
+        set bits {b45 b90 b180}
+    } else {
+        measure::fail "word_bits = $word_bits must be 2 or 3"
+    }
+    set table [measure::read_table [file join $folder macro_supply.dat] [list {*}$bits idd]]
     set time [dict get $table time]
     puts stderr "macro_supply_post: [llength $time] samples from $folder"
 
-    # Find the last change of either bit, each of which must have risen
+    # Find the last change of any bit, each of which must have risen
     set last {}
-    foreach bit {b45 b90} {
+    foreach bit $bits {
         set values [dict get $table $bit]
         set rises [measure::rising_crossings $time $values $v_switch]
         if {![llength $rises]} {

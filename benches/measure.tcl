@@ -329,6 +329,52 @@ proc measure::settled_from {cycles target tolerance} {
     lindex $cycles $last+1 0
 }
 
+# Wake-up
+
+# Return wake-up figures from the cycle phases of a run that wakes with a 135 deg word
+#
+# The reference phase is taken over the 50 ns before t_en and must hold within 2 deg for hold_cycles
+# clock cycles after it. The final phase is taken from final_start to final_stop, and the phase must
+# step 135 +/- 5 deg and settle before final_start.
+proc measure::wake_up {cycles f_rf t_en t_clk hold_cycles final_start final_stop} {
+    set reference [window_phase $cycles [expr {$t_en - 50e-9}] $t_en "reference window"]
+    set final [window_phase $cycles $final_start [expr {$final_stop + 1e-3 / $f_rf}] "final window"]
+
+    # Check the reference holds through the synchroniser
+    set hold_end [expr {$t_en + $hold_cycles * $t_clk}]
+    set held [cycles_within $cycles $t_en $hold_end]
+    if {![llength $held]} {
+        fail [format "no output cycles from t_en to %.3f ns, so the reference hold cannot be checked" [expr {$hold_end * 1e9}]]
+    }
+    foreach cycle $held {
+        lassign $cycle t phase
+        if {abs([wrap [expr {$phase - $reference}]]) > 2.0} {
+            fail [format "phase %.2f deg at %.3f ns leaves the reference %.2f deg by more than 2 deg before %.3f ns (t_en + %g clock cycles)" \
+                $phase [expr {$t * 1e9}] $reference [expr {$hold_end * 1e9}] $hold_cycles]
+        }
+    }
+
+    # Check the phase step
+    set step [wrap [expr {$final - $reference}]]
+    if {abs($step - 135.0) > 5.0} {
+        fail [format "phase step %.2f deg (from %.2f to %.2f deg) is outside 135 +/- 5 deg" $step $reference $final]
+    }
+
+    # Time the settling
+    set settled [settled_from [cycles_within $cycles $t_en [expr {$final_stop + 1e-3 / $f_rf}]] $final 2.0]
+    if {$settled > $final_start} {
+        fail [format "phase settles at %.3f ns, inside the final %.0f ns window, so the final phase is not settled" \
+            [expr {$settled * 1e9}] [expr {($final_stop - $final_start) * 1e9}]]
+    }
+
+    list \
+        wake_us [expr {($settled - $t_en) * 1e6}] \
+        phase_ref_deg $reference \
+        phase_final_deg $final \
+        phase_step_deg $step \
+        final_hold_ns [expr {($final_stop - $settled) * 1e9}]
+}
+
 # Amplitude and power
 
 # Return the amplitude of the f_rf component over whole periods from start

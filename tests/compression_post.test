@@ -87,11 +87,16 @@ proc write_state {folder state gain shift {step_size 36} {drifts {}}} {
 
 proc write_compression {name gains shifts args} {
     set folder [waveforms::folder $name]
-    foreach state {00 01 10 11} gain $gains shift $shifts {
+    set states {00 01 10 11}
+    if {[dict exists $args word_bits] && [dict get $args word_bits] == 3} {
+        set core [format %02b [dict get $args core_word]]
+        set states [list 0$core 1$core]
+    }
+    foreach state $states gain $gains shift $shifts {
         write_state $folder $state $gain $shift
     }
     set parameters [list f_rf $::f_rf r_load $::r_load p_ref_dbm $::p_ref p_start_dbm $::p_start p_step_db $::p_step \
-        n_steps $::n_steps t_first $::t_first t_ref $::t_ref t_step $::t_step t_window $::t_window]
+        n_steps $::n_steps t_first $::t_first t_ref $::t_ref t_step $::t_step t_window $::t_window word_bits 2]
     waveforms::write_log $folder/run.log [dict merge $parameters $args]
     return $folder
 }
@@ -149,6 +154,27 @@ test compression-4c {no state compresses} -body {
     list [dict get $run status] [dict get $run stdout] \
         [string match "*no state compresses up to the last step, 22*dBm*" [dict get $run stderr]]
 } -result {1 {} 1}
+
+# Three bits: the core word with the swap straight and crossed
+test compression-4d {three bits, worst with the swap straight, then crossed} -body {
+    set straight [run_figures [write_compression compression_swap_straight {-2.0 -2.6} {1 2} word_bits 3 core_word 2]]
+    set crossed [run_figures [write_compression compression_swap_crossed {-2.0 -2.6} {2 1} word_bits 3 core_word 1]]
+    list [lsort [dict keys $straight]] [near [dict get $straight p1db_dbm] 17.333 0.03] \
+        [near [dict get $straight p1db_110_dbm] 19.333 0.03] [near [dict get $crossed p1db_dbm] 17.333 0.03] \
+        [near [dict get $crossed p1db_001_dbm] 19.333 0.03] [near [dict get $crossed gain_101_db] -2.6 0.005]
+} -result {{gain_010_db gain_110_db p1db_010_dbm p1db_110_dbm p1db_dbm window_drift_db} 1 1 1 1 1}
+
+test compression-4e {three bits without a core word, or a word out of range} -body {
+    set folder [write_compression compression_no_core {-2.0 -2.6} {1 2} word_bits 3 core_word 0]
+    set parameters [list f_rf $f_rf r_load $r_load p_ref_dbm $p_ref p_start_dbm $p_start p_step_db $p_step \
+        n_steps $n_steps t_first $t_first t_ref $t_ref t_step $t_step t_window $t_window word_bits 3]
+    waveforms::write_log $folder/run.log $parameters
+    set missing [waveforms::run compression_post.tcl $folder]
+    waveforms::write_log $folder/run.log [dict merge $parameters {core_word 5}]
+    set outside [waveforms::run compression_post.tcl $folder]
+    list [dict get $missing status] [string match "*missing parameter core_word*" [dict get $missing stderr]] \
+        [dict get $outside status] [string match "*core_word = 5* must be a whole number from 0 to 3*" [dict get $outside stderr]]
+} -result {1 1 1 1}
 
 # Settling
 test compression-5 {step still moving inside its window fails} -body {

@@ -33,7 +33,7 @@ proc write_function {name ready_delays args} {
     set options [dict merge [dict create pulses {} columns {time vin vout ready} \
         lags [lrepeat 3 $::delay] fall_after 1e-9 \
         parameters [list f_rf $::f_rf vdd $::vdd t_en $::t_en t_word1 [lindex $::words 0] \
-            t_word2 [lindex $::words 1] t_word3 [lindex $::words 2] t_end $::t_end]] $args]
+            t_word2 [lindex $::words 1] t_word3 [lindex $::words 2] t_end $::t_end word_bits 2]] $args]
     dict with options {}
     set folder [waveforms::folder $name]
 
@@ -173,7 +173,7 @@ test function-8 {missing ready column} -body {
 
 test function-9 {missing word time} -body {
     set folder [write_function function_no_word {40e-9 70e-9 75e-9 80e-9} \
-        parameters [list f_rf $f_rf vdd $vdd t_en $t_en t_word1 200e-9 t_word3 500e-9 t_end $t_end]]
+        parameters [list f_rf $f_rf vdd $vdd t_en $t_en t_word1 200e-9 t_word3 500e-9 t_end $t_end word_bits 2]]
     set run [waveforms::run function_post.tcl $folder]
     list [dict get $run status] [dict get $run stdout] [string match "*missing parameter t_word2*" [dict get $run stderr]]
 } -result {1 {} 1}
@@ -186,6 +186,94 @@ test function-10 {garbled row} -body {
     set run [waveforms::run function_post.tcl $folder]
     list [dict get $run status] [dict get $run stdout] [string match "*function.dat line *: expected 4 numbers, found '6.51e-07 0.1 -0.2 \\*\\*\\*'*" [dict get $run stderr]]
 } -result {1 {} 1}
+
+# Eight words
+#
+# The run wakes with word 3 and then visits the other seven, each state 150 ns long. The phase of word k
+# is -40 + 45 k deg plus its error, the first move comes 60 ns after en and each later one 20 ns after
+# its word change, and ready rises 120 ns into the first state and 80 ns into each later one.
+set order8 {3 4 0 1 2 6 7 5}
+set errors8 {0.0 2.0 0.0 0.0 -3.0 0.0 0.0 1.5}
+
+proc write_function8 {name args} {
+    set options [dict merge [dict create order $::order8 first_lag 60e-9 drop {}] $args]
+    dict with options {}
+    set folder [waveforms::folder $name]
+    set t_end [expr {200e-9 + 7 * 150e-9}]
+    set starts [list $::t_en]
+    for {set k 1} {$k < 8} {incr k} {
+        lappend starts [expr {200e-9 + ($k - 1) * 150e-9}]
+    }
+    set ends [list {*}[lrange $starts 1 end] [expr {$t_end + 1e-9}]]
+    set pulses [lmap start $starts end $ends delay [list 120e-9 {*}[lrepeat 7 80e-9]] {
+        list [expr {$start + $delay}] [expr {$end + 1e-9}]
+    }]
+    set targets [lmap word $order {expr {-40.0 + 45.0 * $word + [lindex $::errors8 $word]}}]
+    set breakpoints [concat {*}[lmap pulse $pulses {lassign $pulse rise fall; list $rise [expr {$rise + 200e-12}] $fall [expr {$fall + 200e-12}]}]]
+    set time [waveforms::times $t_end [expr {$::period / 24}] [lmap t $breakpoints {if {$t >= $t_end} continue; set t}]]
+    set rows [lmap t $time {
+        set phase [waveforms::approach $t [expr {$::t_en + $first_lag}] -40.0 [lindex $targets 0] $::tau]
+        foreach start [lrange $starts 1 end] from [lrange $targets 0 end-1] to [lrange $targets 1 end] {
+            if {$t >= $start + $::delay} {
+                set phase [waveforms::approach $t [expr {$start + $::delay}] $from $to $::tau]
+            }
+        }
+        set ready 0.0
+        foreach pulse $pulses {
+            set ready [expr {max($ready, [waveforms::pulse $t {*}$pulse $::vdd])}]
+        }
+        list $t [waveforms::sine $t $::f_rf 0.0 0.5] [waveforms::sine $t $::f_rf $phase 0.2] $ready
+    }]
+    waveforms::write_table $folder/function.dat {time vin vout ready} $rows
+    set parameters [list f_rf $::f_rf vdd $::vdd t_en $::t_en t_end $t_end word_bits 3 t_clk 10e-9 hold_cycles 5]
+    for {set k 1} {$k < 8} {incr k} {
+        lappend parameters t_word$k [lindex $starts $k]
+    }
+    set state 0
+    foreach word $order {
+        lappend parameters word_$state $word
+        incr state
+    }
+    foreach name $drop {
+        set at [lsearch -exact $parameters $name]
+        set parameters [lreplace $parameters $at $at+1]
+    }
+    waveforms::write_log $folder/run.log $parameters
+    return $folder
+}
+
+test function-11 {eight words: known RMS error by word, wake-up from the first state} -body {
+    set run [waveforms::run function_post.tcl [write_function8 function_eight]]
+    set figures [waveforms::figures [dict get $run stdout]]
+    list [dict get $run status] \
+        [near [dict get $figures rms_phase_error_deg] [expr {sqrt((4.0 + 9.0 + 2.25) / 8)}] 0.1] \
+        [near [dict get $figures rel_phase_1_deg] 47.0 0.3] [near [dict get $figures rel_phase_4_deg] 177.0 0.3] \
+        [near [dict get $figures rel_phase_7_deg] [expr {315.0 + 1.5 - 360.0}] 0.3] \
+        [near [dict get $figures wake_us] [expr {(60e-9 + $tau * log(135.0 / 2.0)) * 1e6}] 0.002] \
+        [near [dict get $figures phase_step_deg] 135.0 0.3] \
+        [llength [lsearch -all -glob [dict keys $figures] settling_*_ns]]
+} -result {0 1 1 1 1 1 1 8}
+
+test function-12 {eight words: a later first move reads a longer wake-up} -body {
+    set early [waveforms::figures [dict get [waveforms::run function_post.tcl [write_function8 function_early first_lag 55e-9]] stdout]]
+    set late [waveforms::figures [dict get [waveforms::run function_post.tcl [write_function8 function_late8 first_lag 70e-9]] stdout]]
+    list [near [dict get $early wake_us] [expr {(55e-9 + $tau * log(135.0 / 2.0)) * 1e6}] 0.002] \
+        [near [dict get $late wake_us] [expr {(70e-9 + $tau * log(135.0 / 2.0)) * 1e6}] 0.002]
+} -result {1 1}
+
+test function-13 {eight words: the reference hold lost before five cycles fails} -body {
+    set run [waveforms::run function_post.tcl [write_function8 function_no_hold first_lag 20e-9]]
+    list [dict get $run status] [dict get $run stdout] [string match "*leaves the reference*before*t_en + 5 clock cycles*" [dict get $run stderr]]
+} -result {1 {} 1}
+
+test function-14 {eight words: a word twice, a first word other than 3, a missing word} -body {
+    set twice [waveforms::run function_post.tcl [write_function8 function_twice8 order {3 4 0 1 2 6 7 7}]]
+    set first [waveforms::run function_post.tcl [write_function8 function_first8 order {4 3 0 1 2 6 7 5}]]
+    set missing [waveforms::run function_post.tcl [write_function8 function_missing8 drop word_5]]
+    list [dict get $twice status] [string match "*must hold each of 0 to 7 once*" [dict get $twice stderr]] \
+        [dict get $first status] [string match "*the first word is 4, but wake-up is read from word 3*" [dict get $first stderr]] \
+        [dict get $missing status] [string match "*missing parameter word_5*" [dict get $missing stderr]]
+} -result {1 1 1 1 1 1}
 
 waveforms::cleanup
 cleanupTests
