@@ -6,16 +6,22 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 measure::main mismatch_post {
     set folder [measure::run_folder $argv]
     set path [file join $folder mismatch.dat]
+    set word_bits [dict get [measure::read_parameters [file join $folder run.log] {word_bits}] word_bits]
+    if {$word_bits != 2 && $word_bits != 3} {
+        measure::fail "word_bits = $word_bits must be 2 or 3"
+    }
+    set count [expr {1 << int($word_bits)}]
     set table [measure::read_table $path {word out_p_re out_p_im out_n_re out_n_im}]
 
     # Check there is one row for each word
     set words [dict get $table word]
-    if {[llength $words] != 4} {
-        measure::fail "$path: [llength $words] rows, expected one for each of the 4 words"
+    if {[llength $words] != $count} {
+        measure::fail "$path: [llength $words] rows, expected one for each of the $count words"
     }
-    foreach expected {0 1 2 3} found [lsort -real $words] {
-        if {$found != $expected} {
-            measure::fail "$path: words [join $words {, }], expected 0, 1, 2 and 3 once each"
+    set expected [lmap word [lrepeat $count 0] {expr {[incr index] - 1}}]
+    foreach want $expected found [lsort -real $words] {
+        if {$found != $want} {
+            measure::fail "$path: words [join $words {, }], expected [join [lrange $expected 0 end-1] {, }] and [lindex $expected end] once each"
         }
     }
 
@@ -24,7 +30,7 @@ measure::main mismatch_post {
     set phases {}
     foreach word $words a [dict get $table out_p_re] b [dict get $table out_p_im] \
             c [dict get $table out_n_re] d [dict get $table out_n_im] {
-        set label [format "word %d%d" [expr {int($word) >> 1}] [expr {int($word) & 1}]]
+        set label "word [format %0*b [expr {int($word_bits)}] [expr {int($word)}]]"
         set power_p [expr {$a * $a + $b * $b}]
         set power_n [expr {$c * $c + $d * $d}]
         if {!($power_p > 0.0) || !($power_n > 0.0)} {

@@ -35,6 +35,7 @@ set numdgt=12
 let n_points = 9
 let f_start = 2.40e9
 let f_stop = 2.48e9
+let word_bits = 2
 
 * run the four words, 00 to 11
 foreach msb 0 1
@@ -62,5 +63,5 @@ foreach msb 0 1
     wrdata sparam_{$msb}{$lsb}.dat s21_re s21_im s11_re s11_im s22_re s22_im
   end
 end
-print n_points f_start f_stop kit_wells
+print n_points f_start f_stop kit_wells word_bits
 .endc

@@ -30,10 +30,11 @@ proc word_row {word amplitude phase} {
 }
 
 # Write a mismatch run from each word's amplitude and phase imbalance
-proc write_mismatch {name amplitudes phases {words {0 1 2 3}}} {
+proc write_mismatch {name amplitudes phases {words {0 1 2 3}} {word_bits 2}} {
     set folder [waveforms::folder $name]
     set rows [lmap word $words amplitude $amplitudes phase $phases {word_row $word $amplitude $phase}]
     waveforms::write_table $folder/mismatch.dat $::columns $rows
+    waveforms::write_log $folder/run.log [list word_bits $word_bits]
     return $folder
 }
 
@@ -77,11 +78,13 @@ test mismatch-5 {small imbalance keeps its digits} -body {
 
 test mismatch-6 {missing file} -body {
     set folder [waveforms::folder mismatch_missing]
+    waveforms::write_log $folder/run.log {word_bits 2}
     run_failure $folder {*mismatch.dat is missing*}
 } -result {1 {} 1}
 
 test mismatch-7 {missing column} -body {
     set folder [waveforms::folder mismatch_column]
+    waveforms::write_log $folder/run.log {word_bits 2}
     waveforms::write_table $folder/mismatch.dat {frequency word out_p_re out_p_im out_n_re} \
         [lmap word {0 1 2 3} {lrange [word_row $word 0.0 0.0] 0 end-1}]
     run_failure $folder {*mismatch.dat: missing column out_n_im*}
@@ -97,6 +100,19 @@ test mismatch-9 {word written twice} -body {
         {*mismatch.dat: words 0.0, 1.0, 1.0, 3.0, expected 0, 1, 2 and 3 once each*}
 } -result {1 {} 1}
 
+test mismatch-9a {eight words, worst in the swap words, and four rows where eight are expected} -body {
+    list [run_mismatch [write_mismatch mismatch_eight {0.01 -0.02 0.03 0.01 0.02 -0.06 0.01 0.02} \
+            {0.1 0.2 -0.3 0.1 0.9 0.2 -0.1 0.3} {0 1 2 3 4 5 6 7} 3]] \
+        [run_failure [write_mismatch mismatch_eight_short {0.02 -0.05 0.01 0.03} {0.3 -0.1 0.7 0.2} {0 1 2 3} 3] \
+            {*mismatch.dat: 4 rows, expected one for each of the 8 words*}]
+} -result {{0.06000 0.90000} {1 {} 1}}
+
+test mismatch-9b {word width missing from the log} -body {
+    set folder [write_mismatch mismatch_no_width {0.02 -0.05 0.01 0.03} {0.3 -0.1 0.7 0.2}]
+    file delete $folder/run.log
+    run_failure $folder {*run.log*}
+} -result {1 {} 1}
+
 test mismatch-10 {non-numeric value} -body {
     set folder [write_mismatch mismatch_garbled {0.02 -0.05 0.01 0.03} {0.3 -0.1 0.7 0.2}]
     set channel [open $folder/mismatch.dat r]
@@ -110,6 +126,7 @@ test mismatch-10 {non-numeric value} -body {
 
 test mismatch-11 {zero output} -body {
     set folder [waveforms::folder mismatch_zero]
+    waveforms::write_log $folder/run.log {word_bits 2}
     waveforms::write_table $folder/mismatch.dat $columns \
         [lmap word {0 1 2 3} {expr {$word == 2 ? [list 2.44e9 2 0.1 0.1 0.0 0.0] : [word_row $word 0.0 0.0]}}]
     run_failure $folder {*word 10: an output is zero, so the halves can't be compared*}
