@@ -52,8 +52,8 @@ sign-off: $(SEQUENCER)
 	  signoff run $$config || exit 1; \
 	done
 
-# switch cores and bias driver from the kit's device generators, the RF block from them, and the hard
-# macro from the RF block and the routed sequencer, with its LEF
+# switch cores, polarity swap and bias driver from the kit's device generators, the RF block from
+# them, and the hard macro from the RF block and the routed sequencer, with its LEF
 layout: $(SEQUENCER)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cores.tcl </dev/null
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/macro.tcl rf_block </dev/null
@@ -62,9 +62,10 @@ layout: $(SEQUENCER)
 # build/layout/clasp_macro.gds and clasp_macro.lef
 macro: layout
 
-# extracted cores, each well junction counted once, and the RF block's netlist for the kit-diode run
+# extracted cores and swap, each well junction counted once, and the RF block's netlist for the
+# kit-diode run
 extract: layout
-	@for cell in hplp45 hplp90; do \
+	@for cell in hplp45 hplp90 cross180; do \
 	  signoff extract signoff/$$cell.toml $$cell -D own_netlist= || exit 1; \
 	  tclsh layout/own_extraction.tcl build/extracted/$$cell.spice build/extracted/own/$$cell.spice || exit 1; \
 	done
@@ -76,10 +77,10 @@ sizing: extract
 	python3 circuits/size_network.py --extracted
 
 # datasheet plots from the last sign-off and records runs (needs matplotlib) and pictures of the drawn
-# cores and macro
+# cores, swap and macro
 plots:
 	python3 doc/plot_curves.py build/signoff/clasp_beam_shifter/spec build/signoff/clasp_beam_shifter/spec/model build/records
-	klayout -zz -r layout/plot_layout.py -rd cells="hplp45 hplp90 clasp_macro"
+	klayout -zz -r layout/plot_layout.py -rd cells="hplp45 hplp90 cross180 clasp_macro"
 
 # compression, AM-PM and IM3 over input power from the model fitted at tt (long, not in CI)
 records: $(SEQUENCER) extract

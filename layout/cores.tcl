@@ -1,6 +1,7 @@
-# Switch cores hplp45 and hplp90, and the bias driver
+# Switch cores hplp45 and hplp90, the polarity swap and the bias driver
 
 set cells {hplp45 hplp90}
+set swap cross180
 set driver bias_driver
 set out_dir build/layout
 
@@ -25,6 +26,14 @@ set pad_width 8.0
 set strip_offset 0.22
 set gate_head {nfet 0.275 pfet 0.32}
 set ring_offset 0.79
+
+# Drawing rules of the swap
+set swap_bar 22.0
+set bank_gap 3.0
+set jumper 2.4
+set swap_pad 4.0
+set pad_gap 3.0
+set neck 1.0
 
 # Drawing rules of the driver
 set column_pitch 3.6
@@ -78,11 +87,14 @@ proc tag {text layer x1 y1 x2 y2} {
 }
 
 # Draw a metal1 line with a via1 onto each metal2 track listed
+# A riser half a grid step off the grid can round to 0.255 um, which leaves no room for a via1 cut,
+# so each via is laid from the rounded left edge at its full width.
 proc riser {x y1 y2 {tracks {}}} {
     draw metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    set left [on_grid [expr {$x - 0.13}]]
     foreach y $tracks {
-        draw metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        draw metal1 $left [expr {$y - 0.16}] [expr {$left + 0.26}] [expr {$y + 0.16}]
+        draw via1 $left [expr {$y - 0.13}] [expr {$left + 0.26}] [expr {$y + 0.13}]
     }
 }
 
@@ -116,6 +128,91 @@ proc guard_ring {x1 y1 x2 y2 settings} {
     set y [expr {($y1 + $y2) / 2}]
     at $x $y $x $y
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $settings]
+}
+
+# Lay buses over a row of switches, drain left and source right of each, a shared node on one bus
+proc switch_buses {placed first_x last_x} {
+    global bus_gap
+    set buses {}
+    foreach switch $placed {
+        lassign [dict get $switch nodes] drain gate source body
+        lassign [dict get $switch box] x1 y1 x2 y2
+        set centre [expr {($x1 + $x2) / 2}]
+        if {$buses eq ""} {
+            lappend buses [list $drain $first_x [expr {$centre - $bus_gap / 2}]]
+        } elseif {[lindex $buses end 0] eq $drain} {
+            lset buses end 2 [expr {$centre - $bus_gap / 2}]
+        } else {
+            set middle [expr {($previous + $x1) / 2}]
+            lset buses end 2 [expr {$middle - $bus_gap / 2}]
+            lappend buses [list $drain [expr {$middle + $bus_gap / 2}] [expr {$centre - $bus_gap / 2}]]
+        }
+        lappend buses [list $source [expr {$centre + $bus_gap / 2}] {}]
+        set previous $x2
+    }
+    lset buses end 2 $last_x
+    return $buses
+}
+
+# Wire a switch into its buses and bring its gate and body to their channel tracks
+#
+# Finger bands take drain and source in turn, each with via2 into its own bus. The inner strips go
+# to the left bus and the two end strips with the rest to the right one; flip swaps the buses, the
+# gate riser and the body tap, so that a flipped switch is the mirror image of one that is not.
+proc wire_switch {switch buses track {flip 0}} {
+    global finger_pitch band band_gap bus_gap ring_inset
+    lassign [dict get $switch nodes] drain gate source body
+    lassign [dict get $switch box] x1 y1 x2 y2
+    set nf [dict get $switch nf]
+    set finger [dict get $switch finger]
+    set cx [expr {($x1 + $x2) / 2}]
+    set cy [expr {($y1 + $y2) / 2}]
+    set first [expr {$cx - $nf / 2.0 * $finger_pitch}]
+    set last [expr {$cx + $nf / 2.0 * $finger_pitch}]
+    set bands [expr {int(($finger - 0.12 + $band_gap) / ($band + $band_gap))}]
+    set y0 [expr {$cy - ($bands * ($band + $band_gap) - $band_gap) / 2}]
+    set drain_bus [lsearch -inline -real -index 2 $buses [expr {$cx - $bus_gap / 2}]]
+    set source_bus [lsearch -inline -real -index 1 $buses [expr {$cx + $bus_gap / 2}]]
+    for {set i 0} {$i < $bands} {incr i} {
+        set yb1 [expr {$y0 + $i * ($band + $band_gap)}]
+        set yb2 [expr {$yb1 + $band}]
+        draw metal2 [expr {$first - 0.13}] $yb1 [expr {$last + 0.13}] $yb2
+        for {set k [expr {1 - $i % 2}]} {$k <= $nf} {incr k 2} {
+            set strip [expr {$first + $k * $finger_pitch}]
+            draw metal1 [expr {$strip - 0.13}] $yb1 [expr {$strip + 0.13}] $yb2
+            draw via1 [expr {$strip - 0.13}] [expr {$yb1 + 0.03}] [expr {$strip + 0.13}] [expr {$yb2 - 0.03}]
+        }
+        if {($i % 2 == 0) != $flip} {
+            set vx1 [expr {max($first - 0.13, [lindex $drain_bus 1]) + 0.1}]
+            set vx2 [expr {$cx - $bus_gap / 2 - 0.1}]
+        } else {
+            set vx1 [expr {$cx + $bus_gap / 2 + 0.1}]
+            set vx2 [expr {min($last + 0.13, [lindex $source_bus 2]) - 0.1}]
+        }
+        draw via2 $vx1 [expr {$yb1 + 0.05}] $vx2 [expr {$yb2 - 0.05}]
+    }
+
+    # Gate bars
+    # Below l = 0.26 the generator alternates the gate contacts top and bottom, so a poly bar
+    # joins the fingers at the bottom and metal1 bars join the contacts, which are too small alone.
+    set yg [expr {$cy - $finger / 2}]
+    draw poly [expr {$first + 0.5 * $finger_pitch - 0.165}] [expr {$yg - 0.44}] \
+        [expr {$last - 0.5 * $finger_pitch + 0.165}] [expr {$yg - 0.11}]
+    draw metal1 [expr {$first + 0.5 * $finger_pitch - 0.145}] [expr {$yg - 0.39}] \
+        [expr {$last - 1.5 * $finger_pitch + 0.145}] [expr {$yg - 0.16}]
+    draw metal1 [expr {$first + 1.5 * $finger_pitch - 0.145}] [expr {$yg + $finger + 0.16}] \
+        [expr {$last - 0.5 * $finger_pitch + 0.145}] [expr {$yg + $finger + 0.39}]
+    set quarter [expr {($flip ? -1 : 1) * ($x2 - $x1) / 4}]
+    set xg [expr {$cx - $quarter}]
+    riser $xg [expr {[dict get $track $gate] - 0.16}] [expr {$yg - 0.2}] [dict get $track $gate]
+    tag $gate metal1 [expr {$xg - 0.13}] [expr {$yg - 1.0}] [expr {$xg + 0.13}] [expr {$yg - 0.8}]
+
+    # Body tap out to the bottom edge
+    set xb [expr {$cx + $quarter}]
+    contact $xb [expr {$y1 + $ring_inset}]
+    riser $xb 0 [expr {$y1 + $ring_inset + 0.145}] [dict get $track $body]
+    tag $body metal1 [expr {$xb - 0.13}] 0 [expr {$xb + 0.13}] 0.4
+    return [dict create $gate $xg $body $xb]
 }
 
 proc draw_cell {cell} {
@@ -221,81 +318,11 @@ proc draw_cell {cell} {
         lassign $well well_x1 well_y1 well_x2 well_y2
         set y_band [expr {$well_y2 + 1.0}]
 
-        # Buses, drain left and source right of each switch
-        set buses {}
-        foreach switch $placed {
-            lassign [dict get $switch nodes] drain gate source body
-            lassign [dict get $switch box] x1 y1 x2 y2
-            set centre [expr {($x1 + $x2) / 2}]
-            if {$buses eq ""} {
-                lappend buses [list $drain $well_x1 [expr {$centre - $bus_gap / 2}]]
-            } elseif {[lindex $buses end 0] eq $drain} {
-                lset buses end 2 [expr {$centre - $bus_gap / 2}]
-            } else {
-                set middle [expr {($previous + $x1) / 2}]
-                lset buses end 2 [expr {$middle - $bus_gap / 2}]
-                lappend buses [list $drain [expr {$middle + $bus_gap / 2}] [expr {$centre - $bus_gap / 2}]]
-            }
-            lappend buses [list $source [expr {$centre + $bus_gap / 2}] {}]
-            set previous $x2
-        }
-        lset buses end 2 $well_x2
+        set buses [switch_buses $placed $well_x1 $well_x2]
 
-        # Finger bands, drain and source in turn, each with via2 into its own bus
         set target_x [dict create]
         foreach switch $placed {
-            lassign [dict get $switch nodes] drain gate source body
-            lassign [dict get $switch box] x1 y1 x2 y2
-            set nf [dict get $switch nf]
-            set finger [dict get $switch finger]
-            set cx [expr {($x1 + $x2) / 2}]
-            set cy [expr {($y1 + $y2) / 2}]
-            set first [expr {$cx - $nf / 2.0 * $finger_pitch}]
-            set last [expr {$cx + $nf / 2.0 * $finger_pitch}]
-            set bands [expr {int(($finger - 0.12 + $band_gap) / ($band + $band_gap))}]
-            set y0 [expr {$cy - ($bands * ($band + $band_gap) - $band_gap) / 2}]
-            set drain_bus [lsearch -inline -real -index 2 $buses [expr {$cx - $bus_gap / 2}]]
-            set source_bus [lsearch -inline -real -index 1 $buses [expr {$cx + $bus_gap / 2}]]
-            for {set i 0} {$i < $bands} {incr i} {
-                set yb1 [expr {$y0 + $i * ($band + $band_gap)}]
-                set yb2 [expr {$yb1 + $band}]
-                draw metal2 [expr {$first - 0.13}] $yb1 [expr {$last + 0.13}] $yb2
-                for {set k [expr {1 - $i % 2}]} {$k <= $nf} {incr k 2} {
-                    set strip [expr {$first + $k * $finger_pitch}]
-                    draw metal1 [expr {$strip - 0.13}] $yb1 [expr {$strip + 0.13}] $yb2
-                    draw via1 [expr {$strip - 0.13}] [expr {$yb1 + 0.03}] [expr {$strip + 0.13}] [expr {$yb2 - 0.03}]
-                }
-                if {$i % 2 == 0} {
-                    set vx1 [expr {max($first - 0.13, [lindex $drain_bus 1]) + 0.1}]
-                    set vx2 [expr {$cx - $bus_gap / 2 - 0.1}]
-                } else {
-                    set vx1 [expr {$cx + $bus_gap / 2 + 0.1}]
-                    set vx2 [expr {min($last + 0.13, [lindex $source_bus 2]) - 0.1}]
-                }
-                draw via2 $vx1 [expr {$yb1 + 0.05}] $vx2 [expr {$yb2 - 0.05}]
-            }
-
-            # Gate bars
-            # Below l = 0.26 the generator alternates the gate contacts top and bottom, so a poly bar
-            # joins the fingers at the bottom and metal1 bars join the contacts, which are too small alone.
-            set yg [expr {$cy - $finger / 2}]
-            draw poly [expr {$first + 0.5 * $finger_pitch - 0.165}] [expr {$yg - 0.44}] \
-                [expr {$last - 0.5 * $finger_pitch + 0.165}] [expr {$yg - 0.11}]
-            draw metal1 [expr {$first + 0.5 * $finger_pitch - 0.145}] [expr {$yg - 0.39}] \
-                [expr {$last - 1.5 * $finger_pitch + 0.145}] [expr {$yg - 0.16}]
-            draw metal1 [expr {$first + 1.5 * $finger_pitch - 0.145}] [expr {$yg + $finger + 0.16}] \
-                [expr {$last - 0.5 * $finger_pitch + 0.145}] [expr {$yg + $finger + 0.39}]
-            set xg [expr {$cx - ($x2 - $x1) / 4}]
-            riser $xg [expr {[dict get $track $gate] - 0.16}] [expr {$yg - 0.2}] [dict get $track $gate]
-            tag $gate metal1 [expr {$xg - 0.13}] [expr {$yg - 1.0}] [expr {$xg + 0.13}] [expr {$yg - 0.8}]
-            dict set target_x $gate $xg
-
-            # Body tap out to the bottom edge
-            set xb [expr {$cx + ($x2 - $x1) / 4}]
-            contact $xb [expr {$y1 + $ring_inset}]
-            riser $xb 0 [expr {$y1 + $ring_inset + 0.145}] [dict get $track $body]
-            tag $body metal1 [expr {$xb - 0.13}] 0 [expr {$xb + 0.13}] 0.4
-            dict set target_x $body $xb
+            set target_x [dict merge $target_x [wire_switch $switch $buses $track]]
         }
 
         # Deep n-well, n-tap ring and p-well holes
@@ -608,6 +635,318 @@ proc draw_driver {cell} {
     puts "$cell: [llength $columns] stages, wrote $out_dir/$cell.gds"
 }
 
+# Paint a 45 degree wire with vertical ends, which meet a wire of the same width drawn by wire
+proc diagonal {layer x1 y1 x2 y2 width} {
+    if {abs(abs($x2 - $x1) - abs($y2 - $y1)) > 1e-6} {
+        error "diagonal on $layer from ($x1, $y1) to ($x2, $y2) is not at 45 degrees"
+    }
+    if {$::side < 0} {lassign [list [expr {-$x1}] [expr {-$x2}]] x1 x2}
+    set half [expr {$width / 2.0}]
+    set points {}
+    foreach {x y} [list $x1 [expr {$y1 - $half}] $x2 [expr {$y2 - $half}] $x2 [expr {$y2 + $half}] $x1 [expr {$y1 + $half}]] {
+        lappend points [on_grid $x]um [on_grid $y]um
+    }
+    polygon $layer {*}$points
+}
+
+# Draw a via4 with metal4 and metal5 pads as wide as an RF jumper
+proc via4 {x y} {
+    set half [expr {$::jumper / 2}]
+    draw metal4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    draw metal5 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    draw via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+}
+
+proc draw_swap {cell} {
+    global bar_pitch head ring_inset well_gap well_margin track_pitch out_dir side
+    global swap_bar bank_gap jumper swap_pad pad_gap neck
+    set devices [read_devices circuits/$cell.spice]
+    load $cell
+
+    # Feeds, each with the net that it feeds and the control net that it comes from
+    set feeds {}
+    foreach resistor [pick $devices model *res_high_po*] {
+        if {[dict get $resistor w] != 0.35} {error "$cell: [dict get $resistor name] is not 0.35 um wide"}
+        lassign [dict get $resistor nodes] a b substrate
+        if {[regexp {_[pn]$} $a]} {lassign [list $a $b] target control} else {lassign [list $b $a] target control}
+        lappend feeds [dict replace $resistor target $target control $control substrate $substrate]
+    }
+    set controls [lsort -unique [concat [lmap feed $feeds {dict get $feed control}] [lmap feed $feeds {dict get $feed substrate}]]]
+
+    # Switches of each line from the centre line out: cross b2 and b1, then straight a1 and a2
+    # Both paths of a line meet on their shared c1 bus, and the cross switches are flipped, so that
+    # the cross path is the mirror image of the straight one about that bus.
+    set lines [dict create]
+    foreach {suffix side} {p -1 n 1} {
+        set chain {}
+        foreach role {sb2 sb1 sa1 sa2} flip {1 1 0 0} {
+            set switch [lindex [pick $devices name x${role}_$suffix] 0]
+            if {$switch eq ""} {error "$cell: no x${role}_$suffix in the schematic"}
+            if {[dict get $switch l] != 0.15} {error "$cell: [dict get $switch name] is not at l = 0.15"}
+            lappend chain [dict replace $switch flip $flip finger [expr {[dict get $switch w] / double([dict get $switch nf])}]]
+        }
+
+        # Orient each switch so that it shares its left net with the switch before it
+        set oriented {}
+        set next [lmap index {0 2} {lindex [dict get [lindex $chain 1] nodes] $index}]
+        foreach switch $chain {
+            lassign [dict get $switch nodes] drain gate source body
+            if {$oriented eq ""} {
+                set left [expr {$drain in $next ? $source : $drain}]
+            } else {
+                set left [lindex [dict get [lindex $oriented end] nodes] 2]
+            }
+            if {$left ni [list $drain $source]} {error "$cell: [dict get $switch name] does not continue the chain at $left"}
+            set right [expr {$left eq $drain ? $source : $drain}]
+            lappend oriented [dict replace $switch nodes [list $left $gate $right $body]]
+        }
+
+        # Feeds in switch order, gate then body, then any other feed on the n line
+        set own [pick $feeds name *_$suffix]
+        if {$suffix eq "n"} {
+            lappend own {*}[lmap feed $feeds {expr {[regexp {_[pn]$} [dict get $feed name]] ? [continue] : $feed}}]
+        }
+        set ordered {}
+        foreach switch $oriented {
+            lassign [dict get $switch nodes] left gate right body
+            foreach net [list $gate $body] {
+                set feed [lindex [pick $own target $net] 0]
+                if {$feed eq ""} {error "$cell: no feed for $net"}
+                lappend ordered $feed
+            }
+        }
+        foreach feed $own {
+            if {$feed ni $ordered} {lappend ordered $feed}
+        }
+        dict set lines $suffix [dict create side $side switches $oriented feeds $ordered]
+    }
+
+    # Control buses along the bottom edge, then one channel track per feed
+    set tracks [tcl::mathfunc::max {*}[lmap {suffix line} $lines {llength [dict get $line feeds]}]]
+    set y_channel [expr {2.0 + [llength $controls] * $track_pitch + 0.4}]
+    set y_bank [expr {$y_channel + $tracks * $track_pitch + 1.2}]
+    set y_switch [expr {$y_bank + $well_margin}]
+    set control_pins {}
+    set ends {}
+
+    dict for {suffix line} $lines {
+        set side [dict get $line side]
+
+        # Switches side by side, each in its own p-well
+        set placed {}
+        set x [expr {$well_gap / 2}]
+        foreach switch [dict get $line switches] {
+            set name [dict get $switch name]
+            generate sky130_fd_pr__nfet_01v8 $name w [dict get $switch finger] l 0.15 nf [dict get $switch nf]
+            set box [place $name $x $y_switch]
+            lappend placed [dict replace $switch box $box]
+            set x [expr {[lindex $box 2] + $well_gap}]
+        }
+        set switch_top [lindex $box 3]
+        set well_x2 [expr {[lindex $box 2] + $well_margin}]
+        set buses [switch_buses $placed [expr {$well_gap / 2}] [lindex $box 2]]
+
+        # Channel tracks in feed order
+        set track [dict create]
+        set feed_x [dict create]
+        foreach feed [dict get $line feeds] {
+            dict set track [dict get $feed target] [expr {$y_channel + [dict size $track] * $track_pitch + 0.2}]
+        }
+
+        # Finger bands, gate bars and body taps
+        set target_x [dict create]
+        foreach switch $placed {
+            set target_x [dict merge $target_x [wire_switch $switch $buses $track [dict get $switch flip]]]
+        }
+
+        # Buses, metal4 over metal3 on the three RF nets
+        set rf [list [lindex $buses 0 0] [lindex $buses 2 0] [lindex $buses end 0]]
+        foreach bus $buses {
+            lassign $bus net bx1 bx2
+            draw metal3 $bx1 $y_switch $bx2 [expr {$switch_top - 0.5}]
+            if {$net in $rf} {
+                draw metal4 $bx1 $y_switch $bx2 $switch_top
+                draw via3 [expr {$bx1 + 0.2}] [expr {$y_switch + 0.2}] [expr {$bx2 - 0.2}] [expr {$switch_top - 0.7}]
+            } else {
+                tag $net metal3 $bx1 [expr {$y_switch + 1.0}] $bx2 [expr {$y_switch + 2.0}]
+            }
+        }
+        dict set lines $suffix buses $buses
+        dict set lines $suffix placed $placed
+
+        # Resistor banks outside the deep n-well, one per length
+        # Each feed is an even number of bars in series, so that both of its ends are at the bottom of
+        # the bank, next to the control buses and channel tracks.
+        set lengths [lsort -unique -real -increasing [lmap feed [dict get $line feeds] {dict get $feed l}]]
+        set x [expr {$well_x2 + $bank_gap}]
+        foreach length $lengths {
+            set group [pick [dict get $line feeds] l $length]
+            set bars [expr {int(ceil($length / $swap_bar))}]
+            if {$bars % 2} {incr bars}
+            set count [expr {$bars * [llength $group]}]
+            set name xbank[lsearch $lengths $length]_$suffix
+            generate sky130_fd_pr__res_high_po_0p35 $name w 0.35 l [format %.2f [expr {$length / $bars}]] nx $count
+            lassign [place $name $x $y_bank] x1 y1 x2 y2
+            set left [expr {($x1 + $x2 - ($count - 1) * $bar_pitch) / 2}]
+            set bottom [expr {$y1 + $head}]
+            set bar 0
+            foreach feed $group {
+                set xs {}
+                for {set i 0} {$i < $bars} {incr i} {lappend xs [expr {$left + ($bar + $i) * $bar_pitch}]}
+                for {set i 0} {$i < $bars - 1} {incr i} {
+                    set y [expr {$i % 2 ? $bottom : $y2 - $head}]
+                    draw metal1 [lindex $xs $i] [expr {$y - 0.2}] [lindex $xs $i+1] [expr {$y + 0.2}]
+                }
+                lappend control_pins [list $side [dict get $feed control] [lindex $xs 0] $bottom]
+                set net [dict get $feed target]
+                riser [lindex $xs end] [expr {[dict get $track $net] - 0.16}] $bottom [dict get $track $net]
+                dict set feed_x $net [lindex $xs end]
+                incr bar $bars
+            }
+
+            # Tie the bank ring to the substrate
+            contact [expr {$x1 + $ring_inset}] [expr {$y1 + $ring_inset}]
+            lappend control_pins [list $side [dict get [lindex $group 0] substrate] [expr {$x1 + $ring_inset}] [expr {$y1 + $ring_inset + 0.145}]]
+            set x [expr {$x2 + 1.0}]
+        }
+        dict set ends $side [expr {$x - 1.0}]
+
+        # Deep n-well tap between the two middle switches, out to the bottom edge
+        foreach net [dict keys $track] {
+            if {[dict exists $target_x $net]} continue
+            set xd [expr {([lindex $placed 1 end 2] + [lindex $placed 2 end 0]) / 2}]
+            contact $xd [expr {$y_bank + 0.315}]
+            riser $xd 0 [expr {$y_bank + 0.46}] [dict get $track $net]
+            tag $net metal1 [expr {$xd - 0.13}] 0 [expr {$xd + 0.13}] 0.4
+            dict set target_x $net $xd
+        }
+
+        dict for {net y} $track {
+            set xa [dict get $feed_x $net]
+            set xb [dict get $target_x $net]
+            draw metal2 [expr {min($xa, $xb) - 0.3}] [expr {$y - 0.2}] [expr {max($xa, $xb) + 0.3}] [expr {$y + 0.2}]
+        }
+    }
+
+    # One deep n-well under both lines, n-tap ring and p-well holes
+    set side 1
+    set well_top [expr {$switch_top + $well_margin}]
+    guard_ring [expr {-$well_x2 + 0.315}] [expr {$y_bank + 0.315}] [expr {$well_x2 - 0.315}] [expr {$well_top - 0.315}] \
+        {plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.63}
+    dict for {suffix line} $lines {
+        set side [dict get $line side]
+        foreach switch [dict get $line placed] {
+            at {*}[dict get $switch box]
+            erase nwell
+        }
+    }
+    set side 1
+    draw dnwell [expr {-$well_x2}] $y_bank $well_x2 $well_top
+
+    # RF jumpers and pads
+    # Every path runs from its bus at y1 to its pad node in the same length, half on metal4 and half
+    # on metal5. The two cross jumpers climb 45 degree diagonals, on metal5 from the p line and on
+    # metal4 from the n line, and cross once on the centre line.
+    set buses [dict get $lines n buses]
+    set cross [on_grid [expr {([lindex $buses 0 1] + [lindex $buses 0 2]) / 2}]]
+    set outer [on_grid [expr {([lindex $buses end 1] + [lindex $buses end 2]) / 2}]]
+    set root [expr {2 * sqrt(2)}]
+    set y1 [expr {$well_top + 1.0}]
+    set y2 [expr {$y1 + 2 * $cross}]
+    set y_top [expr {$y2 + $jumper / 2 + 1.6 + 3.0}]
+    set node [on_grid [expr {($outer + (3 - $root) * $cross) / 2}]]
+    set half [on_grid [expr {(2 * $cross + $outer - $node) / 2}]]
+    set turn [expr {$outer - ($half - 2 * $cross)}]
+    set change [on_grid [expr {$cross + $half - $root * $cross}]]
+    set c1_x [expr {$node + $swap_pad + $pad_gap}]
+    set lengths [dict create]
+
+    foreach suffix {p n} other {n p} {
+        set line [dict get $lines $suffix]
+        set side [dict get $line side]
+        set buses [dict get $line buses]
+        lassign [list [lindex $buses 0 0] [lindex $buses 2 0] [lindex $buses end 0]] cross_net c1_net own_net
+
+        # Straight jumper: up to y2, along on metal4, then metal5 into the pad node
+        wire $own_net metal4 $outer [expr {$switch_top - 1.0}] $outer $y2 $jumper
+        wire $own_net metal4 $outer $y2 $turn $y2 $jumper
+        via4 $turn $y2
+        wire $own_net metal5 $turn $y2 $node $y2 $jumper
+        dict set lengths straight_$suffix [list [expr {$y2 - $y1 + $outer - $turn}] [expr {$turn - $node}]]
+
+        # Pads at the coil edge
+        wire $own_net metal5 $node $y2 $node [expr {$y_top - 1.5}] $jumper
+        draw metal5 [expr {$node - $swap_pad / 2}] [expr {$y_top - 3.0}] [expr {$node + $swap_pad / 2}] $y_top
+        tag $own_net metal5 [expr {$node - 1.0}] [expr {$y_top - 2.0}] [expr {$node + 1.0}] [expr {$y_top - 1.0}]
+
+        # c1 riser, necked where it passes under the straight jumper
+        # The overlap couples c1 to its own line's c2 alone, and each fF of it costs about 0.1 deg of
+        # step, so the riser is cut down to a neck there.
+        set c1_x2 [lindex $buses 2 2]
+        draw metal4 [expr {$c1_x2 - $swap_pad}] [expr {$switch_top - 1.0}] [expr {$c1_x + $neck / 2}] $y1
+        draw metal4 [expr {$c1_x - $neck / 2}] $y1 [expr {$c1_x + $neck / 2}] $y_top
+        draw metal4 [expr {$c1_x - $swap_pad / 2}] [expr {$y2 + $jumper / 2 + 1.0}] [expr {$c1_x + $swap_pad / 2}] $y_top
+        draw metal5 [expr {$c1_x - $swap_pad / 2}] [expr {$y_top - 3.0}] [expr {$c1_x + $swap_pad / 2}] $y_top
+        draw via4 [expr {$c1_x - $swap_pad / 2 + 0.3}] [expr {$y_top - 2.7}] [expr {$c1_x + $swap_pad / 2 - 0.3}] [expr {$y_top - 0.3}]
+        tag $c1_net metal5 [expr {$c1_x - 1.0}] [expr {$y_top - 2.0}] [expr {$c1_x + 1.0}] [expr {$y_top - 1.0}]
+
+        # Cross jumper: diagonal over the centre line into the other line's pad node
+        lassign [expr {$suffix eq "p" ? "metal5 metal4" : "metal4 metal5"}] climb finish
+        wire $cross_net metal4 $cross [expr {$switch_top - 1.0}] $cross $y1 $jumper
+        if {$climb eq "metal5"} {via4 $cross $y1}
+        diagonal $climb $cross $y1 [expr {-$cross}] $y2 $jumper
+        wire $cross_net $climb [expr {-$cross}] $y2 [expr {-$change}] $y2 $jumper
+        via4 [expr {-$change}] $y2
+        wire $cross_net $finish [expr {-$change}] $y2 [expr {-$node}] $y2 $jumper
+        if {$finish eq "metal4"} {via4 [expr {-$node}] $y2}
+        set climbed [expr {$root * $cross + $change - $cross}]
+        set finished [expr {$node - $change}]
+        dict set lengths cross_$suffix [expr {$climb eq "metal4" ? [list $climbed $finished] : [list $finished $climbed]}]
+    }
+
+    # Check that the four paths are alike
+    lassign [dict get $lengths straight_n] metal4 metal5
+    dict for {path pair} $lengths {
+        foreach length $pair reference [list $metal4 $metal5] layer {metal4 metal5} {
+            if {abs($length - $reference) > 0.01} {
+                error "$cell: $path has [format %.3f $length] um on $layer against [format %.3f $reference] um"
+            }
+        }
+    }
+    puts [format "%s: four paths of %.2f um from bus to pad node, %.2f um on metal4 and %.2f um on metal5" \
+        $cell [expr {$metal4 + $metal5}] $metal4 $metal5]
+
+    # Control buses, with trunks down the centre line
+    set span_left [dict get $ends -1]
+    set span_right [dict get $ends 1]
+    foreach net $controls {
+        set k [lsearch $controls $net]
+        set y [expr {2.0 + $k * $track_pitch + 0.2}]
+        set x [expr {($k - ([llength $controls] - 1) / 2.0) * $track_pitch}]
+        set xs [list $x]
+        foreach pin [lsearch -all -inline -index 1 $control_pins $net] {
+            lassign $pin side net px py
+            riser $px [expr {$y - 0.16}] $py [list $y]
+            lappend xs [expr {$side * $px}]
+        }
+        set side 1
+        draw metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+        riser $x 0 [expr {$y + 0.16}] [list $y]
+        tag $net metal1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.4
+        if {$net eq [dict get [lindex $feeds 0] substrate]} {set x_substrate $x}
+    }
+
+    # Substrate ring tied to its trunk
+    # The ring generator paints its well over the whole inside, so pwell is locked while it runs.
+    tech lock pwell
+    guard_ring [expr {-$span_left - 1.0}] 0.6 [expr {$span_right + 1.0}] [expr {$y_top - 0.3}] {plus_diff_type psd plus_contact_type psc sub_type pwell}
+    tech unlock *
+    contact $x_substrate 0.6
+
+    gds write $out_dir/$cell.gds
+    puts [format "%s: wrote %s/%s.gds, %.1f by %.1f um" $cell $out_dir $cell [expr {$span_left + $span_right + 2.0}] $y_top]
+}
+
 # Magic exits with status 0 after a script error, so the error is turned into an exit status for make.
 snap internal
 file mkdir $out_dir
@@ -616,6 +955,10 @@ foreach cell $cells {
         puts stderr "cores.tcl: $message"
         exit 1
     }
+}
+if {[catch {draw_swap $swap} message]} {
+    puts stderr "cores.tcl: $message"
+    exit 1
 }
 if {[catch {draw_driver $driver} message]} {
     puts stderr "cores.tcl: $message"

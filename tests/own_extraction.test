@@ -97,6 +97,20 @@ C4 pw45_1p vss 3e-15}
     lmap name {C0 C1 C2 C3 C4} {regexp -line "^$name " $text}
 } -result {0 0 0 1 1}
 
+test drops_swap_junctions {the swap's eight p-wells share one deep n-well, dnw, and go the same way} -body {
+    set body {X0 c1_p g ma_p pwa1_p sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=3 ps=30 w=40 l=0.15
+C0 pwa1_p dnw 40f
+C1 dnw vss 1.5e-13
+C2 pwb2_n dnw 2e-14
+C3 pw180_b1p dnw180 2e-14
+C4 c2_n dnw 1e-15
+C5 pwa1_p vss 3e-15
+C6 ma_p dnwell 1e-15}
+    filter [netlist swap $body] [file join $folder swap_out.spice]
+    set text [read_back [file join $folder swap_out.spice]]
+    lmap name {C0 C1 C2 C3 C4 C5 C6} {regexp -line "^$name " $text}
+} -result {0 0 0 0 1 1 1}
+
 test missing_file_fails {a missing netlist is an error} -body {
     filter [file join $folder absent.spice] [file join $folder absent_out.spice]
 } -returnCodes error -match glob -result {*absent.spice*}
