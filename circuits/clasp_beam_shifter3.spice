@@ -21,7 +21,7 @@ xjb1_n pwb1_n dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=312.8 perim=9
 xjb2_n pwb2_n dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=312.8 perim=99.06
 
 * deep n-well to substrate
-xjd vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=3400 perim=240
+xjd vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=3187.98 perim=232.28
 .ends swap_wells
 
 * coils of the 3-bit RF path, Lmid split around the swap
