@@ -129,7 +129,7 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 |---|---|
 | `make` | Routes the sequencer if it is not built, draws and extracts every cell, and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
 | `make test` | What CI runs: builds from source, routes the sequencer, draws and extracts every cell, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout`, `make extract` | Draws both cores, the bias driver, the RF block and the macro into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
+| `make layout`, `make extract` | Draws both cores, the polarity swap, the bias driver, the RF block and the macro into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
 | `make macro` | Writes the hard macro's GDS and LEF, `build/layout/clasp_macro.gds` and `build/layout/clasp_macro.lef` (the same as `make layout`; needs `make flow` first) |
 | `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow/`, with the routed netlist as a subcircuit in `build/flow/sequencer.spice` and the routed GDS, its pins on metal, in `build/flow/sequencer.gds` |
 | `make model` | Compiles the unit model into `build/model/hplp_unit.osdi` |
@@ -193,7 +193,7 @@ the whole-circuit benches simulate) has these ports.
 | `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `bias_driver`, `rf_block`, `clasp_macro`, `coils` and the top level, and `size_network.py`, which solves the network values |
 | `rtl/` | `sequencer.sv` |
 | `model/` | `hplp_unit.va`, the Verilog-A model of one unit, with its bench, fit and long records |
-| `layout/` | `cores.tcl`, the Magic script that draws `hplp45`, `hplp90` and `bias_driver` from the kit's device generators, `macro.tcl`, which places them in `rf_block` and that with the routed sequencer in `clasp_macro`, the extracted netlist filter, the wiring capacitance reader and the layout pictures |
+| `layout/` | `cores.tcl`, the Magic script that draws `hplp45`, `hplp90`, `cross180` and `bias_driver` from the kit's device generators, `macro.tcl`, which places them in `rf_block` and that with the routed sequencer in `clasp_macro`, the extracted netlist filter, the wiring capacitance reader and the layout pictures |
 | `flow/` | The script, configuration and constraints that take the sequencer through the stock OpenROAD flow, with its report reader and netlist tools |
 | `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `driver_edge` for the bias driver, `rf_block_sparam` for the RF block and `macro_supply` for the macro, with the convergence runner; `logic/`, the sequencer's Icarus benches and their runner |
 | `crossings/` | The crossing corners and the script that runs and tabulates them |
