@@ -5,7 +5,7 @@
 * coil values from make sizing
 * The cores keep the 2-bit values of their capacitors, so only the coils are solved again. Lmid is split
 * around the swap, and each half absorbs the swap's node capacitance.
-.param l3_s45=0.904n l3_mid45=1.156n l3_mid90=2.541n l3_s90=1.646n l3_p45=7.378n l3_p90=4.589n
+.param l3_s45=0.661n l3_mid45=2.016n l3_mid90=2.907n l3_s90=1.652n l3_p45=7.146n l3_p90=4.599n
 
 * well junctions of the swap
 * The layout has no device for these, so they sit here for schematic and extracted runs alike. Areas
