@@ -199,12 +199,18 @@ def describing_gain(values, coils, state, freq, emf, turn_on, iterations=40):
         return np.array([measured[arm] for arm in arms]) - amplitudes
 
     amplitudes = np.array([arm_amplitudes(nodes_at(np.zeros(len(arms))))[arm] for arm in arms])
+    amplitudes = settle_amplitudes(error, amplitudes, iterations, emf)
+    return nodes_at(amplitudes)["out"] / emf
+
+
+def settle_amplitudes(error, amplitudes, iterations, emf):
+    """Off-switch amplitudes where error() vanishes, by Newton's method with step halving."""
     current = error(amplitudes)
     for _ in range(iterations):
         if np.max(np.abs(current)) < 1e-9 * max(1.0, float(np.max(amplitudes))):
-            return nodes_at(amplitudes)["out"] / emf
-        jacobian = np.empty((len(arms), len(arms)))
-        for k in range(len(arms)):
+            return amplitudes
+        jacobian = np.empty((amplitudes.size, amplitudes.size))
+        for k in range(amplitudes.size):
             moved = amplitudes.copy()
             moved[k] += 1e-7 * max(1.0, amplitudes[k])
             jacobian[:, k] = (error(moved) - current) / (moved[k] - amplitudes[k])
@@ -223,17 +229,31 @@ def describing_gain(values, coils, state, freq, emf, turn_on, iterations=40):
 TURN_ON_LOW = (0.05, 0.01)
 TURN_ON_HIGH = (10.0, 1.0)
 
+# An off swap path holds the whole line voltage across a stack of two, so its onset starts higher.
+SWAP_ONSETS = (1.0, 2.0, 4.0)
+
 
 def fit_turn_on(values, coils, state, freq, emfs, compression_db):
     """Turn-on current of the off switch from the gain compression measured at each source EMF."""
+    # A switch that turns on conducts at most as it does when driven on.
+    most = 1.0 / (values["ron_s"] if state == "hp" else values["ron_p"])
+
+    def gain(emf, turn_on):
+        return describing_gain(values, coils, state, freq, emf, turn_on)
+
+    return fit_odd_term(gain, most, emfs, compression_db)
+
+
+def fit_odd_term(gain, most, emfs, compression_db, onsets=(0.5, 1.0, 2.0)):
+    """Conductance, onset and smoothing of a turn-on current that reproduce the measured compression.
+
+    gain(emf, turn_on) is the network's gain with that turn-on current, and most bounds its
+    conductance."""
     emfs = np.asarray(emfs, dtype=float)
     compression_db = np.asarray(compression_db, dtype=float)
     if emfs.size < 3 or emfs.size != compression_db.size or not np.all(np.isfinite(compression_db)):
         raise FitError("the turn-on fit needs at least three matching EMF and compression points")
-    small = abs(describing_gain(values, coils, state, freq, emfs[0] * 1e-3, (0.0, 1.0, 0.1)))
-
-    # A switch that turns on conducts at most as it does when driven on.
-    most = 1.0 / (values["ron_s"] if state == "hp" else values["ron_p"])
+    small = abs(gain(emfs[0] * 1e-3, (0.0, 1.0, 0.1)))
     low = (most * 1e-4,) + TURN_ON_LOW
     high = (most,) + TURN_ON_HIGH
 
@@ -243,12 +263,11 @@ def fit_turn_on(values, coils, state, freq, emfs, compression_db):
 
     def residual(point):
         turn_on = unpack(point)
-        model = [20 * math.log10(abs(describing_gain(values, coils, state, freq, e, turn_on)) / small)
-                 for e in emfs]
+        model = [20 * math.log10(abs(gain(e, turn_on)) / small) for e in emfs]
         return np.array(model) - compression_db
 
     best = None
-    for onset in (0.5, 1.0, 2.0):
+    for onset in onsets:
         for smoothing in (0.1,):
             start = [math.log(0.3 * most), math.log(onset), math.log(smoothing)]
             point, cost = levenberg_marquardt(residual, start, iterations=40)
@@ -256,6 +275,173 @@ def fit_turn_on(values, coils, state, freq, emfs, compression_db):
                 best = (point, cost)
     point, cost = best
     return unpack(point), math.sqrt(cost / emfs.size)
+
+
+# polarity swap: parameters of the lattice, fitted in log space
+SWAP_LINEAR = ("ron_straight", "ron_cross", "c_straight", "c_cross", "c_in", "c_out", "g_off")
+SWAP_START = {"ron_straight": 3.2, "ron_cross": 3.2, "c_straight": 2e-13, "c_cross": 2e-13,
+              "c_in": 3e-13, "c_out": 3e-13, "g_off": 1e-4}
+STARTS_NODE = (1e-13, 3e-13, 8e-13)
+Z_DIFF = 2 * Z_LINE
+
+
+def swap_admittances(values, state, omega, extra=0.0):
+    """Straight and cross path admittances in state 'straight' or 'cross'.
+
+    extra adds conductance to the paths that are off in this state."""
+    on = 1.0 if state == "straight" else 0.0
+    straight = (1j * omega * values["c_straight"] + on / values["ron_straight"] + values["g_off"]
+                + (1.0 - on) * extra)
+    cross = (1j * omega * values["c_cross"] + (1.0 - on) / values["ron_cross"] + values["g_off"]
+             + on * extra)
+    return straight, cross
+
+
+def swap_voltages(values, coils, state, freq, emf, extra=0.0):
+    """Differential voltages of the swap between its coils and 100 ohm ends, for a differential EMF.
+
+    Both lines are alike, so the lattice's differential admittances are half the sum of its paths at
+    each port and half their difference across it."""
+    omega = 2 * math.pi * freq
+    straight, cross = swap_admittances(values, state, omega, extra)
+    y_11 = (straight + cross + 1j * omega * values["c_in"]) / 2
+    y_22 = (straight + cross + 1j * omega * values["c_out"]) / 2
+    y_21 = (cross - straight) / 2
+    z_in = 2 * coil_impedance(coils["ls_in"], omega)
+    z_out = 2 * coil_impedance(coils["ls_out"], omega)
+
+    # walk back from a 1 V load
+    v_out = 1.0
+    current = v_out / Z_DIFF
+    v_2 = v_out + current * z_out
+    v_1 = (-current - y_22 * v_2) / y_21
+    current = y_11 * v_1 + y_21 * v_2
+    v_in = v_1 + current * z_in
+    scale = emf / (v_in + current * Z_DIFF)
+    return {name: value * scale for name, value in
+            (("in", v_in), ("c1", v_1), ("c2", v_2), ("out", v_out))}
+
+
+def swap_off_amplitude(nodes, state):
+    """Amplitude across each off path: c1_p to c2_n when straight, c1_p to c2_p when crossed."""
+    sign = 1.0 if state == "straight" else -1.0
+    return abs(nodes["c1"] + sign * nodes["c2"]) / 2
+
+
+def swap_sparameters(values, coils, state, freqs):
+    """Differential S11, S21 and S22 of the swap with its coils between 100 ohm ports."""
+    result = {"s11": [], "s21": [], "s22": []}
+    mirrored = {"ls_in": coils["ls_out"], "ls_out": coils["ls_in"]}
+    reverse_values = dict(values, c_in=values["c_out"], c_out=values["c_in"])
+    for freq in freqs:
+        forward = swap_voltages(values, coils, state, freq, 2.0)
+        result["s21"].append(forward["out"])
+        result["s11"].append(forward["in"] - 1.0)
+        reverse = swap_voltages(reverse_values, mirrored, state, freq, 2.0)
+        result["s22"].append(reverse["in"] - 1.0)
+    return {key: np.array(value) for key, value in result.items()}
+
+
+def mixed_mode(matrix):
+    """Differential S11, S21 and S22 from a single-ended 4-port whose ports are in_p, in_n, out_p, out_n."""
+    matrix = np.asarray(matrix)
+    if matrix.ndim != 3 or matrix.shape[1:] != (4, 4):
+        raise FitError("mixed-mode conversion needs a 4 by 4 S-matrix at each frequency")
+    modes = np.array([[1, -1, 0, 0], [0, 0, 1, -1]]) / math.sqrt(2)
+    differential = modes @ matrix @ modes.T
+    return {"s11": differential[:, 0, 0], "s21": differential[:, 1, 0], "s22": differential[:, 1, 1]}
+
+
+def path_capacitance(matrix, coils, freqs):
+    """Sum of the straight and cross path capacitances from a single-ended 4-port.
+
+    The port coils are taken off, and the common-mode transfer admittance between the c1 and c2
+    nodes is the sum of one straight and one cross path, doubled. The differential S-parameters
+    can't separate this sum from the node capacitance, so the swap fit takes it from here."""
+    matrix = np.asarray(matrix)
+    freqs = np.asarray(freqs, dtype=float)
+    if matrix.shape != (freqs.size, 4, 4) or not np.all(np.isfinite(matrix)):
+        raise FitError(f"path capacitance needs a finite 4 by 4 S-matrix at each of {freqs.size} frequencies")
+    sums = []
+    for freq, s in zip(freqs, matrix):
+        omega = 2 * math.pi * freq
+        identity = np.eye(4)
+        impedance = Z_LINE * (identity + s) @ np.linalg.inv(identity - s)
+        coil = [coil_impedance(coils["ls_in"], omega)] * 2 + [coil_impedance(coils["ls_out"], omega)] * 2
+        admittance = np.linalg.inv(impedance - np.diag(coil))
+        transfer = -np.sum(admittance[2:, :2]) / 2
+        sums.append(transfer.imag / omega)
+    total = float(np.mean(sums))
+    if not total > 0.0:
+        raise FitError(f"the paths' capacitance comes out as {total:.3g} F, not positive")
+    return total
+
+
+def fit_swap(data, coils, freqs, path_sum):
+    """Fit the swap's lattice to S11, S21 and S22 of both states, with the paths' capacitances summing
+    to path_sum."""
+    for state in ("straight", "cross"):
+        for key in ("s11", "s21", "s22"):
+            values = np.asarray(data[state][key])
+            if values.shape != (len(freqs),) or not np.all(np.isfinite(values)):
+                raise FitError(f"{state} {key}: expected {len(freqs)} finite points")
+    if not path_sum > 0.0:
+        raise FitError("the paths' capacitance must be positive")
+
+    # keep each value within four decades of its start while searching
+    def unpack(point):
+        return {name: SWAP_START[name] * math.exp(min(max(value - math.log(SWAP_START[name]), -9.2), 9.2))
+                for name, value in zip(SWAP_LINEAR, point)}
+
+    def residual(point):
+        values = unpack(point)
+        parts = []
+        for state in ("straight", "cross"):
+            model = swap_sparameters(values, coils, state, freqs)
+            for key in ("s11", "s21", "s22"):
+                difference = model[key] - data[state][key]
+                parts.extend([difference.real, difference.imag])
+        parts.append([math.log((values["c_straight"] + values["c_cross"]) / path_sum)])
+        return np.concatenate(parts)
+
+    best = None
+    for node in STARTS_NODE:
+        start = dict(SWAP_START, c_in=node, c_out=node, c_straight=path_sum / 2, c_cross=path_sum / 2)
+        point, cost = levenberg_marquardt(residual, [math.log(start[name]) for name in SWAP_LINEAR])
+        if best is None or cost < best[1]:
+            best = (point, cost)
+    values = unpack(best[0])
+    worst = 0.0
+    for state in ("straight", "cross"):
+        model = swap_sparameters(values, coils, state, freqs)
+        worst = max(worst, float(np.max(np.abs(phase_difference(model["s21"], data[state]["s21"])))))
+    return values, worst
+
+
+def swap_describing_gain(values, coils, state, freq, emf, turn_on, iterations=40):
+    """Swap gain v_out/emf with the off paths' turn-on current as amplitude-dependent conductance.
+
+    emf is differential. Both off paths see the same amplitude, so one amplitude is solved."""
+    def nodes_at(amplitudes):
+        extra = describing_conductance(amplitudes[0], *turn_on)
+        return swap_voltages(values, coils, state, freq, emf, extra)
+
+    def error(amplitudes):
+        return np.array([swap_off_amplitude(nodes_at(amplitudes), state)]) - amplitudes
+
+    amplitudes = np.array([swap_off_amplitude(nodes_at(np.zeros(1)), state)])
+    amplitudes = settle_amplitudes(error, amplitudes, iterations, emf)
+    return nodes_at(amplitudes)["out"] / emf
+
+
+def fit_swap_turn_on(values, coils, state, freq, emfs, compression_db):
+    """Turn-on current of the off paths from the swap's compression at each differential EMF."""
+    most = 1.0 / (values["ron_cross"] if state == "straight" else values["ron_straight"])
+
+    def gain(emf, turn_on):
+        return swap_describing_gain(values, coils, state, freq, emf, turn_on)
+
+    return fit_odd_term(gain, most, emfs, compression_db, SWAP_ONSETS)
 
 
 def tone_amplitude(samples, step, freq):

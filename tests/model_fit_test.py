@@ -160,6 +160,116 @@ class TurnOn(unittest.TestCase):
             model_fit.fit_turn_on(KNOWN, COILS, "lp", 2.44e9, [0.1, 0.2, 0.3], [0.0, -0.1])
 
 
+SWAP_COILS = {"ls_in": 1.4e-9, "ls_out": 2.5e-9}
+SWAP_KNOWN = {"ron_straight": 3.0, "ron_cross": 3.5, "c_straight": 7e-14, "c_cross": 1.0e-13,
+              "c_in": 1.3e-13, "c_out": 1.0e-13, "g_off": 1.2e-4}
+
+
+def swap_four_port(values, coils, state, freq):
+    """Single-ended 4-port of the swap and its coils by nodal analysis, ports in_p, in_n, out_p, out_n."""
+    omega = 2 * math.pi * freq
+    on = 1.0 if state == "straight" else 0.0
+    straight = 1j * omega * values["c_straight"] + on / values["ron_straight"] + values["g_off"]
+    cross = 1j * omega * values["c_cross"] + (1 - on) / values["ron_cross"] + values["g_off"]
+
+    # nodes c1_p, c1_n, c2_p, c2_n
+    admittance = np.zeros((4, 4), dtype=complex)
+    for a, b, y in ((0, 2, straight), (1, 3, straight), (0, 3, cross), (1, 2, cross)):
+        admittance[a, a] += y
+        admittance[b, b] += y
+        admittance[a, b] -= y
+        admittance[b, a] -= y
+    for node, name in ((0, "c_in"), (1, "c_in"), (2, "c_out"), (3, "c_out")):
+        admittance[node, node] += 1j * omega * values[name]
+    coil = [model_fit.coil_impedance(coils["ls_in"], omega)] * 2 + [model_fit.coil_impedance(coils["ls_out"], omega)] * 2
+    impedance = np.linalg.inv(admittance) + np.diag(coil)
+    return (impedance - 50 * np.eye(4)) @ np.linalg.inv(impedance + 50 * np.eye(4))
+
+
+class Swap(unittest.TestCase):
+    def test_resistive_lattice_known(self):
+        print("swap: 10 ohm paths between 100 ohm ports, straight and crossed")
+        values = {"ron_straight": 10.0, "ron_cross": 10.0, "c_straight": 0.0, "c_cross": 0.0,
+                  "c_in": 0.0, "c_out": 0.0, "g_off": 0.0}
+        coils = {"ls_in": 0.0, "ls_out": 0.0}
+        straight = model_fit.swap_sparameters(values, coils, "straight", [2.44e9])
+        cross = model_fit.swap_sparameters(values, coils, "cross", [2.44e9])
+        self.assertAlmostEqual(straight["s21"][0].real, 100.0 / 110.0, places=9)
+        self.assertAlmostEqual(cross["s21"][0].real, -100.0 / 110.0, places=9)
+        self.assertAlmostEqual(straight["s11"][0].real, 1.0 / 11.0, places=9)
+        self.assertAlmostEqual(cross["s22"][0].real, 1.0 / 11.0, places=9)
+
+    def test_lattice_matches_nodal_analysis(self):
+        print("swap: the lattice agrees with a nodal analysis of both lines, each state")
+        for state in ("straight", "cross"):
+            matrix = np.array([swap_four_port(SWAP_KNOWN, SWAP_COILS, state, f) for f in FREQS])
+            differential = model_fit.mixed_mode(matrix)
+            lattice = model_fit.swap_sparameters(SWAP_KNOWN, SWAP_COILS, state, FREQS)
+            for key in ("s11", "s21", "s22"):
+                self.assertLess(np.max(np.abs(differential[key] - lattice[key])), 1e-9, msg=f"{state} {key}")
+
+    def test_path_capacitance_known(self):
+        print("swap: the paths' capacitance from the 4-port, unequal paths in both states")
+        expected = SWAP_KNOWN["c_straight"] + SWAP_KNOWN["c_cross"]
+        for state in ("straight", "cross"):
+            matrix = np.array([swap_four_port(SWAP_KNOWN, SWAP_COILS, state, f) for f in FREQS])
+            self.assertAlmostEqual(model_fit.path_capacitance(matrix, SWAP_COILS, FREQS) / expected, 1.0, places=6)
+
+    def test_off_amplitude_is_line_voltage(self):
+        print("swap: an off path holds the whole differential voltage, either state")
+        values = dict(SWAP_KNOWN, ron_straight=1e-6, ron_cross=1e-6, c_straight=0.0, c_cross=0.0,
+                      c_in=0.0, c_out=0.0, g_off=0.0)
+        coils = {"ls_in": 0.0, "ls_out": 0.0}
+        for state in ("straight", "cross"):
+            nodes = model_fit.swap_voltages(values, coils, state, 2.44e9, 2.0)
+            self.assertAlmostEqual(model_fit.swap_off_amplitude(nodes, state), 1.0, places=6, msg=state)
+
+    def test_fit_recovers_swap(self):
+        print("swap: the fit recovers unequal straight and cross paths")
+        data = {state: model_fit.swap_sparameters(SWAP_KNOWN, SWAP_COILS, state, FREQS)
+                for state in ("straight", "cross")}
+        path_sum = SWAP_KNOWN["c_straight"] + SWAP_KNOWN["c_cross"]
+        values, worst = model_fit.fit_swap(data, SWAP_COILS, FREQS, path_sum)
+        self.assertLess(worst, 0.01)
+        for name in ("ron_straight", "ron_cross", "c_straight", "c_cross", "c_in", "c_out"):
+            self.assertAlmostEqual(values[name] / SWAP_KNOWN[name], 1.0, delta=0.02, msg=name)
+
+    def test_fit_swap_turn_on(self):
+        print("swap: the turn-on fit reproduces a known compression curve, each state")
+        emfs = [2 * math.sqrt(8 * 100 * 1e-3 * 10 ** (p / 10)) / 2 for p in (0, 12, 16, 20)]
+        known = (0.05, 2.7, 0.25)
+        for state in ("straight", "cross"):
+            small = abs(model_fit.swap_describing_gain(SWAP_KNOWN, SWAP_COILS, state, 2.44e9, 1e-3, known))
+            curve = [20 * math.log10(abs(model_fit.swap_describing_gain(SWAP_KNOWN, SWAP_COILS, state, 2.44e9,
+                                                                        e, known)) / small) for e in emfs]
+            self.assertLess(curve[-1], -1.0)
+            turn_on, rms = model_fit.fit_swap_turn_on(SWAP_KNOWN, SWAP_COILS, state, 2.44e9, emfs, curve)
+            self.assertLess(rms, 0.01, msg=state)
+
+    def test_bad_inputs_fail(self):
+        print("swap: short, garbled and missing inputs fail")
+        data = {state: model_fit.swap_sparameters(SWAP_KNOWN, SWAP_COILS, state, FREQS)
+                for state in ("straight", "cross")}
+        data["cross"]["s21"] = data["cross"]["s21"][:5]
+        with self.assertRaises(model_fit.FitError):
+            model_fit.fit_swap(data, SWAP_COILS, FREQS, 1.7e-13)
+        good = {state: model_fit.swap_sparameters(SWAP_KNOWN, SWAP_COILS, state, FREQS)
+                for state in ("straight", "cross")}
+        with self.assertRaises(model_fit.FitError):
+            model_fit.fit_swap(good, SWAP_COILS, FREQS, 0.0)
+        matrix = np.array([swap_four_port(SWAP_KNOWN, SWAP_COILS, "straight", f) for f in FREQS])
+        garbled = matrix.copy()
+        garbled[3, 1, 2] = np.nan
+        with self.assertRaises(model_fit.FitError):
+            model_fit.path_capacitance(garbled, SWAP_COILS, FREQS)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.path_capacitance(matrix[:, :2, :2], SWAP_COILS, FREQS)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.mixed_mode(matrix[0])
+        with self.assertRaises(model_fit.FitError):
+            model_fit.fit_swap_turn_on(SWAP_KNOWN, SWAP_COILS, "straight", 2.44e9, [0.1, 0.2, 0.3], [0.0, -0.1])
+
+
 class Gate(unittest.TestCase):
     def test_time_constant_known(self):
         print("gate: time constant of an exponential edge")
