@@ -38,10 +38,10 @@ unit-tests: $(SEQUENCER)
 	tclsh tests/run_tests.tcl
 	python3 -m unittest discover -s tests -p '*_test.py' -v
 
-# unit model for your own decks
-model: build/model/hplp_unit.osdi
+# unit models for your own decks
+model: build/model/hplp_unit.osdi build/model/cross_unit.osdi
 
-build/model/hplp_unit.osdi: model/hplp_unit.va
+build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
