@@ -132,7 +132,7 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 | `make layout`, `make extract` | Draws both cores, the bias driver, the RF block and the macro into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
 | `make macro` | Writes the hard macro's GDS and LEF, `build/layout/clasp_macro.gds` and `build/layout/clasp_macro.lef` (the same as `make layout`; needs `make flow` first) |
 | `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow/`, with the routed netlist as a subcircuit in `build/flow/sequencer.spice` and the routed GDS, its pins on metal, in `build/flow/sequencer.gds` |
-| `make model` | Compiles the unit model into `build/model/hplp_unit.osdi` |
+| `make model` | Compiles the unit models into `build/model/hplp_unit.osdi` and `build/model/cross_unit.osdi` |
 | `make records` | Fits the model at tt and writes compression, AM-PM and IIP3 over input power into `build/records/`, with two transistor two-tone runs for comparison (about 15 minutes) |
 | `make sizing` | Re-solves the network element values on the extracted cores (see `doc/network_sizing.rst`) |
 | `make crossings` | Runs `sparam`, `wake` and `function` at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
@@ -171,6 +171,44 @@ pre_osdi build/model/hplp_unit.osdi
 OSDI instance names start with `n`. The fitted values at each corner, and how the model compares with
 the transistors, are in the datasheet (Behavioural model).
 
+### The 3-bit variant
+
+For `clasp_beam_shifter3`, `model/cross_unit.va` is the polarity swap: a straight and a cross path in
+each line, each with its on resistance, its capacitance and the turn-on current that sets compression
+and intermodulation when it is off, and gates that follow the control through the fitted time
+constants, so a toggle of b180 can be simulated. It holds no coil, because the two Lmid halves belong to
+the HP/LP units on either side.
+
+| Port | Connects to |
+|---|---|
+| c1_p, c1_n | Output of unit45, the end of the first Lmid half |
+| c2_p, c2_n | Input of unit90, the end of the second Lmid half |
+| ctrl | b180 as a voltage: low is straight, high is crossed |
+| vss | Ground |
+
+The 3-bit bench is `python3 model/model_bench.py --word-bits 3`, run as the `model` bench of a
+configuration whose cells include `cross180` besides the cores and the bias driver. It fits all three
+units at the corner, with the coils of `circuits/clasp_beam_shifter3.spice`, and writes their cards to
+`clasp_units3.spice` in its run folder. Cascade the three units in this order:
+
+```
+.include clasp_units3.spice
+vb45 b45 0 0
+vb90 b90 0 1.8
+vb180 b180 0 1.8
+n45 rf_in_p rf_in_n c1_p c1_n b45 0 unit45
+n180 c1_p c1_n c2_p c2_n b180 0 swap180
+n90 c2_p c2_n rf_out_p rf_out_n b90 0 unit90
+.control
+pre_osdi build/model/hplp_unit.osdi
+pre_osdi build/model/cross_unit.osdi
+...
+.endc
+```
+
+This deck sets word 110, a lead of 270 degrees. The model has no supply pin, so one of its paths is
+always on. It does not show the transistors' blocked state with vdd at 0 V, in which every path is off.
+
 ## Ports with the coils
 
 With the coils in place, the shifter (`clasp_beam_shifter` in `circuits/clasp_beam_shifter.spice`, which
@@ -192,7 +230,7 @@ the whole-circuit benches simulate) has these ports.
 |---|---|
 | `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `bias_driver`, `rf_block`, `clasp_macro`, `coils` and the top level, and `size_network.py`, which solves the network values |
 | `rtl/` | `sequencer.sv` |
-| `model/` | `hplp_unit.va`, the Verilog-A model of one unit, with its bench, fit and long records |
+| `model/` | `hplp_unit.va`, the Verilog-A model of one HP/LP unit, `cross_unit.va`, the polarity swap of the 3-bit variant, with their bench, fit and long records |
 | `layout/` | `cores.tcl`, the Magic script that draws `hplp45`, `hplp90` and `bias_driver` from the kit's device generators, `macro.tcl`, which places them in `rf_block` and that with the routed sequencer in `clasp_macro`, the extracted netlist filter, the wiring capacitance reader and the layout pictures |
 | `flow/` | The script, configuration and constraints that take the sequencer through the stock OpenROAD flow, with its report reader and netlist tools |
 | `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `driver_edge` for the bias driver, `rf_block_sparam` for the RF block and `macro_supply` for the macro, with the convergence runner; `logic/`, the sequencer's Icarus benches and their runner |
