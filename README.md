@@ -183,13 +183,15 @@ the HP/LP units on either side.
 |---|---|
 | c1_p, c1_n | Output of unit45, the end of the first Lmid half |
 | c2_p, c2_n | Input of unit90, the end of the second Lmid half |
-| ctrl | b180 as a voltage: low is straight, high is crossed |
+| ctrl | b180 as a voltage, low for straight and high for crossed |
 | vss | Ground |
 
 The 3-bit bench is `python3 model/model_bench.py --word-bits 3`, run as the `model` bench of a
 configuration whose cells include `cross180` besides the cores and the bias driver. It fits all three
 units at the corner, with the coils of `circuits/clasp_beam_shifter3.spice`, and writes their cards to
-`clasp_units3.spice` in its run folder. Cascade the three units in this order:
+`clasp_units3.spice` in its run folder. It reads the swap's gate time constants at the nets ga1_p and
+gb1_p of `cross180`, so a drawn swap must carry those labels, as the cores carry gs1_p and gp1_p.
+Cascade the three units in this order:
 
 ```
 .include clasp_units3.spice
