@@ -9,8 +9,11 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 PYTHON_EXE ?= python3
 ROUTED := build/flow/results/sky130hd/sequencer/base
 SEQUENCER := build/flow/sequencer.gds
+ROUTED3 := build/flow3/results/sky130hd/sequencer3/base
+SEQUENCER3 := build/flow3/sequencer3.gds
+FLOW_SOURCES := rtl/sequencer.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc flow/*.py)
 
-.PHONY: all test flow unit-tests sign-off sizing plots characterise crossings convergence layout macro extract model records clean
+.PHONY: all test flow flow3 unit-tests sign-off sizing plots characterise crossings convergence layout macro extract model records clean
 
 # typical characterisation
 all: characterise
@@ -20,7 +23,7 @@ characterise: $(SEQUENCER) extract
 	signoff sim $(CONFIG) function --corner tt
 
 # what CI runs
-test: flow layout extract model unit-tests sign-off
+test: flow flow3 layout extract model unit-tests sign-off
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -30,11 +33,19 @@ flow:
 	tclsh flow/run.tcl build/flow
 	$(PYTHON_EXE) flow/pin_shapes.py $(ROUTED)/6_final.gds $(SEQUENCER)
 
-# routed sequencer, when it is missing or older than its sources
-$(SEQUENCER): rtl/sequencer.sv $(wildcard flow/*)
+# 3-bit sequencer of clasp_beam_shifter3 through the same flow into build/flow3
+flow3:
+	tclsh flow/run.tcl --design sequencer3 build/flow3
+	$(PYTHON_EXE) flow/pin_shapes.py $(ROUTED3)/6_final.gds $(SEQUENCER3)
+
+# routed sequencers, when missing or older than their sources
+$(SEQUENCER): $(FLOW_SOURCES)
 	$(MAKE) flow
 
-unit-tests: $(SEQUENCER)
+$(SEQUENCER3): $(FLOW_SOURCES)
+	$(MAKE) flow3
+
+unit-tests: $(SEQUENCER) $(SEQUENCER3)
 	tclsh tests/run_tests.tcl
 	python3 -m unittest discover -s tests -p '*_test.py' -v
 

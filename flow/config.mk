@@ -3,7 +3,9 @@
 flow_dir := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 cell_libs := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = sequencer
+# sequencer for the 2-bit macro, sequencer3 for the 3-bit variant
+DESIGN_NAME ?= sequencer
+export DESIGN_NAME
 export PLATFORM = sky130hd
 export VERILOG_FILES = $(flow_dir)/../rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang

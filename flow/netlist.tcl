@@ -2,7 +2,10 @@
 # Routed netlist for the transistor benches
 
 namespace eval netlist {
-    variable ports {clk en word_0 word_1 b45 b90 ready vdd vss}
+    variable port_orders {
+        sequencer {clk en word_0 word_1 b45 b90 ready vdd vss}
+        sequencer3 {clk en word_0 word_1 word_2 b45 b90 b180 ready vdd vss}
+    }
     variable supplies {vdd vss}
 }
 
@@ -78,8 +81,12 @@ proc netlist::node {name} {
 # left out, because they carry no logic and the benches feed vdd from a stiff
 # source. Their number is returned with the MOSFET counts.
 proc netlist::convert {cdl_text cells top} {
-    variable ports
+    variable port_orders
     variable supplies
+    if {![dict exists $port_orders $top]} {
+        fail "no port order for $top, expected one of: [dict keys $port_orders]"
+    }
+    set ports [dict get $port_orders $top]
     set header {}
     set instances {}
     set inside 0
@@ -184,8 +191,8 @@ proc netlist::write {cdl_path cell_path spice_path {top sequencer}} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: netlist.tcl ROUTED.cdl CELLS.spice OUTPUT.spice"
+    if {[llength $argv] < 3 || [llength $argv] > 4} {
+        puts stderr "usage: netlist.tcl ROUTED.cdl CELLS.spice OUTPUT.spice ?TOP?"
         exit 2
     }
     if {[catch {netlist::write {*}$argv} counts]} {

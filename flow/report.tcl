@@ -129,10 +129,10 @@ proc flow_report::figures {report route_log {corners {slow fast}}} {
 }
 
 # Read the figures of a flow run in a work folder
-proc flow_report::read_run {work} {
-    set design [file join sky130hd sequencer base]
-    set report [read_text [file join $work reports $design 6_sequencer.rpt]]
-    set route_log [read_text [file join $work logs $design 5_2_route.log]]
+proc flow_report::read_run {work {design sequencer}} {
+    set folder [file join sky130hd $design base]
+    set report [read_text [file join $work reports $folder 6_sequencer.rpt]]
+    set route_log [read_text [file join $work logs $folder 5_2_route.log]]
     figures $report $route_log
 }
 
@@ -143,11 +143,11 @@ proc flow_report::print {figures} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: report.tcl WORK_HOME"
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: report.tcl WORK_HOME ?DESIGN?"
         exit 2
     }
-    if {[catch {flow_report::print [flow_report::read_run [lindex $argv 0]]} message]} {
+    if {[catch {flow_report::print [flow_report::read_run {*}$argv]} message]} {
         puts stderr "flow report: FAIL: $message"
         exit 1
     }

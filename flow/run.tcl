@@ -7,10 +7,27 @@ source [file join $root benches measure.tcl]
 source [file join $flow_dir report.tcl]
 source [file join $flow_dir netlist.tcl]
 
-set usage "usage: run.tcl WORK_HOME | run.tcl --bench (runs in SIGNOFF_DIR)"
+set usage "usage: run.tcl ?--design sequencer|sequencer3? WORK_HOME\
+    | run.tcl --bench ?--design sequencer|sequencer3? (runs in SIGNOFF_DIR)"
+set designs {sequencer sequencer3}
 
 proc fail {message} {
     return -code error -errorcode {MEASURE FAIL} $message
+}
+
+# Take the design name out of the arguments
+proc design_option {arguments_name} {
+    upvar 1 $arguments_name arguments
+    set design sequencer
+    set index [lsearch -exact $arguments --design]
+    if {$index >= 0} {
+        set design [lindex $arguments $index+1]
+        if {$design ni $::designs} {
+            fail "unknown design '$design', expected one of: $::designs"
+        }
+        set arguments [lreplace $arguments $index $index+1]
+    }
+    return $design
 }
 
 # Pick the work folder
@@ -41,16 +58,16 @@ proc check_setup {} {
 }
 
 # Run the flow from scratch, logging all of it and echoing each stage
-proc run_flow {work} {
+proc run_flow {work design} {
     foreach folder {logs objects reports results} {
-        file delete -force [file join $work $folder sky130hd sequencer]
+        file delete -force [file join $work $folder sky130hd $design]
     }
-    file delete [file join $work sequencer.cdl] [file join $work sequencer.spice]
+    file delete [file join $work $design.cdl] [file join $work $design.spice]
     set log [file join $work flow.log]
     set ::env(TMPDIR) /tmp
     set command [list make -C $::env(FLOW_HOME) \
-        DESIGN_CONFIG=[file join $::flow_dir config.mk] WORK_HOME=$work]
-    puts "flow: running the stock flow into $work, log in $log"
+        DESIGN_CONFIG=[file join $::flow_dir config.mk] DESIGN_NAME=$design WORK_HOME=$work]
+    puts "flow: running $design through the stock flow into $work, log in $log"
     flush stdout
 
     set start [clock milliseconds]
@@ -75,12 +92,12 @@ proc run_flow {work} {
 }
 
 # Convert the routed netlist for the transistor benches
-proc bench_netlist {work} {
-    set cdl [file join $work sequencer.cdl]
-    file copy -force [file join $work results sky130hd sequencer base 6_final.cdl] $cdl
+proc bench_netlist {work design} {
+    set cdl [file join $work $design.cdl]
+    file copy -force [file join $work results sky130hd $design base 6_final.cdl] $cdl
     set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set spice [file join $work sequencer.spice]
-    if {[catch {netlist::write $cdl $cells $spice} counts]} {
+    set spice [file join $work $design.spice]
+    if {[catch {netlist::write $cdl $cells $spice $design} counts]} {
         fail "routed netlist: $counts"
     }
     puts "flow: wrote $spice ([dict get $counts cells] cells, [dict get $counts mosfets] MOSFETs,\
@@ -88,9 +105,11 @@ proc bench_netlist {work} {
 }
 
 measure::main flow/run.tcl {
-    set work [work_folder $argv]
+    set arguments $argv
+    set design [design_option arguments]
+    set work [work_folder $arguments]
     check_setup
-    run_flow $work
-    bench_netlist $work
-    flow_report::read_run $work
+    run_flow $work $design
+    bench_netlist $work $design
+    flow_report::read_run $work $design
 }

@@ -18,8 +18,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# Budget the clocked ports from the mean clock arrival at the registers. b45
-# and b90 feed the bias drivers, which are not clocked, so they get no delay.
+# Budget the clocked ports from the mean clock arrival at the registers. The
+# phase bits (b45, b90 and b180) feed the bias drivers, which are not clocked,
+# so they get no delay.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max $port_budget [get_ports {word[*]}]
 set_input_delay {*}$outside -min 0.0 [get_ports {word[*]}]
