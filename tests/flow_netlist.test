@@ -10,6 +10,7 @@ source [file join $here cases waveforms.tcl]
 
 set cells [netlist::read_cells [netlist::read_text [file join $here cases flow_netlist_cells.spice]]]
 set routed [netlist::read_text [file join $here cases flow_netlist_routed.cdl]]
+set routed3 [netlist::read_text [file join $here cases flow_netlist_routed3.cdl]]
 
 proc convert {text} {
     netlist::convert $text $::cells sequencer
@@ -52,6 +53,33 @@ test write-1 {the written file carries a title and the subcircuit} -body {
     list [string match {\* sequencer, routed*} $text] [regexp -all -line {^X} $text]
 } -result {1 7}
 
+# Known answer of the 3-bit sequencer
+
+test convert3-1 {word_2 and b180 in bench order, the core's nets renamed} -body {
+    lindex [netlist::convert $routed3 $cells sequencer3] 0
+} -result {.subckt sequencer3 clk en word_0 word_1 word_2 b45 b90 b180 ready vdd vss
+Xinput1 word_2 vss vss vdd vdd net1 sky130_fd_sc_hd__inv_1
+Xcore_b180__dffe_pn0p_ clk net1 en vss vss vdd vdd b180 sky130_fd_sc_hd__dfrtp_1
+Xcore_ready__dffe_pn0p_ clk core_count_0 en vss vss vdd vdd ready sky130_fd_sc_hd__dfrtp_1
+Xcore_count_0___dffe_pn0p_ clk word_1 en vss vss vdd vdd core_count_0 sky130_fd_sc_hd__dfrtp_1
+Xoutput2 word_0 vss vss vdd vdd b45 sky130_fd_sc_hd__inv_1
+Xoutput3 b45 vss vss vdd vdd b90 sky130_fd_sc_hd__inv_1
+.ends sequencer3
+}
+
+test convert3-2 {counts of the 3-bit netlist} -body {
+    lindex [netlist::convert $routed3 $cells sequencer3] 1
+} -result {cells 6 mosfets 90 dropped 2 dropped_mosfets 2}
+
+test write3-1 {the 3-bit file is titled with its own name} -body {
+    set folder [waveforms::folder flow_netlist3]
+    set spice [file join $folder sequencer3.spice]
+    netlist::write [file join $here cases flow_netlist_routed3.cdl] \
+        [file join $here cases flow_netlist_cells.spice] $spice sequencer3
+    set text [netlist::read_text $spice]
+    list [string match {\* sequencer3, routed*} $text] [regexp -all -line {^\.subckt sequencer3 } $text]
+} -result {1 1}
+
 # Refused netlists
 
 test refuse-1 {a missing port fails} -body {
@@ -77,6 +105,19 @@ test refuse-5 {a netlist without the subcircuit fails} -body {
 test refuse-6 {a missing file fails} -body {
     netlist::read_text [file join $here cases absent.cdl]
 } -returnCodes error -match glob -result {*absent.cdl is missing}
+
+test refuse-7 {the 2-bit netlist read as the 3-bit one fails} -body {
+    netlist::convert [string map {".SUBCKT sequencer " ".SUBCKT sequencer3 " ".ENDS sequencer" ".ENDS sequencer3"} \
+        $routed] $cells sequencer3
+} -returnCodes error -match glob -result {ports of sequencer3 are *, not the nodes 'clk en word_0 word_1 word_2 b45 b90 b180 ready vdd vss'}
+
+test refuse-8 {the 3-bit netlist read as the 2-bit one fails} -body {
+    netlist::convert [string map {sequencer3 sequencer} $routed3] $cells sequencer
+} -returnCodes error -match glob -result {ports of sequencer are *word\[2\]*}
+
+test refuse-9 {a design with no port order fails} -body {
+    netlist::convert $routed $cells sequencer4
+} -returnCodes error -result {no port order for sequencer4, expected one of: sequencer sequencer3}
 
 waveforms::cleanup
 cleanupTests

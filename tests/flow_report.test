@@ -89,5 +89,49 @@ test garbled-4 {a section given twice fails} -body {
         [case flow_route_clean.log]
 } -returnCodes error -result {section 'setup slow' appears twice}
 
+# Run folders of either design
+
+# Put a report and a route log where the flow writes them for one design
+proc run_folder {folder design report route_log} {
+    set reports [file join $folder reports sky130hd $design base]
+    set logs [file join $folder logs sky130hd $design base]
+    file mkdir $reports $logs
+    file copy -force [file join $::here cases $report] [file join $reports 6_sequencer.rpt]
+    file copy -force [file join $::here cases $route_log] [file join $logs 5_2_route.log]
+}
+
+test design-1 {the 3-bit design read from its own folder} -body {
+    set folder [waveforms::folder flow_report_design3]
+    run_folder $folder sequencer3 flow_report_routed.rpt flow_route_clean.log
+    flow_report::read_run $folder sequencer3
+} -result {violations 0 setup_slack_ns 5.0609 hold_slack_ns 0.1006}
+
+test design-2 {each design keeps its own figures in a shared work folder} -body {
+    set folder [waveforms::folder flow_report_both]
+    run_folder $folder sequencer flow_report_slow_worse.rpt flow_route_left.log
+    run_folder $folder sequencer3 flow_report_routed.rpt flow_route_clean.log
+    list [flow_report::read_run $folder] [flow_report::read_run $folder sequencer3]
+} -result {{violations 9 setup_slack_ns 3.2000 hold_slack_ns -0.2500} {violations 0 setup_slack_ns 5.0609 hold_slack_ns 0.1006}}
+
+test design-3 {the same, with the designs' reports exchanged} -body {
+    set folder [waveforms::folder flow_report_exchanged]
+    run_folder $folder sequencer flow_report_routed.rpt flow_route_clean.log
+    run_folder $folder sequencer3 flow_report_slow_worse.rpt flow_route_left.log
+    list [flow_report::read_run $folder sequencer] [flow_report::read_run $folder sequencer3]
+} -result {{violations 0 setup_slack_ns 5.0609 hold_slack_ns 0.1006} {violations 9 setup_slack_ns 3.2000 hold_slack_ns -0.2500}}
+
+test design-4 {a folder with only the 2-bit run gives no 3-bit figures} -body {
+    set folder [waveforms::folder flow_report_only2]
+    run_folder $folder sequencer flow_report_routed.rpt flow_route_clean.log
+    flow_report::read_run $folder sequencer3
+} -returnCodes error -match glob -result {report */sequencer3/base/6_sequencer.rpt is missing}
+
+test design-5 {a 3-bit run without its route log fails} -body {
+    set folder [waveforms::folder flow_report_no_log3]
+    run_folder $folder sequencer3 flow_report_routed.rpt flow_route_clean.log
+    file delete [file join $folder logs sky130hd sequencer3 base 5_2_route.log]
+    flow_report::read_run $folder sequencer3
+} -returnCodes error -match glob -result {report */sequencer3/base/5_2_route.log is missing}
+
 waveforms::cleanup
 cleanupTests

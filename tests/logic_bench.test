@@ -115,7 +115,7 @@ test logic-13 {netlist that does not compile stops the runner without figures} -
 test logic-14 {reset run that ends without its summary stops the runner without figures} -body {
     set run [run_bench stuck [file join $cases logic_stuck_sequencer.v]]
     list [dict get $run status] [dict get $run stdout] \
-        [string match "*reset_gate_level.log: no summary line*" [dict get $run stderr]]
+        [string match "*reset_2bit_gate_level.log: no summary line*" [dict get $run stderr]]
 } -result {1 {} 1}
 
 # Put the kit's tap, fill and decap cells into the routed netlist, as the stock flow's netlist can hold them
@@ -135,6 +135,66 @@ test logic-15 {netlist with tap, fill and decap cells} -body {
     set run [run_bench physical $netlist]
     list [dict get $run status] [dict get $run stdout]
 } -result [list 0 "failures = 0\nunknown_outputs = 0"]
+
+# 3-bit sequencer
+
+set routed3 [file join $root build flow3 results sky130hd sequencer3 base 6_final.v]
+
+# Write a copy of the 3-bit routed netlist with its module body changed
+proc edited_netlist {name body_map extra} {
+    set handle [open $::routed3]
+    set text [read $handle]
+    close $handle
+    set end [string last endmodule $text]
+    set netlist [file join $::scratch $name.v]
+    set handle [open $netlist w]
+    puts -nonewline $handle "[string map $body_map [string range $text 0 $end-1]]$extra[string range $text $end end]"
+    close $handle
+    return $netlist
+}
+
+test logic-16 {routed 3-bit netlist passes} -body {
+    set run [run_bench routed3 --bits 3 $routed3]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "*3 bench runs, 3 reset runs, 3 word bits*" [dict get $run stderr]]
+} -result [list 0 "failures = 0\nunknown_outputs = 0" 1]
+
+# Move every connection of b180 inside the netlist to a net of its own
+set cut_b180 [list (b180) (b180_kept) "output b180;" "output b180;\n wire b180_kept;"]
+
+# Keep the sequencer working inside and leave its b180 port unknown
+test logic-17 {unknown b180 counts in both figures, every gate-level reset sample once} -body {
+    set netlist [edited_netlist unknown_b180 $cut_b180 "  assign b180 = 1'bx;\n"]
+    set run [run_bench unknown_b180 --bits 3 $netlist]
+    set figures [string map {" = " " "} [dict get $run stdout]]
+    list [dict get $run status] [expr {[dict get $figures failures] > 0}] [dict get $figures unknown_outputs]
+} -result {0 1 139}
+
+# Hold b180 low, so that no word with word_2 set is ever applied
+test logic-18 {b180 stuck low fails the bench} -body {
+    set netlist [edited_netlist stuck_b180 $cut_b180 "  assign b180 = 1'b0;\n"]
+    set run [run_bench stuck_b180 --bits 3 $netlist]
+    set figures [string map {" = " " "} [dict get $run stdout]]
+    list [dict get $run status] [expr {[dict get $figures failures] > 0}] [dict get $figures unknown_outputs]
+} -result {0 1 0}
+
+test logic-19 {2-bit netlist given for the 3-bit bench stops the runner without figures} -body {
+    set run [run_bench width_mismatch --bits 3 [file join $root build flow results sky130hd sequencer base 6_final.v]]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "*bench_3bit_gate_level did not compile*" [dict get $run stderr]]
+} -result {1 {} 1}
+
+test logic-20 {a width no sequencer has stops the runner without figures} -body {
+    set run [run_bench four_bits --bits 4 $routed3]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "*no sequencer has '4' word bits*" [dict get $run stderr]]
+} -result {1 {} 1}
+
+test logic-21 {a width option without its value stops the runner without figures} -body {
+    set run [run_bench no_width --bits]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "*no sequencer has '' word bits*" [dict get $run stderr]]
+} -result {1 {} 1}
 
 file delete -force $scratch
 cleanupTests

@@ -13,11 +13,26 @@ proc progress {message} {
     puts stderr "logic_bench: $message"
 }
 
-# Read the gate-level netlist argument
-if {[llength $argv] > 1} {
-    stop "usage: tclsh benches/logic/logic_bench.tcl ?NETLIST?"
+# Read the word width and the gate-level netlist
+set usage "usage: tclsh benches/logic/logic_bench.tcl ?--bits 2|3? ?NETLIST?"
+set routed {
+    2 build/flow/results/sky130hd/sequencer/base/6_final.v
+    3 build/flow3/results/sky130hd/sequencer3/base/6_final.v
 }
-set netlist [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "build/flow/results/sky130hd/sequencer/base/6_final.v"}]]
+set arguments $argv
+set word_bits 2
+set index [lsearch -exact $arguments --bits]
+if {$index >= 0} {
+    set word_bits [lindex $arguments $index+1]
+    if {![dict exists $routed $word_bits]} {
+        stop "no sequencer has '$word_bits' word bits; $usage"
+    }
+    set arguments [lreplace $arguments $index $index+1]
+}
+if {[llength $arguments] > 1 || [string match -* [lindex $arguments 0]]} {
+    stop $usage
+}
+set netlist [file normalize [expr {[llength $arguments] ? [lindex $arguments 0] : [dict get $routed $word_bits]}]]
 
 # Check the tools and inputs
 foreach tool {iverilog vvp} {
@@ -32,10 +47,11 @@ set cell_models [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd ver
 set primitives [file join $cell_models primitives.v]
 set cells [file join $cell_models sky130_fd_sc_hd.v]
 set rtl [file join $root rtl sequencer.sv]
+set select [file join $root benches logic sequencer_select.sv]
 set benches [dict create \
     bench [file join $root benches logic sequencer_bench.sv] \
     reset [file join $root benches logic sequencer_reset.sv]]
-foreach required [list $primitives $cells $rtl $netlist {*}[dict values $benches]] {
+foreach required [list $primitives $cells $rtl $select $netlist {*}[dict values $benches]] {
     if {![file readable $required]} {
         stop "cannot read $required"
     }
@@ -54,10 +70,11 @@ file mkdir $work
 # The stock flow's netlist can hold tap, fill and decap cells. The kit's models
 # of those compile without USE_POWER_PINS as modules with no ports.
 set gate_flags [list -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 $primitives $cells]
+set width WORD_BITS=$word_bits
 set variants [list \
-    rtl_default {} [list $rtl] \
-    rtl_short {SETTLE_CYCLES=1 READY_CYCLES=1} [list $rtl] \
-    gate_level {} [list $netlist]]
+    rtl_default [list $width] [list $select $rtl] \
+    rtl_short [list $width SETTLE_CYCLES=1 READY_CYCLES=1] [list $select $rtl] \
+    gate_level [list $width] [list $select $netlist]]
 
 # Compile and run one testbench, keeping its log
 proc run {name top bench flags parameters sources} {
@@ -93,7 +110,7 @@ foreach kind {bench reset} {
     set top [file rootname [file tail [dict get $benches $kind]]]
     foreach {variant parameters sources} $variants {
         set flags [expr {$variant eq "gate_level" ? $gate_flags : {}}]
-        set log [run ${kind}_$variant $top [dict get $benches $kind] $flags $parameters $sources]
+        set log [run ${kind}_${word_bits}bit_$variant $top [dict get $benches $kind] $flags $parameters $sources]
         dict lappend logs $kind $log
     }
 }
@@ -102,7 +119,8 @@ foreach kind {bench reset} {
 if {[catch {logic_summary::tally [dict get $logs bench] [dict get $logs reset]} figures]} {
     stop $figures
 }
-progress "[llength [dict get $logs bench]] bench runs, [llength [dict get $logs reset]] reset runs, netlist $netlist"
+progress "[llength [dict get $logs bench]] bench runs, [llength [dict get $logs reset]] reset runs,\
+    $word_bits word bits, netlist $netlist"
 foreach {name value} $figures {
     puts "$name = $value"
 }

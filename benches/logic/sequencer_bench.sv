@@ -2,29 +2,29 @@
 
 `timescale 1ns / 1ps
 
-// RF path behind b45 and b90
+// RF path behind the phase bits
 //
-// The phase reaches the state that b45 and b90 select SETTLING_NS after their
-// last change, and counts as moving until then.
+// The phase reaches the state that b45, b90 and b180 select SETTLING_NS after
+// their last change, and counts as moving until then.
 module rf_path_model #(
+    parameter int  WORD_BITS   = 2,
     parameter real SETTLING_NS = 54.0
 ) (
-    input  wire        b45,
-    input  wire        b90,
-    output logic [1:0] state,
-    output logic       settled
+    input  wire  [WORD_BITS-1:0] phase,
+    output logic [WORD_BITS-1:0] state,
+    output logic                 settled
 );
 
   int changes = 0;
   int arrived = 0;
 
   initial begin
-    state   = 2'bxx;
+    state   = 'x;
     settled = 1'b0;
   end
 
   // Restart the settling time on every change
-  always @(b45 or b90) begin
+  always @(phase) begin
     changes++;
     settled = 1'b0;
     arrived <= #(SETTLING_NS) changes;
@@ -32,13 +32,13 @@ module rf_path_model #(
 
   always @(arrived)
     if (arrived == changes) begin
-      state   = {b90, b45};
+      state   = phase;
       settled = 1'b1;
     end
 
   // Let a test start from a settled phase
   task automatic snap;
-    state   = {b90, b45};
+    state   = phase;
     settled = 1'b1;
   endtask
 
@@ -46,7 +46,9 @@ endmodule
 
 module sequencer_bench;
 
-  // The gate-level netlist is built with the default parameters
+  // 2 for sequencer, 3 for sequencer3. The gate-level netlist is built with
+  // the default intervals.
+  parameter int WORD_BITS     = 2;
   parameter int SETTLE_CYCLES = 3;
   parameter int READY_CYCLES  = 3;
 
@@ -71,70 +73,65 @@ module sequencer_bench;
   localparam int  MAX_CYCLES = 20000;
   localparam int  MAX_REPORTS = 30;
 
-  logic       clk = 1'b0;
-  logic       en = 1'b0;
-  logic [1:0] word = 2'b00;
-  wire        b45;
-  wire        b90;
-  wire        ready;
-  wire [1:0]  rf_state;
-  wire        rf_settled;
+  // Words of the fixed cases, with word_2 set where the sequencer has it
+  localparam int                   WORDS = 1 << WORD_BITS;
+  localparam logic [WORD_BITS-1:0] NONE  = '0;
+  localparam logic [WORD_BITS-1:0] FIRST = WORD_BITS'(1);
+  localparam logic [WORD_BITS-1:0] ALL   = '1;
+  localparam logic [WORD_BITS-1:0] UPPER = ALL ^ FIRST;
+
+  logic                 clk = 1'b0;
+  logic                 en = 1'b0;
+  logic [WORD_BITS-1:0] word = NONE;
+  wire  [WORD_BITS-1:0] phase;
+  wire                  ready;
+  wire  [WORD_BITS-1:0] rf_state;
+  wire                  rf_settled;
 
   // Second sequencer for the start with en high
-  logic       early_en = 1'b1;
-  logic [1:0] early_word = 2'b11;
-  wire        early_b45;
-  wire        early_b90;
-  wire        early_ready;
-  wire [1:0]  early_rf_state;
-  wire        early_rf_settled;
+  logic                 early_en = 1'b1;
+  logic [WORD_BITS-1:0] early_word = ALL;
+  wire  [WORD_BITS-1:0] early_phase;
+  wire                  early_ready;
+  wire  [WORD_BITS-1:0] early_rf_state;
+  wire                  early_rf_settled;
 
   int checks = 0;
   int failures = 0;
   int cycles = 0;
 
-`ifdef GATE_LEVEL
-  sequencer dut (
-`else
-  sequencer #(
+  sequencer_select #(
+      .WORD_BITS    (WORD_BITS),
       .SETTLE_CYCLES(SETTLE_CYCLES),
       .READY_CYCLES (READY_CYCLES)
   ) dut (
-`endif
       .clk  (clk),
       .en   (en),
       .word (word),
-      .b45  (b45),
-      .b90  (b90),
+      .phase(phase),
       .ready(ready)
   );
 
-  rf_path_model #(.SETTLING_NS(SETTLING_NS)) rf_path (
-      .b45    (b45),
-      .b90    (b90),
+  rf_path_model #(.WORD_BITS(WORD_BITS), .SETTLING_NS(SETTLING_NS)) rf_path (
+      .phase  (phase),
       .state  (rf_state),
       .settled(rf_settled)
   );
 
-`ifdef GATE_LEVEL
-  sequencer early (
-`else
-  sequencer #(
+  sequencer_select #(
+      .WORD_BITS    (WORD_BITS),
       .SETTLE_CYCLES(SETTLE_CYCLES),
       .READY_CYCLES (READY_CYCLES)
   ) early (
-`endif
       .clk  (clk),
       .en   (early_en),
       .word (early_word),
-      .b45  (early_b45),
-      .b90  (early_b90),
+      .phase(early_phase),
       .ready(early_ready)
   );
 
-  rf_path_model #(.SETTLING_NS(SETTLING_NS)) early_rf_path (
-      .b45    (early_b45),
-      .b90    (early_b90),
+  rf_path_model #(.WORD_BITS(WORD_BITS), .SETTLING_NS(SETTLING_NS)) early_rf_path (
+      .phase  (early_phase),
       .state  (early_rf_state),
       .settled(early_rf_settled)
   );
@@ -151,8 +148,12 @@ module sequencer_bench;
     end
   endfunction
 
+  function automatic string phase_names;
+    return WORD_BITS == 3 ? "b180 b90 b45" : "b90 b45";
+  endfunction
+
   function automatic string outputs;
-    return $sformatf("b90 b45 ready = %b %b %b", b90, b45, ready);
+    return $sformatf("%s ready = %b %b", phase_names(), phase, ready);
   endfunction
 
   // Stop a hung run, by cycle count
@@ -165,14 +166,14 @@ module sequencer_bench;
   end
 
   // Expected outputs, from Operation in the clasp-beam-shifter datasheet
-  logic [1:0] expected_phase = 2'b00;
-  logic       expected_ready = 1'b0;
-  int         edges_since_en = 0;
-  int         edges_since_apply = 0;
+  logic [WORD_BITS-1:0] expected_phase = NONE;
+  logic                 expected_ready = 1'b0;
+  int                   edges_since_en = 0;
+  int                   edges_since_apply = 0;
 
   always @(en)
     if (en !== 1'b1) begin
-      expected_phase    = 2'b00;
+      expected_phase    = NONE;
       expected_ready    = 1'b0;
       edges_since_en    = 0;
       edges_since_apply = 0;
@@ -196,25 +197,24 @@ module sequencer_bench;
   always @(posedge clk) begin
     #(STROBE);
 
-    check({b90, b45} === expected_phase && ready === expected_ready,
-          $sformatf("%s, expected %b %b %b", outputs(), expected_phase[1], expected_phase[0],
-                    expected_ready));
+    check(phase === expected_phase && ready === expected_ready,
+          $sformatf("%s, expected %b %b", outputs(), expected_phase, expected_ready));
 
-    check(ready === 1'b0 || (ready === 1'b1 && rf_settled === 1'b1 && rf_state === {b90, b45}),
-          $sformatf("ready is %b while the phase is %s %b, applied %b%b", ready,
-                    rf_settled === 1'b1 ? "settled at" : "moving from", rf_state, b90, b45));
+    check(ready === 1'b0 || (ready === 1'b1 && rf_settled === 1'b1 && rf_state === phase),
+          $sformatf("ready is %b while the phase is %s %b, applied %b", ready,
+                    rf_settled === 1'b1 ? "settled at" : "moving from", rf_state, phase));
 
     if (en === 1'b1 && edges_since_en >= 1 && edges_since_en <= HOLD_EDGES)
-      check(b45 === 1'b0 && b90 === 1'b0 && ready === 1'b0,
+      check(phase === NONE && ready === 1'b0,
             $sformatf("reference not held at edge %0d after en rose, %s", edges_since_en,
                       outputs()));
   end
 
   // Check the phase behind every rise of ready
   always @(posedge ready)
-    check(rf_settled === 1'b1 && rf_state === {b90, b45},
-          $sformatf("ready rose while the phase is %s %b, applied %b%b",
-                    rf_settled === 1'b1 ? "settled at" : "moving from", rf_state, b90, b45));
+    check(rf_settled === 1'b1 && rf_state === phase,
+          $sformatf("ready rose while the phase is %s %b, applied %b",
+                    rf_settled === 1'b1 ? "settled at" : "moving from", rf_state, phase));
 
   // Check ready as the host samples it, from the second edge after a change of word
   int edges_since_word = 0;
@@ -240,7 +240,7 @@ module sequencer_bench;
   endtask
 
   // Count edges until ready is high, and check the count
-  task automatic wait_for_ready(input int expected, input string what);
+  task automatic wait_for_ready(input int expected, input string what, input bit report = 1'b1);
     int edge_count = 0;
     while (edge_count < expected + 8) begin
       after_edge(STROBE + 1.0);
@@ -250,12 +250,13 @@ module sequencer_bench;
     end
     check(ready === 1'b1 && edge_count == expected,
           $sformatf("%s: ready after %0d edges, expected %0d", what, edge_count, expected));
-    $display("  %s: ready after %0d edges", what, edge_count);
+    if (report)
+      $display("  %s: ready after %0d edges", what, edge_count);
   endtask
 
   // Raise en with a word, optionally change the word halfway through the hold
-  task automatic wake_up(input logic [1:0] first_word, input logic [1:0] later_word,
-                         input string what);
+  task automatic wake_up(input logic [WORD_BITS-1:0] first_word,
+                         input logic [WORD_BITS-1:0] later_word, input string what);
     realtime rise_time;
     int edge_count = 0;
     word = first_word;
@@ -274,8 +275,8 @@ module sequencer_bench;
     check(ready === 1'b1 && edge_count == WAKE_EDGES,
           $sformatf("%s: ready after %0d edges from en, expected %0d", what, edge_count,
                     WAKE_EDGES));
-    check({b90, b45} === later_word,
-          $sformatf("%s: applied %b%b, expected %b", what, b90, b45, later_word));
+    check(phase === later_word,
+          $sformatf("%s: applied %b, expected %b", what, phase, later_word));
     $display("  %s: en to ready %0d edges, %.2f ns", what, edge_count, $realtime - STROBE - 1.0
              - rise_time);
   endtask
@@ -285,13 +286,63 @@ module sequencer_bench;
     after_edge(delay);
     en = 1'b0;
     #(STROBE);
-    check(b45 === 1'b0 && b90 === 1'b0 && ready === 1'b0,
+    check(phase === NONE && ready === 1'b0,
           $sformatf("%s: 10 ns after en fell, %s", what, outputs()));
   endtask
 
-  task automatic change_word(input logic [1:0] value);
+  task automatic change_word(input logic [WORD_BITS-1:0] value);
     at_falling_edge();
     word = value;
+  endtask
+
+  // Step through every ordered change of word
+  //
+  // From each word in turn the walk goes to every higher word and back, so it
+  // makes every change once and each step up to the next word once more. A
+  // change counts only if ready is as the walk wants it. With ready high each
+  // word is held until ready rises. With ready low the next change comes 1 to
+  // READY_CYCLES edges after the last, before ready can rise.
+  bit covered[WORDS][WORDS];
+  int walk_changes = 0;
+
+  task automatic walk_to(input int value, input bit ready_high);
+    logic [WORD_BITS-1:0] from;
+    if (word === WORD_BITS'(value))
+      return;
+    at_falling_edge();
+    from = word;
+    if (ready === ready_high)
+      covered[from][value] = 1'b1;
+    word = WORD_BITS'(value);
+    walk_changes++;
+    if (ready_high)
+      wait_for_ready(READY_CYCLES + 1, $sformatf("%b to %b", from, word), 1'b0);
+    else
+      repeat (1 + walk_changes % READY_CYCLES) @(posedge clk);
+  endtask
+
+  task automatic every_change(input bit ready_high, input string what);
+    int pairs = 0;
+    foreach (covered[from, to])
+      covered[from][to] = 1'b0;
+    walk_changes = 0;
+    for (int from = 0; from < WORDS; from++) begin
+      walk_to(from, ready_high);
+      for (int to = from + 1; to < WORDS; to++) begin
+        walk_to(to, ready_high);
+        walk_to(from, ready_high);
+      end
+    end
+    foreach (covered[from, to])
+      pairs += covered[from][to];
+    check(pairs == WORDS * (WORDS - 1),
+          $sformatf("%s: %0d of %0d ordered changes made", what, pairs, WORDS * (WORDS - 1)));
+    $display("  %s: %0d changes, %0d of %0d ordered changes", what, walk_changes, pairs,
+             WORDS * (WORDS - 1));
+
+    // Return to the reference word, settled
+    change_word(NONE);
+    wait_for_ready(READY_CYCLES + 1, "back to the reference word");
   endtask
 
   // Main sequences
@@ -301,33 +352,39 @@ module sequencer_bench;
 
     $display("case: wake-up, word changed during the hold");
     at_falling_edge();
-    wake_up(2'b01, 2'b10, "wake-up");
+    wake_up(FIRST, UPPER, "wake-up");
 
     $display("case: word held after ready");
     repeat (4) after_edge(STROBE + 1.0);
 `ifndef GATE_LEVEL
-    check(dut.gate_open === 1'b0, "counter clock still enabled while idle");
+    check(dut.width.unit.core.gate_open === 1'b0, "counter clock still enabled while idle");
 `endif
 
     $display("case: word changes with ready high");
-    change_word(2'b11);
-    wait_for_ready(READY_CYCLES + 1, "10 to 11");
-    change_word(2'b00);
-    wait_for_ready(READY_CYCLES + 1, "11 to 00");
-    change_word(2'b11);
-    wait_for_ready(READY_CYCLES + 1, "00 to 11");
+    change_word(ALL);
+    wait_for_ready(READY_CYCLES + 1, $sformatf("%b to %b", UPPER, ALL));
+    change_word(NONE);
+    wait_for_ready(READY_CYCLES + 1, $sformatf("%b to %b", ALL, NONE));
+    change_word(ALL);
+    wait_for_ready(READY_CYCLES + 1, $sformatf("%b to %b", NONE, ALL));
 
     $display("case: word changes with ready low");
-    change_word(2'b01);
+    change_word(FIRST);
     repeat (2) @(posedge clk);
-    change_word(2'b10);
+    change_word(UPPER);
     repeat (READY_CYCLES) @(posedge clk);
-    change_word(2'b00);
+    change_word(NONE);
     wait_for_ready(READY_CYCLES + 1, "change on the edge where ready would rise");
-    change_word(2'b11);
+    change_word(ALL);
     @(posedge clk);
-    change_word(2'b00);
+    change_word(NONE);
     wait_for_ready(READY_CYCLES + 1, "change back to the applied word");
+
+    $display("case: every word change with ready high");
+    every_change(1'b1, "ready high");
+
+    $display("case: every word change with ready low");
+    every_change(1'b0, "ready low");
 
     $display("case: en falling while ready is high");
     repeat (2) @(posedge clk);
@@ -336,44 +393,44 @@ module sequencer_bench;
 
     $display("case: en falling in the synchroniser");
     at_falling_edge();
-    word = 2'b11;
+    word = ALL;
     en   = 1'b1;
     drop_en(20.0, "synchroniser");
     repeat (3) @(posedge clk);
     at_falling_edge();
-    wake_up(2'b11, 2'b11, "wake-up after the synchroniser was cut");
+    wake_up(ALL, ALL, "wake-up after the synchroniser was cut");
 
     $display("case: en falling during SETTLE_CYCLES, low for 20 ns");
     drop_en(20.0, "ready high again");
     repeat (2) @(posedge clk);
     at_falling_edge();
-    word = 2'b10;
+    word = UPPER;
     en   = 1'b1;
     repeat (SYNC_STAGES + SETTLE_CYCLES / 2) @(posedge clk);
     drop_en(20.0, "settling");
     #10;
     en = 1'b1;
-    wake_up(2'b10, 2'b01, "wake-up after a short en low pulse");
+    wake_up(UPPER, FIRST, "wake-up after a short en low pulse");
 
     $display("case: en falling during READY_CYCLES of the wake-up");
     drop_en(20.0, "ready high before the wake-up count");
     repeat (2) @(posedge clk);
     at_falling_edge();
-    word = 2'b11;
+    word = ALL;
     en   = 1'b1;
     repeat (LOAD_EDGE + READY_CYCLES / 2 - 1) @(posedge clk);
     drop_en(20.0, "wake-up ready count");
     repeat (3) @(posedge clk);
     after_edge(20.0);
-    wake_up(2'b11, 2'b11, "wake-up with en 20 ns after an edge");
+    wake_up(ALL, ALL, "wake-up with en 20 ns after an edge");
 
     $display("case: en falling during READY_CYCLES after a change");
-    change_word(2'b01);
+    change_word(FIRST);
     repeat (READY_CYCLES / 2) @(posedge clk);
     drop_en(20.0, "change ready count");
     repeat (3) @(posedge clk);
     at_falling_edge();
-    wake_up(2'b01, 2'b01, "wake-up after the change was cut");
+    wake_up(FIRST, FIRST, "wake-up after the change was cut");
 
     $display("case: en low at the end");
     drop_en(20.0, "end");
@@ -383,15 +440,15 @@ module sequencer_bench;
   // Start with en high, registers unknown
   //
   // With en high from power-up no register is cleared. The simulator keeps
-  // every register of the RTL and of the gate-level netlist at X, and b45, b90
-  // and ready stay X until en falls, after which the wake-up is normal. The RTL
-  // is also started from each defined register state with word 11 held, as
-  // silicon would start. At the default parameters 65 of the 130 states apply
-  // the word before the sixth edge, so the reference hold is cut short or
-  // skipped, and 48 show ready high to the host while the phase is not the word.
-  // One state (count at its end, b90 b45 already 11, ready low) never raises
-  // ready, because the counter clock stays gated until the word changes. en
-  // must therefore be low while vdd ramps.
+  // every register of the RTL and of the gate-level netlist at X, and the phase
+  // bits and ready stay X until en falls, after which the wake-up is normal. The
+  // RTL is also started from each defined register state with every word bit
+  // set, as silicon would start. At the default parameters of the 2-bit
+  // sequencer 65 of the 130 states apply the word before the sixth edge, so the
+  // reference hold is cut short or skipped, and 48 show ready high to the host
+  // while the phase is not the word. One state (count at its end, phase already
+  // the word, ready low) never raises ready, because the counter clock stays
+  // gated until the word changes. en must therefore be low while vdd ramps.
   int start_states = 0;
   int early_apply = 0;
   int false_ready = 0;
@@ -408,10 +465,10 @@ module sequencer_bench;
           && !(early_rf_settled === 1'b1 && early_rf_state === early_word))
         wrong_ready = 1'b1;
       #(STROBE);
-      if (first_applied < 0 && {early_b90, early_b45} === early_word)
+      if (first_applied < 0 && early_phase === early_word)
         first_applied = edge_index;
     end
-    reached = early_ready === 1'b1 && {early_b90, early_b45} === early_word;
+    reached = early_ready === 1'b1 && early_phase === early_word;
   endtask
 
   // Count the edges at which the outputs are unknown, until en first falls
@@ -422,7 +479,7 @@ module sequencer_bench;
     if (early_en === 1'b1 && powered_edges >= 0) begin
       #(STROBE);
       powered_edges++;
-      if ($isunknown({early_b90, early_b45, early_ready}))
+      if ($isunknown({early_phase, early_ready}))
         unknown_edges++;
     end
 
@@ -431,17 +488,17 @@ module sequencer_bench;
     bit wrong_ready;
     bit reached;
 
-    $display("  en high from power-up: b90 b45 ready = %b %b %b, unknown after %0d of %0d edges",
-             early_b90, early_b45, early_ready, unknown_edges, powered_edges);
+    $display("  en high from power-up: %s ready = %b %b, unknown after %0d of %0d edges",
+             phase_names(), early_phase, early_ready, unknown_edges, powered_edges);
     powered_edges = -1;
 
     // Recover by taking en low
     at_falling_edge();
     early_en = 1'b0;
     #(STROBE);
-    check(early_b45 === 1'b0 && early_b90 === 1'b0 && early_ready === 1'b0,
-          $sformatf("en high start: 10 ns after en fell, b90 b45 ready = %b %b %b",
-                    early_b90, early_b45, early_ready));
+    check(early_phase === NONE && early_ready === 1'b0,
+          $sformatf("en high start: 10 ns after en fell, %s ready = %b %b", phase_names(),
+                    early_phase, early_ready));
     repeat (3) @(posedge clk);
     at_falling_edge();
     early_en = 1'b1;
@@ -456,18 +513,18 @@ module sequencer_bench;
     // A register under reset (run low) is held clear, so those states start
     // cleared. Values are put in with clk low, where the clock gate latch is
     // open and follows them.
+`define EARLY early.width.unit.core
     for (int sync_value = 0; sync_value < 4; sync_value++)
-      for (int count_value = 0; count_value < (1 << $bits(early.count)); count_value++)
-        for (int phase_value = 0; phase_value < 4; phase_value++)
+      for (int count_value = 0; count_value < (1 << $bits(`EARLY.count)); count_value++)
+        for (int phase_value = 0; phase_value < WORDS; phase_value++)
           for (int ready_value = 0; ready_value < 2; ready_value++) begin
             if (!sync_value[1] && (count_value != 0 || phase_value != 0 || ready_value != 0))
               continue;
             at_falling_edge();
-            early.sync  = sync_value[1:0];
-            early.count = count_value[$bits(early.count)-1:0];
-            early.b45   = phase_value[0];
-            early.b90   = phase_value[1];
-            early.ready = ready_value[0];
+            `EARLY.sync  = sync_value[1:0];
+            `EARLY.count = count_value[$bits(`EARLY.count)-1:0];
+            `EARLY.phase = phase_value[WORD_BITS-1:0];
+            `EARLY.ready = ready_value[0];
             #1;
             early_rf_path.snap();
             observe_start(first_applied, wrong_ready, reached);
@@ -479,14 +536,15 @@ module sequencer_bench;
             if (!reached)
               never_ready++;
           end
-    $display("  en high, RTL from %0d defined register states with word 11: %0d apply it before edge %0d, %0d raise ready while the phase is not the word, %0d never raise ready",
-             start_states, early_apply, LOAD_EDGE, false_ready, never_ready);
+    $display("  en high, RTL from %0d defined register states with word %b: %0d apply it before edge %0d, %0d raise ready while the phase is not the word, %0d never raise ready",
+             start_states, early_word, early_apply, LOAD_EDGE, false_ready, never_ready);
+`undef EARLY
 `endif
   endtask
 
   initial begin
-    $display("sequencer_bench: SETTLE_CYCLES %0d, READY_CYCLES %0d, plant settling %.2f ns",
-             SETTLE_CYCLES, READY_CYCLES, SETTLING_NS);
+    $display("sequencer_bench: %0d word bits, SETTLE_CYCLES %0d, READY_CYCLES %0d, plant settling %.2f ns",
+             WORD_BITS, SETTLE_CYCLES, READY_CYCLES, SETTLING_NS);
     run_sequences();
     $display("case: start with en high");
     run_start_with_en_high();

@@ -4,7 +4,9 @@
 
 module sequencer_reset;
 
-  // The gate-level netlist is built with the default parameters
+  // 2 for sequencer, 3 for sequencer3. The gate-level netlist is built with
+  // the default intervals.
+  parameter int WORD_BITS     = 2;
   parameter int SETTLE_CYCLES = 3;
   parameter int READY_CYCLES  = 3;
 
@@ -16,34 +18,34 @@ module sequencer_reset;
   localparam int  MAX_CYCLES = 2000;
   localparam int  MAX_REPORTS = 30;
 
-  // Inputs start unknown, registers start unknown
-  logic       clk = 1'b0;
-  logic       en = 1'bx;
-  logic [1:0] word = 2'bxx;
-  wire        b45;
-  wire        b90;
-  wire        ready;
+  localparam logic [WORD_BITS-1:0] FIRST = WORD_BITS'(1);
+  localparam logic [WORD_BITS-1:0] ALL   = '1;
+  localparam logic [WORD_BITS-1:0] UPPER = ALL ^ FIRST;
 
-  logic [1:0] word_sequence[4] = '{2'b01, 2'b10, 2'b00, 2'b11};
+  // Inputs start unknown, registers start unknown
+  logic                 clk = 1'b0;
+  logic                 en = 1'bx;
+  logic [WORD_BITS-1:0] word = 'x;
+  wire  [WORD_BITS-1:0] phase;
+  wire                  ready;
+
+  // Low bits of the word changes, repeated for each value of the bits above
+  logic [1:0] low_sequence[4] = '{2'b01, 2'b10, 2'b00, 2'b11};
 
   bit en_has_been_low = 1'b0;
   int samples = 0;
   int unknown_outputs = 0;
   int cycles = 0;
 
-`ifdef GATE_LEVEL
-  sequencer dut (
-`else
-  sequencer #(
+  sequencer_select #(
+      .WORD_BITS    (WORD_BITS),
       .SETTLE_CYCLES(SETTLE_CYCLES),
       .READY_CYCLES (READY_CYCLES)
   ) dut (
-`endif
       .clk  (clk),
       .en   (en),
       .word (word),
-      .b45  (b45),
-      .b90  (b90),
+      .phase(phase),
       .ready(ready)
   );
 
@@ -51,15 +53,15 @@ module sequencer_reset;
 
   // Count every output that is X or Z
   function automatic void sample(input string where);
-    logic [2:0] outputs;
-    outputs = {b90, b45, ready};
+    logic [WORD_BITS:0] outputs;
+    outputs = {phase, ready};
     samples++;
-    for (int index = 0; index < 3; index++)
+    for (int index = 0; index <= WORD_BITS; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin
         unknown_outputs++;
         if (unknown_outputs <= MAX_REPORTS)
-          $display("  UNKNOWN at %.2f ns, %s: b90 b45 ready = %b %b %b", $realtime, where, b90,
-                   b45, ready);
+          $display("  UNKNOWN at %.2f ns, %s: phase ready = %b %b", $realtime, where, phase,
+                   ready);
       end
   endfunction
 
@@ -103,7 +105,8 @@ module sequencer_reset;
   endtask
 
   initial begin
-    $display("sequencer_reset: SETTLE_CYCLES %0d, READY_CYCLES %0d", SETTLE_CYCLES, READY_CYCLES);
+    $display("sequencer_reset: %0d word bits, SETTLE_CYCLES %0d, READY_CYCLES %0d", WORD_BITS,
+             SETTLE_CYCLES, READY_CYCLES);
 
     $display("case: unknown start, en and word unknown");
     repeat (3) @(posedge clk);
@@ -117,28 +120,29 @@ module sequencer_reset;
 
     $display("case: wake-up");
     at_falling_edge();
-    word = 2'b11;
+    word = ALL;
     en   = 1'b1;
     wait_for_ready(WAKE_EDGES + 4, "wake-up");
 
     $display("case: word changes");
-    foreach (word_sequence[index]) begin
-      at_falling_edge();
-      word = word_sequence[index];
-      wait_for_ready(READY_CYCLES + 5, $sformatf("word %b", word_sequence[index]));
-    end
+    for (int upper = 0; upper < 1 << (WORD_BITS - 2); upper++)
+      foreach (low_sequence[index]) begin
+        at_falling_edge();
+        word = WORD_BITS'(upper << 2 | low_sequence[index]);
+        wait_for_ready(READY_CYCLES + 5, $sformatf("word %b", word));
+      end
 
     $display("case: word change with ready low");
     at_falling_edge();
-    word = 2'b01;
+    word = FIRST;
     repeat (2) @(posedge clk);
     at_falling_edge();
-    word = 2'b10;
+    word = UPPER;
     wait_for_ready(READY_CYCLES + 5, "second change");
 
     $display("case: en low mid-count and wake-up again");
     at_falling_edge();
-    word = 2'b11;
+    word = ALL;
     repeat (2) @(posedge clk);
     #20;
     en = 1'b0;
