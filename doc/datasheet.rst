@@ -200,33 +200,42 @@ at -10 dBm a tone to +22 dBm at +10 dBm for word 00.
 Sequencer
 ---------
 
-The sequencer RTL (``rtl/sequencer.sv``) is placed and routed on sky130hd by the stock OpenROAD flow
-(``make flow``), timed at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
-with a 5 % derate and 0.1 ns of hold margin. OpenSTA times the latch and AND gate of the counter's
-clock gate as a clock gate. With the counted intervals of 3 cycles, ``make flow`` gives:
+The sequencer RTL (``rtl/sequencer.sv``) holds one counter for any word width, with a wrapper for each
+variant: ``sequencer`` (word_0 and word_1 to b45 and b90) for the 2-bit macro and ``sequencer3`` (with
+word_2 to b180) for clasp_beam_shifter3. Each is placed and routed on sky130hd by the stock OpenROAD flow
+with the same settings (``make flow`` into ``build/flow/``, ``make flow3`` into ``build/flow3/``), timed
+at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate and
+0.1 ns of hold margin. OpenSTA times the latch and AND gate of the counter's clock gate as a clock gate.
+With the counted intervals of 3 cycles, the flow gives:
 
-==================================== ==========
-Figure                               Value
-==================================== ==========
-Routing and design rule violations   0
-Worst setup slack (ns)               5.12
-Worst hold slack (ns)                0.10
-Cells and transistors, taps left out 42 and 428
-==================================== ==========
+==================================== ============ ============
+Figure                               sequencer    sequencer3
+==================================== ============ ============
+Routing and design rule violations   0            0
+Worst setup slack (ns)               5.12         5.12
+Worst hold slack (ns)                0.11         0.13
+Cells and transistors, taps left out 43 and 456   44 and 546
+==================================== ============ ============
 
 The setup figure is the 5 ns bound set on the asynchronous ``en`` at the fast corner. The clocked
-paths have at least 16.59 ns of slack.
+paths have at least 16.72 ns (sequencer) and 16.48 ns (sequencer3) of slack.
 
 The whole-circuit benches simulate the routed layout, not the flow's netlist alone. ``make flow`` also
 writes ``build/flow/sequencer.gds``, a copy of the routed GDS with each pin shape drawn on its metal and
 the word pins named ``word_0`` and ``word_1``, and signoff extracts it against the routed netlist
-(428 transistors, 2 poly resistors of the tie cell and 1,540 capacitors).
+(456 transistors, 2 poly resistors of the tie cell and 1,571 capacitors). ``make flow3`` writes
+``build/flow3/sequencer3.gds`` and ``build/flow3/sequencer3.spice`` in the same way, whose extraction
+matches with 546 transistors and 1,927 capacitors.
 
 The ``logic`` bench runs the RTL at two parameter sets and the routed netlist in Icarus, around a plant
-whose phase follows b45 and b90 54 ns after each change, the slowest settling measured. On every clock cycle it checks that ``ready``
-is never high while the plant's phase is moving or differs from the applied word, and that the reference
-state holds through the synchroniser and SETTLE_CYCLES. It found no failure, and the reset test found
-no unknown output once ``en`` had been low.
+whose phase follows the phase bits 54 ns after each change, the slowest settling measured. On every clock
+cycle it checks that ``ready`` is never high while the plant's phase is moving or differs from the
+applied word, and that the reference state holds through the synchroniser and SETTLE_CYCLES. It makes
+every ordered change of word once with ``ready`` high and once with ``ready`` low. It found no failure
+for either sequencer, and the reset test found no unknown output once ``en`` had been low. The 3-bit
+sequencer runs with ``--bits 3``::
+
+   tclsh benches/logic/logic_bench.tcl --bits 3 build/flow3/results/sky130hd/sequencer3/base/6_final.v
 
 Hard macro
 ----------
