@@ -13,7 +13,7 @@ ROUTED3 := build/flow3/results/sky130hd/sequencer3/base
 SEQUENCER3 := build/flow3/sequencer3.gds
 FLOW_SOURCES := rtl/sequencer.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc flow/*.py)
 
-.PHONY: all test flow flow3 unit-tests sign-off sizing plots characterise crossings convergence layout macro extract model records clean
+.PHONY: all test flow unpowered flow3 unit-tests sign-off sizing plots characterise crossings convergence layout macro extract model records clean
 
 # typical characterisation
 all: characterise
@@ -73,15 +73,19 @@ layout: $(SEQUENCER)
 # build/layout/clasp_macro.gds and clasp_macro.lef
 macro: layout
 
-# extracted cores and swap, each well junction counted once, and the RF block's netlist for the
-# kit-diode run
-extract: layout
+# extracted cores and swap, each well junction counted once, the RF block's netlist for the
+# kit-diode run, and both routed sequencers with their wiring capacitance to ground
+extract: layout $(SEQUENCER3)
 	@for cell in hplp45 hplp90 cross180; do \
 	  signoff extract signoff/$$cell.toml $$cell -D own_netlist= || exit 1; \
 	  tclsh layout/own_extraction.tcl build/extracted/$$cell.spice build/extracted/own/$$cell.spice || exit 1; \
 	done
 	signoff extract signoff/rf_block.toml rf_block
 	tclsh layout/own_extraction.tcl build/extracted/rf_block.spice build/extracted/own/rf_block.spice
+	signoff extract $(CONFIG) sequencer -D sequencer_netlist=
+	tclsh layout/grounded_coupling.tcl build/extracted/sequencer.spice build/extracted/own/sequencer.spice
+	signoff extract signoff/clasp_beam_shifter3.toml sequencer3 -D sequencer_netlist=
+	tclsh layout/grounded_coupling.tcl build/extracted/sequencer3.spice build/extracted/own/sequencer3.spice
 
 # network values with each state's node capacitances (design script, not in CI)
 sizing: extract
@@ -101,6 +105,10 @@ records: $(SEQUENCER) extract
 # sparam, wake and function at the crossings of the specification's ranges (once, not in CI)
 crossings: $(SEQUENCER)
 	tclsh crossings/run.tcl sparam wake function
+
+# 3-bit path with vdd at 0 V, eight words at tt (record, not in CI)
+unpowered: extract
+	signoff sim signoff/clasp_beam_shifter3.toml sparam --corner tt --at vdd=0 --out build/unpowered
 
 # wake, function and compression at ss_cold, each at its deck's step and a quarter of it (long, not in CI)
 convergence: $(SEQUENCER)

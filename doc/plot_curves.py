@@ -183,31 +183,110 @@ def p1db(powers, compression):
     return None
 
 
-def phase_and_loss(signoff, plots):
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.6), sharex=True)
+def word_list(bits):
+    return tuple(format(index, f"0{bits}b") for index in range(1 << bits))
+
+
+def phase_and_loss(signoff, plots, bits=2):
+    words = word_list(bits)
+    colors = {word: f"C{index}" for index, word in enumerate(words)}
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.6 if bits == 2 else 6.4), sharex=True)
     labels = {}
+    names = ("frequency", "s21_re", "s21_im")
     for corner in CORNERS:
         folder = signoff / "sparam" / corner
-        curves = table(folder / "sparam.dat", ("frequency", *(f"rel_{word}" for word in WORDS[1:]), *(f"loss_{word}" for word in WORDS)))
         labels[corner] = corner_label(folder, corner)
-        ghz = curves["frequency"] / 1e9
-        errors = {word: curves[f"rel_{word}"] - 45 * int(word, 2) for word in WORDS[1:]}
+        curves = {word: table(folder / f"sparam_{word}.dat", names) for word in words}
+        ghz = curves[words[0]]["frequency"] / 1e9
+        s21 = {word: curves[word]["s21_re"] + 1j * curves[word]["s21_im"] for word in words}
+        errors = {word: (np.angle(s21[word] / s21[words[0]], deg=True) - 45 * int(word, 2) + 180) % 360 - 180
+                  for word in words[1:]}
+        losses = {word: -20 * np.log10(np.abs(s21[word])) for word in words}
         for word, error in errors.items():
-            upper.plot(ghz, error, color=WORD_COLORS[word], linestyle=CORNER_STYLES[corner], linewidth=1.2)
-        for word in WORDS:
-            lower.plot(ghz, curves[f"loss_{word}"], color=WORD_COLORS[word], linestyle=CORNER_STYLES[corner], linewidth=1.2)
+            upper.plot(ghz, error, color=colors[word], linestyle=CORNER_STYLES[corner], linewidth=1.2)
+        for word in words:
+            lower.plot(ghz, losses[word], color=colors[word], linestyle=CORNER_STYLES[corner], linewidth=1.2)
         worst = max(np.max(np.abs(error)) for error in errors.values())
-        print(f"plot_curves: sparam {corner}, worst phase error {worst:.2f} deg, "
-              f"loss {min(np.min(curves[f'loss_{word}']) for word in WORDS):.2f} to "
-              f"{max(np.max(curves[f'loss_{word}']) for word in WORDS):.2f} dB", flush=True)
+        print(f"plot_curves: sparam {bits}-bit {corner}, worst phase error {worst:.2f} deg, "
+              f"loss {min(np.min(loss) for loss in losses.values()):.2f} to "
+              f"{max(np.max(loss) for loss in losses.values()):.2f} dB", flush=True)
     upper.axhline(0, color="grey", linewidth=0.8)
     upper.set_ylabel("phase error (deg)")
     lower.set_ylabel("insertion loss (dB)")
     lower.set_xlabel("frequency (GHz)")
-    corner_legends(figure, CORNERS, labels)
-    figure.suptitle("Phase error against 45 deg steps and insertion loss, extracted cores", fontsize=10)
-    save(figure, "phase_and_loss.png",
-         "doc/plot_curves.py from the sign-off runs of benches/sparam.sp at tt, ss_cold and ff_hot, extracted cores", plots, top=0.9)
+    styles = [Line2D([], [], color="black", linestyle=CORNER_STYLES[corner], label=labels[corner]) for corner in CORNERS]
+    swatches = [Line2D([], [], color=colors[word], label=f"word {word}") for word in words]
+    figure.legend(handles=styles, loc="upper center", bbox_to_anchor=(0.5, 0.955), ncol=len(styles), fontsize=7, frameon=False)
+    figure.legend(handles=swatches, loc="upper center", bbox_to_anchor=(0.5, 0.915), ncol=len(swatches), fontsize=7, frameon=False)
+    if bits == 2:
+        figure.suptitle("Phase error against 45 deg steps and insertion loss, extracted cores", fontsize=10)
+        save(figure, "phase_and_loss.png",
+             "doc/plot_curves.py from the sign-off runs of benches/sparam.sp at tt, ss_cold and ff_hot, extracted cores", plots, top=0.9)
+    else:
+        figure.suptitle("3-bit variant: phase error against 45 deg steps and insertion loss, extracted cores and swap", fontsize=10)
+        save(figure, "phase_and_loss3.png",
+             "doc/plot_curves.py from the sign-off runs of benches/sparam3.sp at tt, ss_cold and ff_hot, extracted cores and swap", plots, top=0.9)
+
+
+def compression3(signoff, plots):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        folder = signoff / "compression" / corner
+        plan = figures(folder / "run.log", STEP_PLAN)
+        printed = figures(folder / "post.log", ("p1db_dbm",))
+        points = {word: value for word in word_list(3) if (value := printed.get(f"p1db_{word}_dbm")) is not None}
+        if not points:
+            raise InputError(f"{folder / 'post.log'} prints no P1dB of any word")
+        worst = min(points, key=points.get)
+        powers, curve = compression_curve(folder, worst, plan)
+        read = p1db(powers, curve)
+        if read is None or abs(read - points[worst]) > P1DB_TOLERANCE_DB:
+            raise InputError(f"{folder}: word {worst} reads P1dB {read} off the curve, post.log prints {points[worst]:.2f} dBm")
+        print(f"plot_curves: compression 3-bit {corner} word {worst}, P1dB {read:.2f} dBm (worst)", flush=True)
+        axis.plot(powers, curve, color=CORNER_COLORS[corner], marker="o", markersize=3,
+                  label=f"{corner}, word {worst}, P1dB {read:.1f} dBm")
+    axis.axhline(-1, color="grey", linewidth=0.8)
+    axis.set_xlabel("available source power (dBm)")
+    axis.set_ylabel("compression (dB)")
+    axis.legend(fontsize=7, loc="lower left")
+    axis.set_title("3-bit variant: worst word at each corner, 2.44 GHz", fontsize=9)
+    save(figure, "compression3.png",
+         "doc/plot_curves.py from the sign-off runs of benches/compression3.sp at tt, ss_cold and ff_hot, extracted cores and swap", plots)
+
+
+def function3(signoff, plots):
+    folder = signoff / "function" / "tt"
+    wave = table(folder / "function.dat", ("time", "vin", "vout", "ready"))
+    log = figures(folder / "run.log", ("t_en", "t_end", *(f"t_word{k}" for k in range(1, 8)), *(f"word_{k}" for k in range(8))))
+    inputs, outputs = rising(wave["time"], wave["vin"]), rising(wave["time"], wave["vout"])
+    reference = np.angle(np.mean(np.exp(2j * np.pi * F_RF * inputs)))
+    phase = np.degrees(np.angle(np.exp(1j * (reference - 2 * np.pi * F_RF * outputs))))
+
+    # Take the amplitude of every RF cycle from its peak
+    period = 1.0 / F_RF
+    starts = outputs[:-1]
+    peaks = np.array([np.max(np.abs(wave["vout"][(wave["time"] >= t) & (wave["time"] < t + period)])) for t in starts])
+    settled = np.median(peaks[starts > log["t_word1"] - 20e-9][:200])
+    depth = 20 * np.log10(peaks / settled)
+    ready = np.interp(starts, wave["time"], wave["ready"])
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6.6, 6.2), sharex=True)
+    upper.plot(outputs * 1e6, phase, linewidth=0.8)
+    middle.plot(starts * 1e6, depth, linewidth=0.8)
+    lower.plot(wave["time"] * 1e6, wave["ready"], linewidth=0.8)
+    for k in range(1, 8):
+        change = log[f"t_word{k}"]
+        inside = (starts > change) & (starts < change + 250e-9)
+        low = int(np.argmin(np.where(inside, depth, np.inf)))
+        swap = (int(log[f"word_{k}"]) ^ int(log[f"word_{k - 1}"])) & 4
+        print(f"plot_curves: function3 tt change {k} to word {int(log[f'word_{k}']):03b}"
+              f"{' through the swap' if swap else ''}, deepest dip {depth[low]:.1f} dB at {starts[low] * 1e9:.1f} ns, "
+              f"ready {'high' if ready[low] > 0.9 else 'low'} there", flush=True)
+    upper.set_ylabel("insertion phase (deg)")
+    middle.set_ylabel("cycle amplitude (dB)")
+    lower.set_ylabel("ready (V)")
+    lower.set_xlabel(f"time (us), en rises at {log['t_en'] * 1e6:.4f} us")
+    upper.set_title("3-bit variant through its eight words at tt, extracted cores, swap and sequencer", fontsize=9)
+    save(figure, "function3.png", "doc/plot_curves.py from the sign-off run of benches/function3.sp at tt, extracted", plots)
 
 
 def return_loss(signoff, plots):
@@ -378,6 +457,8 @@ def main():
                         help="model bench folder holding one folder per corner")
     parser.add_argument("records", nargs="?", type=Path, default=ROOT / "build/records",
                         help="folder of single_tone.csv and two_tone.csv")
+    parser.add_argument("--signoff3", type=Path, default=ROOT / "build/signoff/clasp_beam_shifter3/spec",
+                        help="sign-off run folder of the 3-bit variant holding sparam, compression and function")
     parser.add_argument("--plots", type=Path, default=ROOT / "doc/plots", help="folder the PNG files go to")
     arguments = parser.parse_args()
     arguments.plots.mkdir(parents=True, exist_ok=True)
@@ -390,6 +471,9 @@ def main():
         ("wake-up phase", wake_phase, arguments.signoff),
         ("model phase", model_phase, arguments.model),
         ("model linearity", model_linearity, arguments.records),
+        ("3-bit phase and loss", lambda folder, plots: phase_and_loss(folder, plots, bits=3), arguments.signoff3),
+        ("3-bit compression", compression3, arguments.signoff3),
+        ("3-bit function", function3, arguments.signoff3),
     ]
     failed = []
     for name, plot, folder in jobs:

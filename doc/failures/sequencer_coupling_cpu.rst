@@ -1,0 +1,25 @@
+Eight-word function run over its CPU budget
+===========================================
+
+Symptom
+  The first ``function`` run of ``clasp_beam_shifter3`` took 580 s of ngspice CPU at tt, over the
+  480 s budget of a long deck, although it simulates 2.44 us against the 1.44 us of the 2-bit run
+  (221 s). It read an RMS phase error of 0.35 deg and a wake-up of 0.405 us.
+
+Cause
+  The extracted sequencer, not the RF path. In a 0.3 us cut of the run, the same deck took 79 s with
+  the routed ``sequencer3`` and 7 s with its three bits driven by sources, and 58 s and 67 s with the
+  RF tone or the clock stopped, so the cost is there whether the logic moves or not. Magic gives the
+  sequencer 1,927 capacitors, most of them between two signal nets. Taking them out cut the 0.3 us run
+  to 52 s. A coarser step was tried first: 25 ps took 455 s, and 30 ps took 420 s and failed the
+  reference hold check, with 2.6 deg of numerical jitter before ``en`` had reached the counter.
+
+Fix
+  ``layout/grounded_coupling.tcl`` places every capacitor of the extracted sequencer from each of its
+  nets to vss and sums each net's capacitance into one capacitor, and both models configurations
+  simulate that netlist (``make extract``). That keeps 691 of Magic's 489 fF for ``sequencer3`` (a
+  coupling capacitor counts on both of its nets) on 257 capacitors. At tt the eight-word run took
+  385 s and read 0.350 deg and 0.405 us, the 2-bit ``function`` 168 s (0.359 deg, as before) and
+  ``wake`` 200 s (0.404 us). The 2-bit supply current read 2.43 uA against 2.62 uA, because the
+  coupling from the clock pin into the sequencer is now charged from ground rather than through the
+  bench's clock source and vdd. The macro's own supply-current row keeps Magic's full extraction.
