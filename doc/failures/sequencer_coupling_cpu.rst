@@ -12,7 +12,7 @@ Cause
   RF tone or the clock stopped, so the cost is there whether the logic moves or not. Magic gives the
   sequencer 1,927 capacitors, most of them between two signal nets. Taking them out cut the 0.3 us run
   to 52 s. A coarser step was tried first: 25 ps took 455 s, and 30 ps took 420 s and failed the
-  reference hold check, with 2.6 deg of numerical jitter before ``en`` had reached the counter.
+  reference hold check, with 2.6 deg of numerical jitter 22 ns after ``en``.
 
 Fix
   ``layout/grounded_coupling.tcl`` places every capacitor of the extracted sequencer from each of its
@@ -20,6 +20,6 @@ Fix
   simulate that netlist (``make extract``). That keeps 691 of Magic's 489 fF for ``sequencer3`` (a
   coupling capacitor counts on both of its nets) on 257 capacitors. At tt the eight-word run took
   385 s and read 0.350 deg and 0.405 us, the 2-bit ``function`` 168 s (0.359 deg, as before) and
-  ``wake`` 200 s (0.404 us). The 2-bit supply current read 2.43 uA against 2.62 uA, because the
-  coupling from the clock pin into the sequencer is now charged from ground rather than through the
-  bench's clock source and vdd. The macro's own supply-current row keeps Magic's full extraction.
+  ``wake`` 200 s (0.404 us). The 2-bit supply current read 2.43 uA against 2.62 uA. The likely cause
+  is the coupling from the clock and word pins into the sequencer, which now goes to ground, but it
+  was not traced further. The macro's own supply-current row keeps Magic's full extraction.
