@@ -87,9 +87,11 @@ extract: layout $(SEQUENCER3)
 	signoff extract signoff/clasp_beam_shifter3.toml sequencer3 -D sequencer_netlist=
 	tclsh layout/grounded_coupling.tcl build/extracted/sequencer3.spice build/extracted/own/sequencer3.spice
 
-# network values with each state's node capacitances (design script, not in CI)
+# network values with each state's node capacitances, and the 3-bit coils with the swap in the
+# path (design script, not in CI)
 sizing: extract
 	python3 circuits/size_network.py --extracted
+	python3 circuits/size_network.py --word-bits 3 --extracted
 
 # datasheet plots from the last sign-off and records runs (needs matplotlib) and pictures of the drawn
 # cores, swap and macro

@@ -4,7 +4,7 @@
 
 * words 3, 4, 0, 1, 2, 6, 7 and 5, each applied one edge after ready
 * The first word steps the phase 135 deg from the reference, so wake-up is read from its state, which holds
-* more than five gate time constants (about 30 ns) before the next change. Every later change moves the
+* more than five gate time constants (about 30 ns) before the next change. Three of the changes move the
 * swap, and the first moves all three bits.
 .param word_bits=3 t_word1=656.25n t_step=250n
 .param t_word2={t_word1+t_step} t_word3={t_word1+2*t_step} t_word4={t_word1+3*t_step}

@@ -5,7 +5,7 @@ clasp-beam-shifter is a differential 2-bit phase shifter for 2.40 to 2.48 GHz on
 between a 100 ohm differential antenna port and the radio, and gives a relative phase of 0, 45, 90 or 135
 degrees (lead) with a word of two bits. The RF path is two cascaded switched high-pass/low-pass
 T-networks (hplp45 and hplp90) with lumped coils outside the drawn cores. It is passive, so it draws no
-bias current, and the macro draws about 2.6 uA at 1.8 V and 25 C with its 16 MHz clock running. The hard
+bias current, and the macro draws about 2.5 uA at 1.8 V and 25 C with its 16 MHz clock running. The hard
 macro (``clasp_macro``) holds both cores, their bias drivers and the sequencer, and the coils are placed
 outside it on its coil pins.
 
@@ -73,7 +73,8 @@ signoff/clasp_beam_shifter.toml``, SIGNOFF PASS). Corners: tt (1.80 V, 25 C), ss
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Band
 figures are the worst over 2.40 to 2.48 GHz and the four words. "Extracted" means every cell as
 extracted from its layout: both switch cores, both bias drivers and, in ``wake`` and ``function``, the
-sequencer as routed by the stock flow, with the coils and the kit's well diodes at the level above.
+sequencer as routed by the stock flow, with its wiring capacitance placed to ground, and with the coils
+and the kit's well diodes at the level above.
 "Model" means the Verilog-A model fitted to the extracted cores at that corner.
 
 =========================================== ========= ========= ========= ================ =============
@@ -85,7 +86,7 @@ Return loss, both ports (dB)                22.0      16.9      17.0      at lea
 Input P1dB, worst word (dBm)                15.2      14.9      15.5      at least 3       extracted
 IIP3, worst word (dBm)                      22.4      21.7      23.0      at least 10      model
 Wake-up to 2 deg (us)                       0.40      0.40      0.41      at most 1.5      extracted
-Supply current, clocked (uA)                2.62                          at most 10 at tt extracted
+Supply current, clocked (uA)                2.43                          at most 10 at tt extracted
 RMS phase error, whole circuit (deg)        0.36      0.80      0.20      at most 5.0      extracted
 Model against transistors, phase (deg)      0.05      0.05      0.04      at most 2        model
 =========================================== ========= ========= ========= ================ =============
@@ -248,7 +249,7 @@ pins. Build the GDS and LEF with::
    make macro
 
 which write ``build/layout/clasp_macro.gds`` and ``build/layout/clasp_macro.lef`` (CLASS BLOCK, every
-pin on its own net's metal, the rest as obstruction). The macro is 364.4 by 151.8 um.
+pin on its own net's metal, the rest as obstruction). The macro is 365.9 by 151.8 um.
 
 =============================== ============== =========================================================
 Pin                             Layer, edge    Connects to
@@ -276,9 +277,9 @@ Each drawn level has its own configuration, with DRC zero and an LVS match, in t
 Figure                                          Limit      tt        ss_cold   ff_hot    From
 =============================================== ========== ========= ========= ========= ===================
 RMS phase error of rf_block, band (deg)         at most 5  1.48      1.65      0.58      extracted rf_block
-Supply current of the macro, no RF tone (uA)    at most 10 2.46                          extracted macro
+Supply current of the macro, no RF tone (uA)    at most 10 2.45                          extracted macro
 RF wiring outside the cores, worst node (fF)    at most 20 0.23                          extracted macro
-Area of rf_block and of the macro (um2)         reported   41,963 and 55,309
+Area of rf_block and of the macro (um2)         reported   41,963 and 55,537
 =============================================== ========== ========= ========= ========= ===================
 
 The ``rf_block`` row puts the coils and 100 ohm ports on the block's flat extraction, with b45 and b90
@@ -290,6 +291,97 @@ rose, and most of it is the routed clock tree. The macro's wiring adds 0.21 to 0
 the same on both pins of a pair (``doc/macro.rst``).
 
 .. image:: plots/clasp_macro_layout.png
+
+Full-circle variant
+-------------------
+
+``clasp_beam_shifter3`` adds a 180 deg unit to the 2-bit path, so that the relative phase covers the
+whole circle in 45 deg steps: 45 x word_0 + 90 x word_1 + 180 x word_2 degrees, as a lead, with word 000
+as the reference. The unit is a polarity swap (``cross180``) and not a third HP/LP network. In the
+straight state (word_2 low) rf_in_p reaches rf_out_p; in the cross state the two lines are exchanged,
+which inverts the differential signal at every frequency. The swap sits between the two halves of the
+middle coil, so each half absorbs the swap's node capacitance, and it is driven by a third bias driver
+from b180. The cores, their drivers and their capacitors are those of the 2-bit macro, and only the coils
+differ (``doc/network_sizing.rst``).
+
+Each of the swap's four paths is a stack of two nfet_01v8 of 480 um, each in its own p-well inside one
+deep n-well, with gate and body fed through res_high_po. The straight paths take g_lp and the cross paths
+g_hp. An off path carries the whole differential voltage, so the stack halves it for each device.
+
+The sequencer of the variant (``sequencer3``) holds the same counted intervals and rules as the 2-bit
+one, with word_2 applied to b180 on the same edge as the other bits. ``ready`` is low through every
+word change, and so through every toggle of the swap.
+
+=================== ========= =====================================================================
+Port                Direction Description
+=================== ========= =====================================================================
+rf_in_p, rf_in_n    inout     RF input, 100 ohm differential, DC level 0 V
+rf_out_p, rf_out_n  inout     RF output, 100 ohm differential, DC level 0 V
+en                  input     Enable, asynchronous. Low holds the reference state (word 000)
+clk                 input     16 MHz clock
+word_0 to word_2    input     Phase word, synchronous to clk. word_2 adds 180 deg
+ready               output    High once the word is applied and the phase has settled
+vdd, vss            supply    1.62 to 1.98 V. vss is also the RF ground
+=================== ========= =====================================================================
+
+The coils, in ``rf_coils3`` of ``circuits/clasp_beam_shifter3.spice``, are Ls45 0.661 nH, Lmid45
+2.016 nH from hplp45 to the swap, Lmid90 2.907 nH from the swap to hplp90, Ls90 1.652 nH, and 7.146 nH
+(Lp45) and 4.599 nH (Lp90) in each half of a shunt coil, each with a Q of 15.
+
+From the same clean-clone run (``signoff run signoff/clasp_beam_shifter3.toml``, SIGNOFF PASS). Band
+figures are the worst over 2.40 to 2.48 GHz and the eight words. The limits are those of the 2-bit rows,
+which are the specification's, held over eight words. "Extracted" means both cores, the swap, the three
+bias drivers and, in ``function`` and ``supply``, the routed 3-bit sequencer, each as extracted from its
+layout.
+
+=========================================== ========= ========= ========= ================ =============
+Figure                                      tt        ss_cold   ff_hot    Limit            From
+=========================================== ========= ========= ========= ================ =============
+Insertion loss (dB)                         1.94      2.31      2.07      at most 5.0      extracted
+RMS phase error, eight words, band (deg)    0.27      0.76      1.30      at most 5.0      extracted
+Return loss, both ports (dB)                21.9      17.5      17.3      at least 10      extracted
+Input P1dB, worst word (dBm)                14.3      14.6      13.5      at least 3       extracted
+IIP3, worst word (dBm)                      21.2      21.2      20.9      at least 10      model
+Wake-up to 2 deg (us)                       0.40      0.40      0.41      at most 1.5      extracted
+Supply current, clocked, word 111 (uA)      2.24                          at most 10 at tt extracted
+RMS phase error, whole circuit (deg)        0.35      1.03      0.43      at most 5.0      extracted
+Model against transistors, phase (deg)      0.14      0.15      0.17      at most 2        model
+Swap step error alone (deg)                 0.30      0.30      0.33      at most 1        extracted swap
+=========================================== ========= ========= ========= ================ =============
+
+Compression runs word 000, whose shunt stacks are off, with the swap straight and crossed, and word 000
+is the worse of the two at every corner. IIP3 takes two tones at +10 dBm a tone on each of the eight
+words. Wake-up is read from the first word of the eight-word ``function`` run, word 011, which steps the
+phase by 135 deg, and the final phase is taken while ``ready`` is high, more than 180 ns after the bits
+moved. The supply current comes from a short run with no RF tone (``benches/supply3.sp``), over 16 clock
+cycles from 300 ns after the last bit change. The whole-circuit figures use the sequencer with its wiring
+capacitance placed to ground (``doc/failures/sequencer_coupling_cpu.rst``). The mismatch run gives
+amplitude imbalance of 0.0028 to 0.0055 dB and phase imbalance of 0.015 to 0.051 deg over the eight
+words. The swap takes 8,247 um2.
+
+The swap's own row puts it between its two Lmid halves and 100 ohm differential ports. Its step error
+comes from the small differences between the drawn paths, mostly the coupling of each c1 riser to its
+own line's c2 pad (``doc/failures/swap_c1_coupling.rst``). With equal errors e in each of three units the
+RMS error over eight words is sqrt(3) e, so the swap is held to 1 deg and the eight-word row closes the
+budget.
+
+Two states differ from the 2-bit macro, and you must allow for both:
+
+- With vdd at 0 V every path of the swap is off, so the variant blocks the signal, where the 2-bit
+  macro passes it with loss. ``make unpowered`` (tt, vdd at 0 V, 2026-12-23) gave 59.3 to 59.5 dB of
+  insertion loss in every word and a return loss of 0.40 to 0.43 dB at the input.
+- While b180 toggles, both stacks conduct near the crossover of the driver outputs, and the output
+  nearly cancels for a few ns. In the tt ``function`` run the cycle amplitude dipped by 56.5, 51.0 and
+  48.1 dB in the three changes that moved the swap, and by at most 4.7 dB in the others. ``ready`` was
+  low through every dip (``make plots``).
+
+.. image:: plots/phase_and_loss3.png
+
+.. image:: plots/compression3.png
+
+.. image:: plots/function3.png
+
+.. image:: plots/cross180_layout.png
 
 Drawn cells
 -----------

@@ -220,8 +220,7 @@ Review of the signed-off macro
 ------------------------------
 
 The signed-off macro and the plan for drawing the whole of it were reviewed as the plan was. The rows
-below are those that the drawn macro answers. M5 and M6 belong to the 180 degree unit, which is not
-built yet.
+below are those that the drawn macro and the 180 degree unit answer.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +272,27 @@ built yet.
        bench's plant settles in 54 ns.
      - CPU of every long run from the CI log (``doc/cpu_time.rst``). ``settle_margin_min_ns`` of
        ``function`` at every corner and at the crossings (``doc/crossings.rst``), never negative.
+   * - M5
+     - With equal unit errors e, the RMS error over eight words is sqrt(3) e, so three units at the
+       cores' 4 deg give 6.9 deg, and a swap at 1 deg with the cores at 4 deg gives 5.3 deg.
+     - medium
+     - ``cross180`` alone is held to 1 deg of its 180 deg step, and the eight-word ``sparam`` row of
+       ``clasp_beam_shifter3`` closes the budget. The swap's four paths are drawn alike, and the c1
+       risers are narrowed under the straight jumpers, which took the drawn step error from 0.38 to
+       0.27 deg at tt (``doc/failures/swap_c1_coupling.rst``).
+     - ``unit`` of ``signoff/cross180.toml`` at every corner, with the planted fault
+       ``cross_gate_on_straight_net``. ``sparam`` of ``signoff/clasp_beam_shifter3.toml`` at every
+       corner.
+   * - M6
+     - With vdd at 0 V all four swap paths are off and alike, so the 3-bit variant blocks the signal
+       where the 2-bit macro passes it, and while b180 toggles both stacks conduct near the drivers'
+       crossover and the amplitude dips.
+     - low
+     - The datasheet states both. ``function`` of the 3-bit variant reads each phase only while
+       ``ready`` is high, and ``ready`` is low through every toggle.
+     - ``make unpowered``, one ``sparam`` run of the variant at tt with vdd at 0 V (recorded in the
+       datasheet). ``function`` of ``signoff/clasp_beam_shifter3.toml``, whose amplitude through
+       each toggle ``make plots`` prints from the tt run.
    * - M7
      - The whole-circuit transients simulate a Yosys netlist converted by a script of the project's
        own, and the bias drivers are netlists, so every whole-circuit row is met on the schematic.

@@ -38,7 +38,7 @@ two metal4 risers take vdd and vss up to metal5 wires that lie on the sequencer'
 stripes. The cores join the straps at their control edge, as in ``rf_block``. The supply pins are the
 block's own vdd and vss pins carried down to the bottom edge.
 
-The macro is 364.4 by 151.8 um (55,309 um2).
+The macro is 365.9 by 151.8 um (55,537 um2).
 
 Pins
 ----

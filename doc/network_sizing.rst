@@ -60,3 +60,32 @@ plates of the resized capacitors.
 The well junction diodes have their series resistance set to zero in the extraction, as in every bench,
 because the kit's few pico-ohms upset the operating point (``doc/failures/well_junction_newton.rst``).
 The earlier solutions on the schematic are replaced by this one.
+
+The 3-bit variant
+-----------------
+
+The 3-bit variant places the drawn cores unchanged, so their MIM capacitors keep the values above and
+only its six coils are solved again. ``python3 circuits/size_network.py --word-bits 3 --extracted``
+extracts each drawn core with its capacitors as a three-port (x_in, x_out, y) in both states and the
+drawn swap as a two-port (c1, c2) in both states, cascades them with the coils and solves the coils for
+the least RMS phase error over the eight words, with the same return loss and loss weights. The 2-bit
+coils, with Lmid split in proportion to Ls45 and Ls90, are the starting point. With the swap in the path
+they give 0.54 deg, 2.11 dB and 11.8 dB at tt, because the swap adds its node capacitance on both sides
+of the split coil.
+
+Run at tt on the extracted cores and swap of 2026-12-23:
+
+========== ============ =========== ==========================================
+Coil       Start        Solved      In the netlist
+========== ============ =========== ==========================================
+Ls45       0.581 nH     0.661 nH    ``l3_s45``
+Lmid45     0.800 nH     2.016 nH    ``l3_mid45``, hplp45 side of the swap
+Lmid90     1.906 nH     2.907 nH    ``l3_mid90``, hplp90 side of the swap
+Ls90       1.385 nH     1.652 nH    ``l3_s90``
+Lp45       7.673 nH     7.146 nH    ``l3_p45``, each half
+Lp90       4.521 nH     4.599 nH    ``l3_p90``, each half
+========== ============ =========== ==========================================
+
+The cascade gives 0.24 deg, 1.95 dB and 22.0 dB with these values, and ``sparam`` of
+``signoff/clasp_beam_shifter3.toml`` 0.27 deg, 1.94 dB and 21.9 dB at tt. ``make sizing`` runs both
+solves.

@@ -190,7 +190,7 @@ def word_list(bits):
 def phase_and_loss(signoff, plots, bits=2):
     words = word_list(bits)
     colors = {word: f"C{index}" for index, word in enumerate(words)}
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.6 if bits == 2 else 6.4), sharex=True)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.6) if bits == 2 else (7.2, 6.6), sharex=True)
     labels = {}
     names = ("frequency", "s21_re", "s21_im")
     for corner in CORNERS:
@@ -217,15 +217,15 @@ def phase_and_loss(signoff, plots, bits=2):
     styles = [Line2D([], [], color="black", linestyle=CORNER_STYLES[corner], label=labels[corner]) for corner in CORNERS]
     swatches = [Line2D([], [], color=colors[word], label=f"word {word}") for word in words]
     figure.legend(handles=styles, loc="upper center", bbox_to_anchor=(0.5, 0.955), ncol=len(styles), fontsize=7, frameon=False)
-    figure.legend(handles=swatches, loc="upper center", bbox_to_anchor=(0.5, 0.915), ncol=len(swatches), fontsize=7, frameon=False)
+    figure.legend(handles=swatches, loc="upper center", bbox_to_anchor=(0.5, 0.915), ncol=min(len(swatches), 4), fontsize=7, frameon=False)
     if bits == 2:
         figure.suptitle("Phase error against 45 deg steps and insertion loss, extracted cores", fontsize=10)
         save(figure, "phase_and_loss.png",
              "doc/plot_curves.py from the sign-off runs of benches/sparam.sp at tt, ss_cold and ff_hot, extracted cores", plots, top=0.9)
     else:
-        figure.suptitle("3-bit variant: phase error against 45 deg steps and insertion loss, extracted cores and swap", fontsize=10)
+        figure.suptitle("3-bit variant: phase error and insertion loss, extracted cores and swap", fontsize=10)
         save(figure, "phase_and_loss3.png",
-             "doc/plot_curves.py from the sign-off runs of benches/sparam3.sp at tt, ss_cold and ff_hot, extracted cores and swap", plots, top=0.9)
+             "doc/plot_curves.py from the sign-off runs of benches/sparam3.sp at tt, ss_cold and ff_hot", plots, top=0.86)
 
 
 def compression3(signoff, plots):

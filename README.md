@@ -7,6 +7,16 @@ step, so one small coil per arm serves both states, and the off-state capacitanc
 absorbed into the network capacitors. A small sequencer holds the reference phase after enable, applies
 the phase word after a counted settling interval and then raises `ready`.
 
+A second variant, `clasp_beam_shifter3`, covers the full circle in 45 degree steps with a third bit. It
+adds a polarity swap (`cross180`) that exchanges the two lines between the halves of the middle coil, a
+third bias driver and the 3-bit sequencer, and it keeps the cores of the 2-bit macro:
+
+```
+ rf_in --Ls45-- hplp45 --Lmid45-- cross180 --Lmid90-- hplp90 --Ls90-- rf_out
+                                     |
+ en, clk, word[2:0] --> sequencer3 --> b45, b90, b180, ready;  b180 --> bias_driver --> g_hp, g_lp, body of cross180
+```
+
 ```
              hplp45 (+/-22.5 deg)                        hplp90 (+/-45 deg)
  rf_in_p --Ls45--[Cs||Ss]--T--[Cs||Ss]--Lmid--[Cs||Ss]--T--[Cs||Ss]--Ls90-- rf_out_p
@@ -65,28 +75,54 @@ and the model rows use the Verilog-A model fitted to the extracted cores at each
 | IIP3, worst word | at least +10 dBm | +22.4 dBm | +21.7 dBm | +23.0 dBm | `model` | model |
 | Model against transistors, insertion phase | at most 2 deg | 0.05 deg | 0.05 deg | 0.04 deg | `model` | model and extracted |
 | Wake-up to 2 deg | at most 1.5 us | 0.40 us | 0.40 us | 0.41 us | `wake` | extracted |
-| Supply current, clocked | at most 10 uA at tt | 2.62 uA | | | `wake` | extracted |
+| Supply current, clocked | at most 10 uA at tt | 2.43 uA | | | `wake` | extracted |
 | RMS phase error, whole circuit, 2.44 GHz | at most 5.0 deg | 0.36 deg | 0.80 deg | 0.20 deg | `function` | extracted |
 | Phase step error, hplp45 alone | at most 4 deg | 0.34 deg | 0.69 deg | 1.31 deg | `unit` | extracted hplp45 |
 | Phase step error, hplp90 alone | at most 4 deg | 0.21 deg | 1.31 deg | 1.03 deg | `unit` | extracted hplp90 |
 | Bias driver output edge into a core's gate net | at most 35 ns | 0.41 ns | 1.30 ns | 0.37 ns | `edge` | extracted bias_driver |
 | RMS phase error of the RF block, band | at most 5.0 deg | 1.48 deg | 1.65 deg | 0.58 deg | `rf_sparam` | extracted rf_block |
-| Supply current of the macro, clocked, no RF | at most 10 uA at tt | 2.46 uA | | | `supply` | extracted clasp_macro |
+| Supply current of the macro, clocked, no RF | at most 10 uA at tt | 2.45 uA | | | `supply` | extracted clasp_macro |
 | RF wiring outside the cores, worst node | at most 20 fF | 0.23 fF | | | `wiring` | extracted clasp_macro |
 | Sequencer bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | | `logic` | RTL and routed netlist |
 | Sequencer routing and design rule violations | 0 | 0 | | | `flow` | routed |
-| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 5.12 and 0.10 ns | | | `flow` | routed |
+| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 5.12 and 0.11 ns | | | `flow` | routed |
 | Amplitude imbalance, 10 mismatch samples | stretch, no limit | 0.0022 to 0.0047 dB | | | `mismatch` | extracted |
 | Phase imbalance, 10 mismatch samples | stretch, no limit | 0.010 to 0.032 deg | | | `mismatch` | extracted |
 | Area: hplp45, hplp90, bias_driver | reported | 16,352, 12,448 and 167 um2 | | | layout | layout |
-| Area: rf_block, clasp_macro | reported | 41,963 and 55,309 um2 | | | layout | layout |
+| Area: rf_block, clasp_macro | reported | 41,963 and 55,537 um2 | | | layout | layout |
+
+The rows of the 3-bit variant (`signoff/clasp_beam_shifter3.toml`, and `signoff/cross180.toml` for the
+swap alone) hold the 2-bit rows' limits, which are the specification's, over eight words, in the same
+run:
+
+| Figure, 3-bit variant | Limit | tt | ss_cold | ff_hot | Bench | From |
+|---|---|---|---|---|---|---|
+| Insertion loss, every word, band | at most 5.0 dB | 1.94 dB | 2.31 dB | 2.07 dB | `sparam` | extracted |
+| RMS phase error over eight words, band | at most 5.0 deg | 0.27 deg | 0.76 deg | 1.30 deg | `sparam` | extracted |
+| Return loss, both ports | at least 10 dB | 21.9 dB | 17.5 dB | 17.3 dB | `sparam` | extracted |
+| Input P1dB, worst word | at least +3 dBm | +14.3 dBm | +14.6 dBm | +13.5 dBm | `compression` | extracted |
+| IIP3, worst word | at least +10 dBm | +21.2 dBm | +21.2 dBm | +20.9 dBm | `model` | model |
+| Model against transistors, insertion phase | at most 2 deg | 0.14 deg | 0.15 deg | 0.17 deg | `model` | model and extracted |
+| Wake-up to 2 deg | at most 1.5 us | 0.40 us | 0.40 us | 0.41 us | `function` | extracted |
+| Supply current, clocked | at most 10 uA at tt | 2.24 uA | | | `supply` | extracted |
+| RMS phase error, whole circuit, eight words, 2.44 GHz | at most 5.0 deg | 0.35 deg | 1.03 deg | 0.43 deg | `function` | extracted |
+| Swap step error, cross180 alone | at most 1 deg | 0.30 deg | 0.30 deg | 0.33 deg | `unit` | extracted cross180 |
+| 3-bit sequencer bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | | `logic` | RTL and routed netlist |
+| 3-bit sequencer violations, setup and hold slack | 0, at least 0 ns | 0, 5.12 and 0.13 ns | | | `flow` | routed |
+| Amplitude and phase imbalance, 10 mismatch samples | stretch, no limit | 0.0028 to 0.0055 dB, 0.015 to 0.051 deg | | | `mismatch` | extracted |
+| Area: cross180 | reported | 8,247 um2 | | | layout | layout |
+
+Both variants' whole-circuit runs simulate each sequencer with its wiring capacitance placed to ground,
+which cut their CPU by about a third (`doc/failures/sequencer_coupling_cpu.rst`).
 
 `signoff run` ends `SIGNOFF PASS` on every configuration: `signoff/clasp_beam_shifter.toml` (the
 specification's rows, with the planted faults `swapped_gate_feeds`, `dropped_reference_hold` and
 `unbiased_deep_nwell` caught), `signoff/hplp45.toml` and `signoff/hplp90.toml` (the planted layout fault
 `body_tap_open` caught), `signoff/bias_driver.toml`, `signoff/rf_block.toml`, and
-`signoff/clasp_macro.toml` (with its LEF, and the planted fault `exchanged_driver_outputs` caught). Each
-drawn cell's configuration holds DRC zero and an LVS match. `signoff/pending` holds no row.
+`signoff/clasp_macro.toml` (with its LEF, and the planted fault `exchanged_driver_outputs` caught),
+`signoff/clasp_beam_shifter3.toml` and `signoff/cross180.toml` (the planted fault
+`cross_gate_on_straight_net` caught). Each drawn cell's configuration holds DRC zero and an LVS match.
+`signoff/pending` holds no row.
 
 The RF block's own row reads Magic's linear well capacitors, where the whole-circuit rows use the kit's
 well diodes with their bias, so it reads higher at tt and ss_cold (`doc/rf_block.rst`). The transient
@@ -97,6 +133,10 @@ The crossings of the specification's ranges are in `doc/crossings.rst`, and the 
 ![Relative phase error and insertion loss over the band at three corners](doc/plots/phase_and_loss.png)
 
 ![Insertion phase through wake-up with word 11 at tt](doc/plots/wake_phase.png)
+
+![The 3-bit variant: phase error and insertion loss of the eight words at three corners](doc/plots/phase_and_loss3.png)
+
+![The drawn polarity swap cross180](doc/plots/cross180_layout.png)
 
 ![The drawn hard macro, rf_block on the left and the routed sequencer on the right](doc/plots/clasp_macro_layout.png)
 
@@ -135,7 +175,8 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 | `make flow3` | Runs the 3-bit sequencer of clasp_beam_shifter3 through the same flow into `build/flow3/`, with `build/flow3/sequencer3.spice` and `build/flow3/sequencer3.gds` |
 | `make model` | Compiles the unit models into `build/model/hplp_unit.osdi` and `build/model/cross_unit.osdi` |
 | `make records` | Fits the model at tt and writes compression, AM-PM and IIP3 over input power into `build/records/`, with two transistor two-tone runs for comparison (about 15 minutes) |
-| `make sizing` | Re-solves the network element values on the extracted cores (see `doc/network_sizing.rst`) |
+| `make sizing` | Re-solves the network element values on the extracted cores, and the coils of the 3-bit variant with the drawn swap in the path (see `doc/network_sizing.rst`) |
+| `make unpowered` | Runs `sparam` of the 3-bit variant at tt with vdd at 0 V into `build/unpowered/`, outside CI (see the datasheet, Full-circle variant) |
 | `make crossings` | Runs `sparam`, `wake` and `function` at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
 | `make convergence` | Runs each transient bench at its time step and at a quarter of it, outside CI, and tabulates the difference (see `doc/transient_accuracy.rst`, about 40 minutes) |
 | `make plots` | Redraws the plots in `doc/plots/` from the last sign-off and records runs and the drawn cores and macro; needs matplotlib |
@@ -187,10 +228,11 @@ the HP/LP units on either side.
 | ctrl | b180 as a voltage, low for straight and high for crossed |
 | vss | Ground |
 
-The 3-bit bench is `python3 model/model_bench.py --word-bits 3`, run as the `model` bench of a
-configuration whose cells include `cross180` besides the cores and the bias driver. It fits all three
-units at the corner, with the coils of `circuits/clasp_beam_shifter3.spice`, and writes their cards to
-`clasp_units3.spice` in its run folder. It reads the swap's gate time constants at the nets ga1_p and
+The 3-bit bench is `python3 model/model_bench.py --word-bits 3`, the `model` bench of
+`signoff/clasp_beam_shifter3.toml`. It fits all three units at the corner, with the coils of
+`circuits/clasp_beam_shifter3.spice`, and writes their cards to `clasp_units3.spice` in its run folder
+(`signoff sim signoff/clasp_beam_shifter3.toml model --corner tt` writes
+`build/signoff/clasp_beam_shifter3.sim.model/spec/model/tt/clasp_units3.spice`). It reads the swap's gate time constants at the nets ga1_p and
 gb1_p of `cross180`, so a drawn swap must carry those labels, as the cores carry gs1_p and gp1_p.
 Cascade the three units in this order:
 
@@ -231,13 +273,13 @@ the whole-circuit benches simulate) has these ports.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `bias_driver`, `rf_block`, `clasp_macro`, `coils` and the top level, and `size_network.py`, which solves the network values |
+| `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `cross180` (polarity swap), `bias_driver`, `rf_block`, `clasp_macro`, `coils`, the top levels of both variants, and `size_network.py`, which solves the network values |
 | `rtl/` | `sequencer.sv` |
 | `model/` | `hplp_unit.va`, the Verilog-A model of one HP/LP unit, `cross_unit.va`, the polarity swap of the 3-bit variant, with their bench, fit and long records |
 | `layout/` | `cores.tcl`, the Magic script that draws `hplp45`, `hplp90`, `cross180` and `bias_driver` from the kit's device generators, `macro.tcl`, which places them in `rf_block` and that with the routed sequencer in `clasp_macro`, the extracted netlist filter, the wiring capacitance reader and the layout pictures |
 | `flow/` | The script, configuration and constraints that take the sequencer through the stock OpenROAD flow, with its report reader and netlist tools |
-| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `driver_edge` for the bias driver, `rf_block_sparam` for the RF block and `macro_supply` for the macro, with the convergence runner; `logic/`, the sequencer's Icarus benches and their runner |
+| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `unit_cross180` for the swap alone, `driver_edge` for the bias driver, `rf_block_sparam` for the RF block and `macro_supply` for the macro, with the convergence runner. The `sparam`, `compression`, `function`, `mismatch` and supply decks keep their body in an include (`.inc`) that both word widths share, and the 3-bit decks end in `3.sp`; `logic/`, the sequencers' Icarus benches and their runner |
 | `crossings/` | The crossing corners and the script that runs and tabulates them |
-| `signoff/` | The sign-off configurations (the whole circuit, and each drawn cell: cores, driver, RF block and macro), the locked limits and corners, and `pending` |
+| `signoff/` | The sign-off configurations (the whole circuit of each variant, and each drawn cell: cores, swap, driver, RF block and macro), the locked limits and corners, the 3-bit variant's own limits, and `pending` |
 | `tests/` | Unit tests of the measurement code, the fits, the report readers and the netlist filters, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, network sizing, crossings, CPU time, notes on design failures, and the plot script |
