@@ -98,6 +98,36 @@ def coil(l, f):
     return 2 * F0 * np.pi * l / Q + 1j * w * l
 
 
+def branch(y, a, b, admittance):
+    """Add an admittance between two nodes of a nodal matrix."""
+    y[a, a] += admittance
+    y[b, b] += admittance
+    y[a, b] -= admittance
+    y[b, a] -= admittance
+
+
+def end_to_end(y):
+    """S21, S11 and S22 between the first and last node of a nodal matrix, the rest reduced out."""
+    outer, inner = [0, len(y) - 1], list(range(1, len(y) - 1))
+    reduced = y[np.ix_(outer, outer)] - y[np.ix_(outer, inner)] @ np.linalg.solve(y[np.ix_(inner, inner)], y[np.ix_(inner, outer)])
+    eye = np.eye(2)
+    s = (eye - Z0 * reduced) @ np.linalg.inv(eye + Z0 * reduced)
+    return s[1, 0], s[0, 0], s[1, 1]
+
+
+def words_figures(responses, count):
+    """Worst RMS phase error, insertion loss and return loss over the words of a response function."""
+    phases, il, rl = [], 0.0, 99.0
+    for state in range(count):
+        s21, s11, s22 = responses(state)
+        phases.append(np.angle(s21, deg=True))
+        il = max(il, -20 * np.log10(np.abs(s21)).min())
+        rl = min(rl, -20 * np.log10(np.abs(np.concatenate([s11, s22]))).max())
+    errors = [(phases[k] - phases[0] - 45 * k + 180) % 360 - 180 for k in range(count)]
+    rms = np.sqrt(np.mean(np.square(errors), axis=0)).max()
+    return rms, il, rl
+
+
 def response(values, cores, state):
     """Differential S21 and S11, S22 over the band for one word."""
     ls45, cs45, lp45, cp45, ls90, cs90, lp90, cp90, lmid = values
@@ -107,21 +137,11 @@ def response(values, cores, state):
         w = 2 * np.pi * f
         # nodes: 0 p1, 1 x1, 2 t45, 3 x2, 4 y45, 5 x3, 6 t90, 7 x4, 8 y90, 9 p2
         y = np.zeros((10, 10), complex)
-
-        def branch(a, b, admittance):
-            y[a, a] += admittance
-            y[b, b] += admittance
-            y[a, b] -= admittance
-            y[b, a] -= admittance
-
-        def shunt(a, admittance):
-            y[a, a] += admittance
-
-        branch(0, 1, 1 / (2 * coil(ls45, f)))
-        branch(3, 5, 1 / (2 * coil(lmid, f)))
-        branch(7, 9, 1 / (2 * coil(ls90, f)))
-        shunt(4, 1 / (2 * coil(lp45, f)))
-        shunt(8, 1 / (2 * coil(lp90, f)))
+        branch(y, 0, 1, 1 / (2 * coil(ls45, f)))
+        branch(y, 3, 5, 1 / (2 * coil(lmid, f)))
+        branch(y, 7, 9, 1 / (2 * coil(ls90, f)))
+        y[4, 4] += 1 / (2 * coil(lp45, f))
+        y[8, 8] += 1 / (2 * coil(lp90, f))
         for nodes, matrix, cs, cp in (((1, 2, 3, 4), cores["hplp45"]["hp" if bit45 else "lp"][n], cs45, cp45),
                                       ((5, 6, 7, 8), cores["hplp90"]["hp" if bit90 else "lp"][n], cs90, cp90)):
             x_in, t, x_out, yy = nodes
@@ -130,29 +150,16 @@ def response(values, cores, state):
             for i in range(4):
                 for j in range(4):
                     y[order[i], order[j]] += matrix[i, j]
-            branch(x_in, t, 1j * w * cs / 2)
-            branch(x_out, t, 1j * w * cs / 2)
-            branch(t, yy, 1j * w * cp / 2)
-        outer, inner = [0, 9], list(range(1, 9))
-        reduced = y[np.ix_(outer, outer)] - y[np.ix_(outer, inner)] @ np.linalg.solve(y[np.ix_(inner, inner)], y[np.ix_(inner, outer)])
-        eye = np.eye(2)
-        s = (eye - Z0 * reduced) @ np.linalg.inv(eye + Z0 * reduced)
-        s21.append(s[1, 0])
-        s11.append(s[0, 0])
-        s22.append(s[1, 1])
+            branch(y, x_in, t, 1j * w * cs / 2)
+            branch(y, x_out, t, 1j * w * cs / 2)
+            branch(y, t, yy, 1j * w * cp / 2)
+        for values_out, value in zip((s21, s11, s22), end_to_end(y)):
+            values_out.append(value)
     return np.array(s21), np.array(s11), np.array(s22)
 
 
 def figures(values, cores):
-    phases, il, rl = [], 0.0, 99.0
-    for state in range(4):
-        s21, s11, s22 = response(values, cores, state)
-        phases.append(np.angle(s21, deg=True))
-        il = max(il, -20 * np.log10(np.abs(s21)).min())
-        rl = min(rl, -20 * np.log10(np.abs(np.concatenate([s11, s22]))).max())
-    errors = [(phases[k] - phases[0] - 45 * k + 180) % 360 - 180 for k in range(4)]
-    rms = np.sqrt(np.mean(np.square(errors), axis=0)).max()
-    return rms, il, rl
+    return words_figures(lambda state: response(values, cores, state), 4)
 
 
 def cost(scaled, start, cores):
@@ -283,43 +290,24 @@ def response3(coils, blocks, word):
         # nodes: 0 p1, 1 x1, 2 x2, 3 c1, 4 c2, 5 x3, 6 x4, 7 y45, 8 y90, 9 p2
         y = np.zeros((10, 10), complex)
 
-        def branch(a, b, admittance):
-            y[a, a] += admittance
-            y[b, b] += admittance
-            y[a, b] -= admittance
-            y[b, a] -= admittance
-
         # Each differential coil is two line coils in series across the port pair.
-        branch(0, 1, 1 / (2 * coil(ls45, f)))
-        branch(2, 3, 1 / (2 * coil(lmid45, f)))
-        branch(4, 5, 1 / (2 * coil(lmid90, f)))
-        branch(6, 9, 1 / (2 * coil(ls90, f)))
+        branch(y, 0, 1, 1 / (2 * coil(ls45, f)))
+        branch(y, 2, 3, 1 / (2 * coil(lmid45, f)))
+        branch(y, 4, 5, 1 / (2 * coil(lmid90, f)))
+        branch(y, 6, 9, 1 / (2 * coil(ls90, f)))
         y[7, 7] += 1 / (2 * coil(lp45, f))
         y[8, 8] += 1 / (2 * coil(lp90, f))
         for order, matrix in (((1, 2, 7), core45[n]), ((3, 4), swap[n]), ((5, 6, 8), core90[n])):
             for i, a in enumerate(order):
                 for j, b in enumerate(order):
                     y[a, b] += matrix[i, j]
-        outer, inner = [0, 9], list(range(1, 9))
-        reduced = y[np.ix_(outer, outer)] - y[np.ix_(outer, inner)] @ np.linalg.solve(y[np.ix_(inner, inner)], y[np.ix_(inner, outer)])
-        eye = np.eye(2)
-        s = (eye - Z0 * reduced) @ np.linalg.inv(eye + Z0 * reduced)
-        s21.append(s[1, 0])
-        s11.append(s[0, 0])
-        s22.append(s[1, 1])
+        for values_out, value in zip((s21, s11, s22), end_to_end(y)):
+            values_out.append(value)
     return np.array(s21), np.array(s11), np.array(s22)
 
 
 def figures3(coils, blocks):
-    phases, il, rl = [], 0.0, 99.0
-    for word in range(8):
-        s21, s11, s22 = response3(coils, blocks, word)
-        phases.append(np.angle(s21, deg=True))
-        il = max(il, -20 * np.log10(np.abs(s21)).min())
-        rl = min(rl, -20 * np.log10(np.abs(np.concatenate([s11, s22]))).max())
-    errors = [(phases[k] - phases[0] - 45 * k + 180) % 360 - 180 for k in range(8)]
-    rms = np.sqrt(np.mean(np.square(errors), axis=0)).max()
-    return rms, il, rl
+    return words_figures(lambda word: response3(coils, blocks, word), 8)
 
 
 COILS3 = ["l3_s45", "l3_mid45", "l3_mid90", "l3_s90", "l3_p45", "l3_p90"]
