@@ -57,10 +57,13 @@ build/model/%.osdi: model/%.va
 	openvaf $< -o $@
 
 # Every configuration runs whole; SIGNOFF FAIL or ERROR stops the target.
-sign-off: $(SEQUENCER)
+# The 3-bit variant runs on 4 cores, because its three eight-word function runs read about a third more
+# CPU each when the whole machine is busy, which took them past their budget.
+sign-off: $(SEQUENCER) $(SEQUENCER3)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  jobs=$$([ $$config = signoff/clasp_beam_shifter3.toml ] && echo "-j 4"); \
+	  signoff run $$jobs $$config || exit 1; \
 	done
 
 # switch cores, polarity swap and bias driver from the kit's device generators, the RF block from

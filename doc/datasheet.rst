@@ -355,7 +355,13 @@ words. Wake-up is read from the first word of the eight-word ``function`` run, w
 phase by 135 deg, and the final phase is taken while ``ready`` is high, more than 180 ns after the bits
 moved. The supply current comes from a short run with no RF tone (``benches/supply3.sp``), over 16 clock
 cycles from 300 ns after the last bit change. The whole-circuit figures use the sequencer with its wiring
-capacitance placed to ground (``doc/failures/sequencer_coupling_cpu.rst``). The mismatch run gives
+capacitance placed to ground (``doc/failures/sequencer_coupling_cpu.rst``). The transient decks of the
+variant share the bodies of the 2-bit decks. ``compression`` and ``supply`` keep their steps (10 ps and
+1 ns), and the eight-word ``function`` runs at 25 ps, where the 2-bit run takes 20 ps, to stay inside its
+CPU budget. Against 20 ps, 25 ps read the RMS phase error 0.09, 0.30 and 0.11 deg higher and the
+wake-up 0.0, 0.0 and 51 ns longer at tt, ss_cold and ff_hot. ``make convergence`` was not run on the
+variant's decks, so their error against a converged step is not measured, and the 2-bit errors above
+are the nearest guide. The mismatch run gives
 amplitude imbalance of 0.0028 to 0.0055 dB and phase imbalance of 0.015 to 0.051 deg over the eight
 words. The swap takes 8,247 um2.
 
