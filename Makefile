@@ -57,12 +57,13 @@ build/model/%.osdi: model/%.va
 	openvaf $< -o $@
 
 # Every configuration runs whole; SIGNOFF FAIL or ERROR stops the target.
-# The 3-bit variant runs on 4 cores, because its three eight-word function runs read about a third more
-# CPU each when the whole machine is busy, which took them past their budget.
+# The 3-bit variant runs on 3 cores. Its three eight-word function runs took 385 s of CPU each when
+# they had the machine to themselves, but 487 to 531 s on 4 cores and 655 to 685 s on 8, past their
+# 480 s budget.
 sign-off: $(SEQUENCER) $(SEQUENCER3)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  jobs=$$([ $$config = signoff/clasp_beam_shifter3.toml ] && echo "-j 4"); \
+	  jobs=$$([ $$config = signoff/clasp_beam_shifter3.toml ] && echo "-j 3"); \
 	  signoff run $$jobs $$config || exit 1; \
 	done
 

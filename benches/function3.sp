@@ -34,11 +34,4 @@ rw2 w2s word_2 50
 xdut rf_in_p rf_in_n rf_out_p rf_out_n en clk word_0 word_1 word_2 ready vdd 0 clasp_beam_shifter3
 
 .include function.inc
-
-* time step
-* 25 ps in place of the shared 20 ps, because at 20 ps the eight words took up to 531 s of CPU in a
-* sign-off run, over the 480 s budget. Against 20 ps it reads the RMS phase error 0.09 to 0.30 deg
-* higher and the wake-up up to 51 ns longer. At 30 ps the reference hold check failed on 2.6 deg of
-* numerical jitter.
-.param tran_step=25p
 .end

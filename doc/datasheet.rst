@@ -356,12 +356,11 @@ phase by 135 deg, and the final phase is taken while ``ready`` is high, more tha
 moved. The supply current comes from a short run with no RF tone (``benches/supply3.sp``), over 16 clock
 cycles from 300 ns after the last bit change. The whole-circuit figures use the sequencer with its wiring
 capacitance placed to ground (``doc/failures/sequencer_coupling_cpu.rst``). The transient decks of the
-variant share the bodies of the 2-bit decks. ``compression`` and ``supply`` keep their steps (10 ps and
-1 ns), and the eight-word ``function`` runs at 25 ps, where the 2-bit run takes 20 ps, to stay inside its
-CPU budget. Against 20 ps, 25 ps read the RMS phase error 0.09, 0.30 and 0.11 deg higher and the
-wake-up 0.0, 0.0 and 51 ns longer at tt, ss_cold and ff_hot. ``make convergence`` was not run on the
-variant's decks, so their error against a converged step is not measured, and the 2-bit errors above
-are the nearest guide. The mismatch run gives
+variant share the bodies of the 2-bit decks. They keep the same steps (20 ps, 10 ps and 1 ns). A 25 ps step was
+tried on the eight-word ``function`` to save CPU, and it read the RMS phase error up to 0.30 deg higher
+and the slowest settling 156 ns at ff_hot against 41 ns, so it was not kept. ``make convergence`` was
+not run on the variant's decks, so their error against a converged step is not measured, and the 2-bit
+errors above are the nearest guide. The mismatch run gives
 amplitude imbalance of 0.0028 to 0.0055 dB and phase imbalance of 0.015 to 0.051 deg over the eight
 words. The swap takes 8,247 um2.
 

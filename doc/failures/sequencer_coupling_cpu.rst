@@ -23,3 +23,9 @@ Fix
   ``wake`` 200 s (0.404 us). The 2-bit supply current read 2.43 uA against 2.62 uA. The likely cause
   is the coupling from the clock and word pins into the sequencer, which now goes to ground, but it
   was not traced further. The macro's own supply-current row keeps Magic's full extraction.
+
+  In the first clean-clone CI run with this netlist the three eight-word runs still took 655 to 685 s,
+  and in a sign-off run on 4 cores 487 to 531 s, although the same deck took 385 s with two other
+  transients beside it. A 25 ps step took 315 to 324 s, but it read the slowest settling 156 ns at
+  ff_hot against 41 ns at 20 ps, from numerical jitter near the 2 deg line, and was not kept. The 3-bit
+  configuration now runs on 3 cores (``make sign-off``).
