@@ -57,14 +57,10 @@ build/model/%.osdi: model/%.va
 	openvaf $< -o $@
 
 # Every configuration runs whole; SIGNOFF FAIL or ERROR stops the target.
-# The 3-bit variant runs on 3 cores. Its three eight-word function runs took 385 s of CPU each when
-# they had the machine to themselves, but 487 to 531 s on 4 cores and 655 to 685 s on 8, past their
-# 480 s budget.
 sign-off: $(SEQUENCER) $(SEQUENCER3)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  jobs=$$([ $$config = signoff/clasp_beam_shifter3.toml ] && echo "-j 3"); \
-	  signoff run $$jobs $$config || exit 1; \
+	  signoff run $$config || exit 1; \
 	done
 
 # switch cores, polarity swap and bias driver from the kit's device generators, the RF block from

@@ -1,44 +1,56 @@
 CPU time of the long benches
 ============================
 
-Each long deck prints ngspice's own analysis time (``rusage time``) into its log. The figures below are
-read from the logs of ``bash .ci/run`` on a clean clone of main, 2026-12-23, with an empty HOME
-(``build/signoff/clasp_beam_shifter/spec/BENCH/CORNER/run.log``), the run that gives the figures of the
-datasheet. Every cell was drawn and extracted: both cores, with the fingers of each switch joined into
-one device (``layout/own_extraction.tcl``), both bias drivers, and the sequencer as routed by the stock
-flow (428 transistors and 1,540 capacitors), with counted intervals of 3 cycles. Every deck ran on one
-core with ``num_threads=1``, the corners side by side on an 8-core machine.
+Each long deck prints ngspice's own analysis time (``rusage time``) into its log, and the model bench
+prints its own CPU at the end of its command log. The figures below are read from the logs of
+``bash .ci/run`` on a clean clone of main, 2026-12-23, with an empty HOME
+(``build/signoff/CONFIG/spec/BENCH/CORNER/run.log`` and ``command.log``), the run that gives the
+figures of the datasheet. Every cell was drawn and extracted, the fingers of each switch joined into one
+device (``layout/own_extraction.tcl``), and both sequencers were simulated as routed by the stock flow
+with their wiring capacitance placed to ground (``layout/grounded_coupling.tcl``). Every deck ran on one
+core with ``num_threads=1``, and signoff ran the benches of a configuration side by side on 8 cores.
 
-============ ============ ============ ============ ==========
-Bench        tt           ss_cold      ff_hot       Budget
-============ ============ ============ ============ ==========
-wake         327 s        345 s        311 s        480 s
-function     264 s        228 s        253 s        480 s
-compression  74 s         73 s         74 s         480 s
-============ ============ ============ ============ ==========
+======================== ============ ============ ============ ==========
+Bench                    tt           ss_cold      ff_hot       Budget
+======================== ============ ============ ============ ==========
+wake                     207 s        201 s        197 s        480 s
+function                 157 s        155 s        170 s        480 s
+compression              63 s         66 s         64 s         480 s
+model                    73 s         73 s         80 s
+function, 3-bit          655 s        671 s        685 s        480 s
+compression, 3-bit       65 s         60 s         59 s         480 s
+supply, 3-bit            26 s
+model, 3-bit             151 s        167 s        179 s
+======================== ============ ============ ============ ==========
 
-Compression runs one transient a word and prints the analysis time after each, so its figure is the sum
-of four lines. The nine long runs took 1,949 s (32.5 minutes) of ngspice CPU. The macro's supply-current
-transient (``signoff/clasp_macro.toml``) took 19 s, and the ``model`` bench 88, 90 and 83 s of wall time
-at tt, ss_cold and ff_hot (its folder's first and last file), on one core, fits included. The whole of
-``.ci/run`` took 13 min 10 s of wall time and 48.9 CPU-minutes of user time (``time``), with the flow,
-extraction, DRC, LVS of six configurations and the five planted faults included, against the 60
-CPU-minute budget for simulation alone.
+The eight-word ``function`` run of the 3-bit variant misses its budget, and ``signoff/pending`` lists
+it. The same deck took 385 s at tt with only two other transients on the machine, so most of the excess
+comes from sharing the machine with the rest of the configuration. On 3 cores in another clean-clone run
+it took 620 to 634 s, and that run's ``wake`` took 286 to 310 s against 197 to 207 s here, so the
+machine itself was slower then (``doc/failures/sequencer_coupling_cpu.rst``).
 
-An earlier clean-clone run of the same circuits and decks, made while ``make convergence`` shared the
-machine, gave the same figures to every printed digit in 11 min 13 s and 39.3 CPU-minutes, with wake 270
-to 277 s, function 205 to 240 s and compression 81 to 90 s. The machine's speed varies by 20 to 40 %
-between runs. On a machine 40 % slower than the faster run, wake at ss_cold would take about 480 s, at
-its budget. Its length is set by the supply-current window (16 clock cycles from 300 ns after the last
-switch change), not by the counted intervals. The long benches set ``minutes = 30``, so that a machine up
-to about five times slower still finishes them.
+Compression runs one transient a word and prints the analysis time after each, so its figure is their
+sum. The planted fault ``unbiased_deep_nwell`` ran the 2-bit model bench again at three corners
+(245 s), and the macro's supply-current transient took 25 s. The long decks and the supply decks took
+3,527 s of ngspice CPU in all, and the model benches 968 s. The short decks (``sparam``, ``mismatch``,
+``unit``, ``rf_sparam``, ``edge`` and their fault runs) print no analysis time, and their wall time,
+which bounds their CPU, was 249 s in all. All simulation therefore took about 79 CPU-minutes, against
+the 60 CPU-minute budget, and ``signoff/pending`` lists that too. The whole of ``.ci/run`` took
+25 min 40 s of wall time and 86.8 CPU-minutes of user time (``time``), with both flows, extraction,
+DRC, LVS of eight configurations and the six planted faults included.
 
-Before this change the transients simulated the synthesised sequencer with counted intervals of 8 and
-6 cycles. Its last clean-clone run took 11 min 8 s and 45.7 CPU-minutes, with wake 271 to 287 s,
-function 318 to 337 s and compression 42 to 44 s (at 20 ps). The routed, extracted sequencer added
-10 to 25 % to a transient at the same simulated time (one wake run at tt), and the intervals of 3 cycles cut the simulated
-time of wake from 2.08 to 1.77 us and of function from 2.5 to 1.44 us. Compression moved from 20 to
-10 ps (``doc/transient_accuracy.rst``), which took it from about 40 to 74 s.
+Three changes were made for CPU before these figures:
 
-With one device per finger (72 a core) the wake transient took 397 s at tt in a separate run of the
-synthesised sequencer, against 242 s with the fingers joined.
+- Both sequencers are simulated with their wiring capacitance to ground, each net's capacitance summed
+  into one capacitor. That took the eight-word run from 580 to 385 s at tt, the 2-bit ``function`` from
+  221 to 168 s and ``wake`` to 200 s, with the phase figures unchanged to 0.002 deg.
+- The eight words' IIP3 takes two tones at +10 dBm alone, since the 0 dBm tones read 11 to 14 dB higher
+  on every word at tt. That took the 3-bit model bench from 186 to about 150 s a corner.
+- No 3-bit deck repeats a 2-bit deck at full length: wake-up comes from the first word of the
+  eight-word run, supply current from a short deck with no RF tone, and compression runs word 000 with
+  the swap straight and crossed rather than eight words.
+
+A 25 ps step for the eight-word run was tried and not kept, because it read the slowest settling 156 ns
+at ff_hot against 41 ns at 20 ps.
+
+The long benches set ``minutes = 30``, so that a machine several times slower still finishes them.

@@ -27,5 +27,7 @@ Fix
   In the first clean-clone CI run with this netlist the three eight-word runs still took 655 to 685 s,
   and in a sign-off run on 4 cores 487 to 531 s, although the same deck took 385 s with two other
   transients beside it. A 25 ps step took 315 to 324 s, but it read the slowest settling 156 ns at
-  ff_hot against 41 ns at 20 ps, from numerical jitter near the 2 deg line, and was not kept. The 3-bit
-  configuration now runs on 3 cores (``make sign-off``).
+  ff_hot against 41 ns at 20 ps, from numerical jitter near the 2 deg line, and was not kept. With the
+  3-bit configuration on 3 cores the runs took 620 to 634 s and the whole of CI 33.6 minutes, so it runs
+  on all cores again. The eight-word run stays over its budget in CI, and signoff/pending says so
+  (``doc/cpu_time.rst``).
