@@ -37,7 +37,7 @@ sum. The planted fault ``unbiased_deep_nwell`` ran the 2-bit model bench again a
 which bounds their CPU, was 249 s in all. All simulation therefore took about 79 CPU-minutes, against
 the 60 CPU-minute budget, and ``signoff/pending`` lists that too. The whole of ``.ci/run`` took
 25 min 40 s of wall time and 86.8 CPU-minutes of user time (``time``), with both flows, extraction,
-DRC, LVS of eight configurations and the six planted faults included.
+DRC and LVS of the six drawn configurations, and the six planted faults included.
 
 Three changes were made for CPU before these figures:
 

@@ -122,7 +122,9 @@ specification's rows, with the planted faults `swapped_gate_feeds`, `dropped_ref
 `signoff/clasp_macro.toml` (with its LEF, and the planted fault `exchanged_driver_outputs` caught),
 `signoff/clasp_beam_shifter3.toml` and `signoff/cross180.toml` (the planted fault
 `cross_gate_on_straight_net` caught). Each drawn cell's configuration holds DRC zero and an LVS match.
-`signoff/pending` holds no row.
+`signoff/pending` holds no row of a configuration. It lists two CPU budgets that the variant misses:
+the eight-word `function` deck takes 655 to 685 s against 480 s in CI, and all simulation about
+79 CPU-minutes against 60 (`doc/cpu_time.rst`).
 
 The RF block's own row reads Magic's linear well capacitors, where the whole-circuit rows use the kit's
 well diodes with their bias, so it reads higher at tt and ss_cold (`doc/rf_block.rst`). The transient
@@ -181,7 +183,7 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 | `make convergence` | Runs each transient bench at its time step and at a quarter of it, outside CI, and tabulates the difference (see `doc/transient_accuracy.rst`, about 40 minutes) |
 | `make plots` | Redraws the plots in `doc/plots/` from the last sign-off and records runs and the drawn cores and macro; needs matplotlib |
 
-`make test` takes 11 to 13 minutes on 8 cores (`doc/cpu_time.rst`).
+`make test` takes 26 to 34 minutes on 8 cores, depending on the load of the machine (`doc/cpu_time.rst`).
 
 ## Using the model
 
