@@ -39,6 +39,12 @@ the 60 CPU-minute budget, and ``signoff/pending`` lists that too. The whole of `
 25 min 40 s of wall time and 86.8 CPU-minutes of user time (``time``), with both flows, extraction,
 DRC and LVS of the six drawn configurations, and the six planted faults included.
 
+A second clean-clone run, of the final code, was green in 26 min 3 s and 92.7 CPU-minutes of user
+time, with every figure of the datasheet the same. The machine ran slower for the 2-bit decks and
+faster for the 3-bit ones: ``wake`` took 300 to 321 s, ``function`` 240 to 254 s, the eight-word
+``function`` 503 to 530 s, still over its budget, and all decks with an analysis time 3,738 s with the
+model benches at 1,063 s.
+
 Three changes were made for CPU before these figures:
 
 - Both sequencers are simulated with their wiring capacitance to ground, each net's capacitance summed

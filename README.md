@@ -123,8 +123,8 @@ specification's rows, with the planted faults `swapped_gate_feeds`, `dropped_ref
 `signoff/clasp_beam_shifter3.toml` and `signoff/cross180.toml` (the planted fault
 `cross_gate_on_straight_net` caught). Each drawn cell's configuration holds DRC zero and an LVS match.
 `signoff/pending` holds no row of a configuration. It lists two CPU budgets that the variant misses:
-the eight-word `function` deck takes 655 to 685 s against 480 s in CI, and all simulation about
-79 CPU-minutes against 60 (`doc/cpu_time.rst`).
+the eight-word `function` deck takes 503 to 685 s against 480 s in CI, and all simulation about
+79 to 84 CPU-minutes against 60 (`doc/cpu_time.rst`).
 
 The RF block's own row reads Magic's linear well capacitors, where the whole-circuit rows use the kit's
 well diodes with their bias, so it reads higher at tt and ss_cold (`doc/rf_block.rst`). The transient
