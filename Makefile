@@ -13,7 +13,7 @@ ROUTED3 := build/flow3/results/sky130hd/sequencer3/base
 SEQUENCER3 := build/flow3/sequencer3.gds
 FLOW_SOURCES := rtl/sequencer.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc flow/*.py)
 
-.PHONY: all test flow unpowered flow3 unit-tests sign-off sizing plots characterise crossings convergence layout macro extract model records clean
+.PHONY: all test flow unpowered flow3 unit-tests sign-off sizing plots characterise crossings coil-tolerance convergence layout macro extract model records clean
 
 # typical characterisation
 all: characterise
@@ -111,6 +111,12 @@ crossings: $(SEQUENCER)
 # 3-bit path with vdd at 0 V, eight words at tt (record, not in CI)
 unpowered: extract
 	signoff sim signoff/clasp_beam_shifter3.toml sparam --corner tt --at vdd=0 --out build/unpowered
+
+# sparam of both variants with each coil, every coil, the coils' Q and their feeds moved, at three
+# corners (record, not in CI)
+coil-tolerance: extract
+	tclsh tolerance/run.tcl
+	tclsh tolerance/footprint.tcl
 
 # wake, function and compression at ss_cold, each at its deck's step and a quarter of it (long, not in CI)
 convergence: $(SEQUENCER)
