@@ -11,9 +11,10 @@ ROUTED := build/flow/results/sky130hd/sequencer/base
 SEQUENCER := build/flow/sequencer.gds
 ROUTED3 := build/flow3/results/sky130hd/sequencer3/base
 SEQUENCER3 := build/flow3/sequencer3.gds
+MACRO_LEFS := build/layout/clasp_macro.lef build/layout/clasp_macro3.lef
 FLOW_SOURCES := rtl/sequencer.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc flow/*.py)
 
-.PHONY: all test flow unpowered flow3 unit-tests sign-off sizing plots characterise crossings convergence layout macro extract model records clean
+.PHONY: all test flow unpowered flow3 unit-tests sign-off sizing plots characterise crossings convergence layout macro supply-reach extract model records clean
 
 # typical characterisation
 all: characterise
@@ -23,7 +24,7 @@ characterise: $(SEQUENCER) extract
 	signoff sim $(CONFIG) function --corner tt
 
 # what CI runs
-test: flow flow3 layout extract model unit-tests sign-off
+test: flow flow3 layout extract model unit-tests sign-off supply-reach
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -72,6 +73,14 @@ layout: $(SEQUENCER)
 
 # build/layout/clasp_macro.gds and clasp_macro.lef
 macro: layout
+
+# vias from the stock sky130hd grid's metal5 to each macro's vdd and vss, with the macro placed at
+# several heights in a small floorplan (logs in build/supply_reach)
+supply-reach: $(MACRO_LEFS)
+	tclsh flow/supply_reach_run.tcl --log-dir build/supply_reach $(MACRO_LEFS)
+
+build/layout/%.lef:
+	@echo "$@ is missing: draw the macro first (make layout)"; exit 1
 
 # extracted cores and swap, each well junction counted once, the RF block's netlist for the
 # kit-diode run, and both routed sequencers with their wiring capacitance to ground

@@ -170,9 +170,10 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 | Command | What it does |
 |---|---|
 | `make` | Routes the sequencer if it is not built, draws and extracts every cell, and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
-| `make test` | What CI runs: builds from source, routes both sequencers, draws and extracts every cell, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | What CI runs: builds from source, routes both sequencers, draws and extracts every cell, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, runs `make supply-reach`, then prints `signoff/pending` |
 | `make layout`, `make extract` | Draws both cores, the polarity swap, the bias driver, the RF block and the macro into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
 | `make macro` | Writes the hard macro's GDS and LEF, `build/layout/clasp_macro.gds` and `build/layout/clasp_macro.lef` (the same as `make layout`; needs `make flow` first) |
+| `make supply-reach` | Places each macro's LEF at ten heights in a small floorplan under the stock sky130hd power grid and counts the grid's vias to its vdd and vss pins, failing when any height gets none (see `doc/supply_reach.rst`) |
 | `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow/`, with the routed netlist as a subcircuit in `build/flow/sequencer.spice` and the routed GDS, its pins on metal, in `build/flow/sequencer.gds` |
 | `make flow3` | Runs the 3-bit sequencer of clasp_beam_shifter3 through the same flow into `build/flow3/`, with `build/flow3/sequencer3.spice` and `build/flow3/sequencer3.gds` |
 | `make model` | Compiles the unit models into `build/model/hplp_unit.osdi` and `build/model/cross_unit.osdi` |
