@@ -33,8 +33,9 @@ Each run prints a line per offset and a verdict, and keeps the whole OpenROAD lo
 Offsets
 -------
 
-The offsets are measured from the lowest placement, 30 um above the core edge. Eight of them step
-across one metal5 pitch and two more check the ends of it.
+The offsets are measured from the lowest placement, 30 um above the core edge. There the first VSS
+strap is centred 10.8 um above the macro's origin and the first VDD strap 24.4 um above it. Eight
+offsets step across one metal5 pitch, one lies off their lattice and one is a whole pitch up.
 
 ======== ==========================================================
 Offset   Purpose
@@ -54,9 +55,12 @@ vdd or vss pin with shapes, and when pdngen stops with an error. ``flow/supply_r
 fails a run whose output lines can't be read, whose verdict disagrees with its exit status or its
 counts, or which stops or times out (300 s) without a verdict.
 
-Note that pdngen sets no via where a strap overlaps a stripe only in part. It reports such a crossing
-as PDN-0110 in the log and the count leaves it out. Other PDN-0110 warnings in the log come from the
-chip's own metal1 and metal4 straps cut short at the macros' halos.
+Note that pdngen sets a via only where the strap lies on the stripe by enough to hold the cut and its
+metal4 enclosure, about 1.42 um of the strap's 1.6 um. A narrower overlap is reported as PDN-0110 in
+the log and counts nothing. Other PDN-0110 warnings in the log come from the chip's own metal1 and
+metal4 straps cut short at the macros' halos. A scan across one pitch in 0.05 um steps found a via of
+each net at every offset for 1.6 um stripes 28.8 um tall, and 18 offsets without one for stripes
+28.0 um tall.
 
 Known answers
 -------------
@@ -67,7 +71,7 @@ The unit tests (``tests/supply_reach.test``) run the check on small LEFs in ``te
 LEF                     Supply pins                                    Result
 ======================= ============================================== ===============================
 ``supply_stripes.lef``  one 2 um metal4 stripe of each net, 40 um tall  PASS, 1 or 2 vias a net
-``supply_short.lef``    the same stripes, 20 um tall                   FAIL, 7 of 20 counts zero
+``supply_short.lef``    the same stripes, 19.8 um tall                 FAIL, 7 of 20 counts zero
 ``supply_fingers.lef``  metal3 fingers under open metal5               FAIL, every count zero
 ``supply_corner.lef``   metal3 and metal2 fingers at a corner, metal5  FAIL, pdngen stops (PDN-0006)
                         obstructed by one box

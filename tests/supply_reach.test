@@ -32,9 +32,11 @@ proc edited {name map} {
 
 # Known answers
 #
-# The copies sit 30 um above the core edge plus the offset. The stock grid puts
-# its VSS straps at 23.6 + 27.2 k um and its VDD straps 13.6 um above them, and
-# pdngen sets a via only where a 1.6 um strap lies wholly on a stripe.
+# Each copy's origin sits at y = 40 um plus its offset. The stock grid centres its
+# VSS straps at y = 23.6 + 27.2 k um and its VDD straps 13.6 um above them. pdngen
+# sets a via only where at least about 1.42 um of a 1.6 um strap lies on a stripe
+# (the cut and its metal4 enclosure), so these cases keep every partial overlap
+# under 1.3 um.
 
 test stripes-1 {40 um stripes of each net take one or two vias at every offset} -body {
     reach [case supply_stripes.lef]
@@ -45,7 +47,13 @@ test stripes-2 {a second vss stripe doubles the vss vias} -body {
     lindex [reach $path] 2
 } -result {0.00 {vdd 1 vss 4} 3.40 {vdd 1 vss 4} 6.80 {vdd 1 vss 2} 10.20 {vdd 2 vss 2} 13.60 {vdd 2 vss 2} 17.00 {vdd 2 vss 2} 20.40 {vdd 1 vss 2} 23.80 {vdd 1 vss 4} 1.30 {vdd 1 vss 4} 27.20 {vdd 1 vss 4}}
 
-test short-1 {20 um stripes, shorter than a pitch and a strap, miss at some offsets} -body {
+test stripes-3 {stripes of the least size, 1.6 um wide and 28.8 um tall, take one via a net} -body {
+    set path [edited supply_least {"20.000 5.000 22.000 45.000" "20.000 5.000 21.600 33.800"
+        "40.000 5.000 42.000 45.000" "40.000 5.000 41.600 33.800"}]
+    reach $path
+} -result {PASS supply_stripes {0.00 {vdd 1 vss 1} 3.40 {vdd 1 vss 1} 6.80 {vdd 1 vss 1} 10.20 {vdd 1 vss 1} 13.60 {vdd 1 vss 1} 17.00 {vdd 1 vss 1} 20.40 {vdd 1 vss 1} 23.80 {vdd 1 vss 1} 1.30 {vdd 1 vss 1} 27.20 {vdd 1 vss 1}}}
+
+test short-1 {19.8 um stripes, shorter than a pitch and a strap, miss at some offsets} -body {
     reach [case supply_short.lef]
 } -result {FAIL {7 of 20 pin placements get no via from metal5} {0.00 {vdd 0 vss 1} 3.40 {vdd 1 vss 1} 6.80 {vdd 1 vss 0} 10.20 {vdd 1 vss 0} 13.60 {vdd 1 vss 0} 17.00 {vdd 1 vss 1} 20.40 {vdd 0 vss 1} 23.80 {vdd 0 vss 1} 1.30 {vdd 1 vss 1} 27.20 {vdd 0 vss 1}}}
 
@@ -102,6 +110,12 @@ test setting-1 {a flow folder without the platform fails} -body {
     set ::env(FLOW_HOME) $saved
     list $status [lrange $result 0 1]
 } -match glob -result {0 {FAIL {*/nokit/platforms/sky130hd/pdn.tcl is missing}}}
+
+test make-1 {the make target stops on a macro LEF that has not been drawn} -body {
+    set status [catch {exec make -s -C [file dirname $here] supply-reach \
+        MACRO_LEFS=build/layout/supply_none.lef 2>@1} result]
+    list $status [lindex [split $result \n] 0]
+} -result {1 {build/layout/supply_none.lef is missing: draw the macro first (make layout)}}
 
 # Reading the output
 

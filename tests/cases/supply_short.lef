@@ -11,7 +11,7 @@ MACRO supply_short
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 20.000 5.000 22.000 25.000 ;
+        RECT 20.000 5.000 22.000 24.800 ;
     END
   END vdd
   PIN vss
@@ -19,7 +19,7 @@ MACRO supply_short
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 40.000 5.000 42.000 25.000 ;
+        RECT 40.000 5.000 42.000 24.800 ;
     END
   END vss
   OBS
