@@ -25,7 +25,7 @@ characterise: $(SEQUENCER) extract
 	signoff sim $(CONFIG) function --corner tt
 
 # what CI runs
-test: flow flow3 layout extract model unit-tests sign-off supply-reach
+test: flow flow3 layout extract model unit-tests supply-reach sign-off
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
