@@ -2,7 +2,7 @@
 
 .include ../circuits/clasp_beam_shifter.spice
 
-.param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n t_end=1.77u
+.param vdd=1.8 f_rf=2.44e9 t_clk=62.5n t_en=72.5n t_end=1.02u
 .param a_side=0.1414
 
 * time step
@@ -57,7 +57,7 @@ foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2
   altermod xdut.xrf.$junction:diodeint rs=0
 end
 print tran_step
-tran $&tran_step 1.77u 0 $&tran_step
+tran $&tran_step 1.02u 0 $&tran_step
 
 * hand the waveforms to the post script
 let vin = v(sp) - v(sn)
@@ -67,11 +67,13 @@ let f_rf = 2.44e9
 let t_en = 72.5e-9
 let t_clk = 62.5e-9
 let hold_cycles = 5
-let t_end = 1.77e-6
+let t_end = 1.02e-6
 print f_rf t_en t_clk hold_cycles t_end
 
-* take supply current over 16 cycles with the word held
-* The window opens 300 ns, over five gate time constants, after the last switch change.
+* take supply current over 4 cycles with the word held
+* The window opens 300 ns, over five gate time constants, after the last switch change. With the word
+* held every cycle draws alike, and at tt 4 cycles read 2.423 uA against 2.428 uA over 16, for 0.75 us
+* less of the run.
 meas tran t_b45 when v(xdut.b45)=0.9 rise=1
 meas tran t_b90 when v(xdut.b90)=0.9 rise=1
 let last_switch = t_b45
@@ -79,7 +81,7 @@ if t_b90 > last_switch
   let last_switch = t_b90
 end
 let idd_from = last_switch + 300e-9
-let idd_to = idd_from + 16 * 62.5e-9
+let idd_to = idd_from + 4 * 62.5e-9
 meas tran idd_mean avg i(vdd) from=$&idd_from to=$&idd_to
 let idd_ua = -idd_mean * 1e6
 let last_switch_us = last_switch * 1e6

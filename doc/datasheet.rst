@@ -120,7 +120,8 @@ crossings of the supply, temperature and passive ranges are in ``doc/crossings.r
 holds there too.
 
 The supply current is mostly the routed sequencer's clock tree charging its extracted wiring, since the
-RF path draws only leakage. Before the sequencer was simulated as routed and extracted, its synthesised
+RF path draws only leakage. ``wake`` takes it as the mean over 4 clock cycles with the word held, from
+300 ns after the last bit change, and over 16 cycles the same run reads 0.005 uA more. Before the sequencer was simulated as routed and extracted, its synthesised
 netlist without wiring drew 0.90 uA at tt. The phase of each word in ``function`` is read while
 ``ready`` is high, 187.5 ns after the applying edge, when the phase has settled to within about 0.2 deg
 of its final value.
@@ -387,6 +388,124 @@ Two states differ from the 2-bit macro, and you must allow for both:
 .. image:: plots/function3.png
 
 .. image:: plots/cross180_layout.png
+
+Coils
+-----
+
+The coils are yours to draw and model, outside the macro, and the network was sized for the
+specification's lumped coils with a Q of 15 at 2.44 GHz. The coil model takes three parameters for a
+tolerance run, each at its sized value by default: ``coil_error`` scales every coil, ``coil_q`` sets the
+Q, and ``coil_feed`` adds a lossless inductance in series with each coil pin for the wire between the
+macro edge and the coil. ``make coil-tolerance`` runs ``sparam`` of both variants on the extracted cores
+and swap at tt, ss_cold and ff_hot with each coil alone moved by 10 % (the shunt coils also by 5 %),
+every coil moved together, a Q of 10 and of 20, and 0.2 nH on every coil pin. The run of 2026-12-23
+on main gave the tables below. "Rows" says whether every row of the specification held at all three
+corners, and "Targets" whether every design target of the architecture's budgets held (2-bit: loss
+2.0 dB, RMS error 1.5 deg at tt and 3.5 deg at the other corners, return loss 15 dB at tt and 12 dB at
+the other corners; 3-bit: 2.6 dB, 2.0 deg and 14 dB at every corner).
+
+Every row of the specification holds in every case, for both variants: each coil alone or all of
+them together at plus or minus 10 %, a Q of 10 or 20, and 0.2 nH feeds. The design targets hold when
+each coil is within 5 % of its value and all coils together are within 2.5 %, with a Q of at least 15.
+The series coils alone can stray by 10 %. The margins are set by the shunt coils and by the common
+error, because those move the phase steps of both units at once. A Q of 10 keeps every row but costs
+0.4 to 0.6 dB and misses the loss targets at ss_cold (2.25 dB and 2.90 dB).
+
+2-bit variant: RMS phase error (deg), insertion loss (dB) and return loss (dB) at tt, ss_cold and ff_hot, in that order.
+
+============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
+Case                         RMS    IL     RL     RMS    IL     RL     RMS    IL     RL     Rows  Targets
+============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
+nominal                      0.31   1.47   22.03  0.63   1.77   16.88  1.13   1.57   17.01  yes   yes    
+ls45 -10 %                   0.29   1.47   21.16  0.61   1.76   16.58  1.18   1.57   16.70  yes   yes    
+ls45 +10 %                   0.34   1.47   22.52  0.66   1.78   17.16  1.09   1.57   16.95  yes   yes    
+lmid -10 %                   0.39   1.46   19.07  0.56   1.77   16.39  1.16   1.61   15.35  yes   yes    
+lmid +10 %                   0.25   1.49   19.98  0.77   1.80   16.69  1.08   1.57   15.36  yes   yes    
+ls90 -10 %                   0.29   1.47   20.03  0.61   1.77   16.12  1.21   1.58   17.03  yes   yes    
+ls90 +10 %                   0.34   1.47   21.53  0.66   1.78   17.67  1.06   1.57   16.47  yes   yes    
+lp45 -10 %                   0.43   1.44   22.35  0.68   1.73   16.77  1.74   1.58   16.73  yes   yes    
+lp45 -5 %                    0.21   1.45   22.33  0.67   1.75   16.85  1.40   1.58   16.87  yes   yes    
+lp45 +5 %                    0.36   1.48   21.04  0.58   1.80   16.87  0.93   1.58   16.46  yes   yes    
+lp45 +10 %                   0.37   1.50   20.20  0.58   1.83   16.84  0.80   1.59   15.89  yes   yes    
+lp90 -10 %                   0.39   1.57   20.73  0.52   1.61   20.41  2.07   1.67   16.04  yes   yes    
+lp90 -5 %                    0.34   1.51   21.92  0.50   1.67   18.57  1.53   1.61   16.50  yes   yes    
+lp90 +5 %                    0.20   1.51   21.21  1.17   1.91   15.31  0.88   1.54   16.59  yes   yes    
+lp90 +10 %                   0.31   1.59   19.48  1.96   2.08   13.85  0.75   1.52   15.84  yes   no     
+every coil -10 %             0.87   1.53   21.24  0.48   1.54   18.57  2.80   1.70   17.39  yes   yes    
+every coil -5 %              0.28   1.49   21.64  0.47   1.63   17.80  1.87   1.63   17.25  yes   yes    
+every coil -2.5 %            0.30   1.48   21.82  0.49   1.70   17.36  1.48   1.60   17.19  yes   yes    
+every coil +2.5 %            0.30   1.50   22.26  0.92   1.85   16.36  0.84   1.55   16.78  yes   yes    
+every coil +5 %              0.28   1.55   22.52  1.32   1.95   15.81  0.59   1.54   16.58  yes   yes    
+every coil +10 %             0.42   1.66   21.72  2.45   2.16   14.61  0.23   1.53   16.24  yes   no     
+Q of 10                      0.72   1.83   21.74  0.82   2.25   17.53  0.76   1.96   16.89  yes   no     
+Q of 20                      0.17   1.29   21.98  0.79   1.53   16.58  1.29   1.39   17.06  yes   yes    
+0.2n feed on every pin       0.72   1.51   18.50  1.56   1.89   16.21  0.79   1.47   14.01  yes   yes    
+============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
+
+3-bit variant: RMS phase error (deg), insertion loss (dB) and return loss (dB) at tt, ss_cold and ff_hot, in that order.
+
+============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
+Case                         RMS    IL     RL     RMS    IL     RL     RMS    IL     RL     Rows  Targets
+============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
+nominal                      0.27   1.94   21.87  0.76   2.31   17.48  1.30   2.07   17.28  yes   yes    
+l3_s45 -10 %                 0.26   1.93   20.89  0.75   2.30   17.51  1.30   2.07   16.81  yes   yes    
+l3_s45 +10 %                 0.27   1.94   22.77  0.76   2.31   17.41  1.29   2.07   17.52  yes   yes    
+l3_mid45 -10 %               0.24   1.93   19.57  0.71   2.30   18.27  1.43   2.09   16.03  yes   yes    
+l3_mid45 +10 %               0.31   1.95   22.80  0.81   2.33   16.56  1.17   2.08   17.90  yes   yes    
+l3_mid90 -10 %               0.27   1.95   19.13  0.69   2.33   15.68  1.49   2.10   15.67  yes   yes    
+l3_mid90 +10 %               0.33   1.95   19.07  0.86   2.32   18.44  1.10   2.05   15.85  yes   yes    
+l3_s90 -10 %                 0.31   1.93   20.77  0.68   2.29   17.04  1.30   2.08   16.74  yes   yes    
+l3_s90 +10 %                 0.23   1.95   20.32  0.84   2.33   17.51  1.29   2.07   16.33  yes   yes    
+l3_p45 -10 %                 0.83   1.92   22.51  0.80   2.27   17.24  2.08   2.09   17.72  yes   no     
+l3_p45 -5 %                  0.48   1.93   22.20  0.76   2.29   17.37  1.65   2.08   17.64  yes   yes    
+l3_p45 +5 %                  0.40   1.95   20.75  0.75   2.33   17.56  1.02   2.07   16.58  yes   yes    
+l3_p45 +10 %                 0.48   1.97   19.80  0.74   2.36   17.64  0.81   2.08   15.99  yes   yes    
+l3_p90 -10 %                 0.41   2.03   19.64  0.53   2.11   20.72  2.02   2.17   16.38  yes   no     
+l3_p90 -5 %                  0.35   1.98   20.66  0.45   2.20   19.62  1.58   2.11   16.80  yes   yes    
+l3_p90 +5 %                  0.25   2.00   20.76  1.42   2.45   15.58  1.14   2.04   16.59  yes   yes    
+l3_p90 +10 %                 0.45   2.09   19.66  2.33   2.64   13.87  1.08   2.02   15.89  yes   no     
+every coil -10 %             1.23   2.00   19.93  0.33   2.06   19.45  3.13   2.21   16.41  yes   no     
+every coil -5 %              0.58   1.96   20.87  0.39   2.16   18.64  2.11   2.14   16.83  yes   no     
+every coil -2.5 %            0.36   1.95   21.46  0.51   2.23   18.10  1.67   2.10   17.10  yes   yes    
+every coil +2.5 %            0.27   1.98   21.98  1.13   2.40   16.79  0.98   2.05   17.18  yes   yes    
+every coil +5 %              0.28   2.04   22.00  1.60   2.50   16.04  0.72   2.03   17.10  yes   yes    
+every coil +10 %             0.55   2.17   21.71  2.87   2.76   14.44  0.46   2.01   17.01  yes   no     
+Q of 10                      0.67   2.42   20.91  0.70   2.90   17.60  0.99   2.57   17.06  yes   no     
+Q of 20                      0.28   1.70   22.12  0.95   2.00   17.46  1.44   1.84   17.37  yes   yes    
+0.2n feed on every pin       0.38   1.94   18.94  2.00   2.42   15.16  0.69   2.01   17.28  yes   yes    
+============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
+
+The coil feeds can't all run without crossing. Each core's shunt coil joins its two outer pins
+(y45_p and y45_n, y90_p and y90_n), and the span between them holds that core's series pins (x1 and
+x2, x3 and x4), whose coils must leave the macro through it. Route the series coils' feeds over or
+under the shunt coil's feeds on another metal, and keep each pair's feeds alike.
+
+The coils take more area than the macro. Estimated footprints, from the modified Wheeler expression
+for a square spiral (S. S. Mohan et al., "Simple accurate expressions for planar spiral inductances",
+IEEE Journal of Solid-State Circuits, 1999) with a 6 um metal5 trace, a 2 um gap, at most 5 turns and
+an inner diameter of at least 0.4 of the outer one (``tolerance/footprint.tcl``), are:
+
+=================== ========== ======= =========================== ==============================
+Coil                Value      Count   Outer size, estimate         Area, estimate
+=================== ========== ======= =========================== ==============================
+Ls45                0.58 nH    2       76 um                        11,700 um2
+Lmid                2.71 nH    2       126 um                       31,600 um2
+Ls90                1.39 nH    2       101 um                       20,400 um2
+Lp45, whole coil    15.35 nH   1       323 um                       104,500 um2
+Lp90, whole coil    9.04 nH    1       228 um                       52,200 um2
+2-bit coils in all                                                  220,400 um2
+Ls45, 3-bit         0.66 nH    2       75 um                        11,300 um2
+Lmid45              2.02 nH    2       115 um                       26,300 um2
+Lmid90              2.91 nH    2       130 um                       33,900 um2
+Ls90, 3-bit         1.65 nH    2       104 um                       21,700 um2
+Lp45, 3-bit         14.29 nH   1       308 um                       94,700 um2
+Lp90, 3-bit         9.20 nH    1       231 um                       53,300 um2
+3-bit coils in all                                                  241,300 um2
+=================== ========== ======= =========================== ==============================
+
+A shunt coil's value above is its whole line-to-line inductance, twice that of each half. Each series
+coil is counted once a line. These are estimates for floorplanning only, about four times the area of
+either macro (see the hard macro sections), and the coil spacing that keeps coupling low comes on top.
 
 Drawn cells
 -----------

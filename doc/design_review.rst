@@ -47,8 +47,9 @@ First review
      - The supply current window after ready can hold a word step, and gate charge still flowing after
        ready adds current.
      - medium
-     - ``wake`` takes 16 clock cycles with the word held, starting 300 ns (over five gate time constants)
-       after the last change of b45 or b90.
+     - ``wake`` takes 4 clock cycles with the word held, starting 300 ns (over five gate time constants)
+       after the last change of b45 or b90. With the word held every cycle draws alike: at tt 4 cycles
+       read 2.423 uA and 16 cycles 2.428 uA.
      - ``wake`` prints ``last_switch_us`` and ``idd_window_us`` beside ``idd_ua``.
    * - R5
      - A word change after ready leaves ready high for about 0.35 us while the phase moves.

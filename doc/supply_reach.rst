@@ -19,7 +19,7 @@ To check both macros, draw them first and run::
 
    make supply-reach
 
-``make test`` runs the same target after sign-off. A LEF of one macro alone can be checked with::
+``make test`` runs the same target before sign-off. A LEF of one macro alone can be checked with::
 
    tclsh flow/supply_reach_run.tcl --log-dir build/supply_reach path/to/macro.lef
 
