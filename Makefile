@@ -63,14 +63,16 @@ sign-off: $(SEQUENCER) $(SEQUENCER3)
 	  signoff run $$config || exit 1; \
 	done
 
-# switch cores, polarity swap and bias driver from the kit's device generators, the RF block from
-# them, and the hard macro from the RF block and the routed sequencer, with its LEF
-layout: $(SEQUENCER)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cores.tcl </dev/null
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/macro.tcl rf_block </dev/null
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/macro.tcl clasp_macro </dev/null
+# switch cores, polarity swap and bias driver from the kit's device generators, the 2-bit and 3-bit RF
+# blocks from them, and each hard macro from its RF block and routed sequencer, with its LEF
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(SEQUENCER) $(SEQUENCER3)
+	$(MAGIC) layout/cores.tcl </dev/null
+	@for cell in rf_block rf_block3 clasp_macro clasp_macro3; do \
+	  $(MAGIC) layout/macro.tcl $$cell </dev/null || exit 1; \
+	done
 
-# build/layout/clasp_macro.gds and clasp_macro.lef
+# build/layout/clasp_macro.gds, clasp_macro3.gds and their LEFs
 macro: layout
 
 # extracted cores and swap, each well junction counted once, the RF block's netlist for the
@@ -97,7 +99,7 @@ sizing: extract
 # cores, swap and macro
 plots:
 	python3 doc/plot_curves.py build/signoff/clasp_beam_shifter/spec build/signoff/clasp_beam_shifter/spec/model build/records
-	klayout -zz -r layout/plot_layout.py -rd cells="hplp45 hplp90 cross180 clasp_macro"
+	klayout -zz -r layout/plot_layout.py -rd cells="hplp45 hplp90 cross180 clasp_macro clasp_macro3"
 
 # compression, AM-PM and IM3 over input power from the model fitted at tt (long, not in CI)
 records: $(SEQUENCER) extract

@@ -1,4 +1,4 @@
-# Drawn macro: rf_block
+# Drawn RF blocks and hard macros
 
 set out_dir build/layout
 
@@ -18,6 +18,35 @@ set riser_pitch 1.5
 set riser_offset 2.0
 set supply_width 1.6
 set coil_pin_depth 2.0
+set stripe_spacing 20.0
+set stripe_margin 0.5
+
+# Units of each RF block from left to right, with the coil pin that each RF port of a unit faces
+set blocks {
+    rf_block {
+        {unit 45 cell hplp45 instance xu45 ports {xin x1 xout x2 y y45}}
+        {unit 90 cell hplp90 instance xu90 ports {xin x3 xout x4 y y90}}
+    }
+    rf_block3 {
+        {unit 45 cell hplp45 instance xu45 ports {xin x1 xout x2 y y45}}
+        {unit 180 cell cross180 instance xs180 ports {c1 c1 c2 c2}}
+        {unit 90 cell hplp90 instance xu90 ports {xin x3 xout x4 y y90}}
+    }
+}
+
+# Hard macros, each an RF block and a routed sequencer, with their ports in the schematic's order
+set macros {
+    clasp_macro {
+        block rf_block sequencer sequencer gds build/flow/sequencer.gds bits {b45 b90}
+        ports {x1_p x1_n x2_p x2_n x3_p x3_n x4_p x4_n y45_p y45_n y90_p y90_n
+            en clk word_0 word_1 ready vdd vss}
+    }
+    clasp_macro3 {
+        block rf_block3 sequencer sequencer3 gds build/flow3/sequencer3.gds bits {b45 b90 b180}
+        ports {x1_p x1_n x2_p x2_n x3_p x3_n x4_p x4_n y45_p y45_n y90_p y90_n c1_p c1_n c2_p c2_n
+            en clk word_0 word_1 word_2 ready vdd vss}
+    }
+}
 
 # Set the box in um
 proc at {x1 y1 x2 y2} {
@@ -148,46 +177,85 @@ proc check_pairs {cell} {
     }
 }
 
-proc draw_rf_block {} {
-    global out_dir core_gap rf_stub stub_width strap_width control_depth driver_offset edge_margin wires
+# Return the RF block's name for a well pin of a unit (pw1_p of unit 45 is pw45_1p, dnw of 180 is dnw180)
+proc well_port {unit own} {
+    if {[regexp {^pw(\w+)_([pn])$} $own - index line]} {
+        return pw${unit}_$index$line
+    }
+    if {[regexp {^dnw(?:_([pn]))?$} $own - line]} {
+        return [expr {$line eq "" ? "dnw$unit" : "dnw${unit}_$line"}]
+    }
+    return ""
+}
+
+# Return the x of a unit's driver, under the centre line unless one of the unit's wells comes down
+# through the driver or its risers
+proc driver_x {x wells driver_pins} {
+    global driver_offset
+    set clearance 1.0
+
+    # Span from the vss riser's link, 2.2 um left of the rails, to the cell's right edge
+    lassign [dict get $::bounds bias_driver] - - right
+    lassign [pin $driver_pins vss] rail_x
+    set left [expr {$rail_x - 2.45}]
+    set x_driver [expr {$x + $driver_offset}]
+    set blocked 0
+    foreach wx $wells {
+        if {$wx > $x_driver + $left - $clearance && $wx < $x_driver + $right + $clearance} {
+            set blocked 1
+        }
+    }
+    if {!$blocked} {
+        return $x_driver
+    }
+
+    # Beside the wells on the left, where the risers face away from the jogs
+    # The driver goes on the grid, since a via pad half a step off it rounds too narrow for its cut.
+    return [on_grid [expr {[tcl::mathfunc::min {*}$wells] - 0.13 - $clearance - $right}]]
+}
+
+proc draw_block {block units} {
+    global out_dir core_gap rf_stub stub_width strap_width control_depth edge_margin wires
     set wires [dict create]
     set driver_pins [pins bias_driver]
-    set core_pins [dict create hplp45 [pins hplp45] hplp90 [pins hplp90]]
 
-    # Cores side by side with their coil edges in line, hplp45 on the left
-    set heights [dict create]
-    set widths [dict create]
+    # Units side by side with their coil edges in line, in the order listed
     set ::bounds [dict create]
-    foreach cell {hplp45 hplp90 bias_driver} {
+    set cells [lsort -unique [concat bias_driver [lmap entry $units {dict get $entry cell}]]]
+    foreach cell $cells {
         dict set ::bounds $cell [bounds $cell]
-        lassign [dict get $::bounds $cell] x1 y1 x2 y2
-        dict set widths $cell [expr {$x2 - $x1}]
-        dict set heights $cell [expr {$y2 - $y1}]
+        dict set unit_pins $cell [pins $cell]
     }
-    load rf_block
-    set coil_edge [expr {$control_depth + max([dict get $heights hplp45], [dict get $heights hplp90])}]
-    set x45 [expr {[dict get $widths hplp45] / 2}]
-    set x90 [expr {$x45 + [dict get $widths hplp45] / 2 + $core_gap + [dict get $widths hplp90] / 2}]
-    set cores [dict create 45 [list hplp45 xu45 xd45 $x45 b45 {xin x1 xout x2 y y45}] \
-        90 [list hplp90 xu90 xd90 $x90 b90 {xin x3 xout x4 y y90}]]
-    set right [expr {$x90 + [dict get $widths hplp90] / 2}]
+    load $block
+    set tallest 0.0
+    foreach entry $units {
+        lassign [dict get $::bounds [dict get $entry cell]] - y1 - y2
+        set tallest [expr {max($tallest, $y2 - $y1)}]
+    }
+    set coil_edge [expr {$control_depth + $tallest}]
+    set cursor 0.0
+    set placed {}
+    foreach entry $units {
+        lassign [dict get $::bounds [dict get $entry cell]] x1 y1 x2 y2
+        lappend placed [dict replace $entry x [expr {$cursor - $x1}] y [expr {$coil_edge - ($y2 - $y1)}]]
+        set cursor [expr {$cursor - $x1 + $x2 + $core_gap}]
+    }
+    set right [expr {$cursor - $core_gap}]
 
-    # Control band under the cores: straps, output jogs, then the drivers
+    # Control band under the units: straps, output jogs, then the drivers
     set y_vss [expr {$control_depth - 2.0}]
     set y_vdd [expr {$control_depth - 4.0}]
-    set y_body [expr {$control_depth - 6.0}]
-    set y_gate [expr {$control_depth - 7.0}]
+    set levels [list [expr {$control_depth - 7.0}] [expr {$control_depth - 6.0}] [expr {$control_depth - 5.0}]]
     set driver_top [expr {$control_depth - 8.5}]
     set driver_bottom [expr {$driver_top - [lindex [dict get $::bounds bias_driver] 3]}]
     if {$driver_bottom < $edge_margin} {
-        error "rf_block: the drivers reach $driver_bottom um, inside the $edge_margin um edge margin"
+        error "$block: the drivers reach $driver_bottom um, inside the $edge_margin um edge margin"
     }
 
-    dict for {unit core} $cores {
-        lassign $core cell core_name driver_name x bit ports
-        set pins [dict get $core_pins $cell]
-        set y [expr {$coil_edge - [dict get $heights $cell]}]
-        place $cell $core_name $x $y
+    foreach entry $placed {
+        dict with entry {}
+        set pins [dict get $unit_pins $cell]
+        place $cell $instance $x $y
 
         # RF ports on metal5 at the coil edge
         foreach {own port} $ports {
@@ -201,32 +269,60 @@ proc draw_rf_block {} {
         }
 
         # Wells straight down to the control edge
-        foreach own {pw1 pw2 pw3 pw4 dnw} {
-            foreach line {p n} {
-                set port [expr {$own eq "dnw" ? "dnw${unit}_$line" : "pw${unit}_[string index $own 2]$line"}]
-                lassign [pin $pins ${own}_$line] px
-                wire $port metal1 [expr {$x + $px}] [expr {$y + 0.2}] [expr {$x + $px}] 0.13
-                tag $port metal1 [expr {$x + $px - 0.13}] 0 [expr {$x + $px + 0.13}] 0.4
+        set wells {}
+        foreach own [lsort [dict keys $pins]] {
+            set port [well_port $unit $own]
+            if {$port eq ""} {
+                continue
             }
+            lassign [pin $pins $own] px py
+            if {$py > 1.0} {
+                error "$block: well pin $own of $cell lies above its bottom edge"
+            }
+            wire $port metal1 [expr {$x + $px}] [expr {$y + 0.2}] [expr {$x + $px}] 0.13
+            tag $port metal1 [expr {$x + $px - 0.13}] 0 [expr {$x + $px + 0.13}] 0.4
+            lappend wells [expr {$x + $px}]
         }
 
-        # Driver under the core's centre line
-        set x_driver [expr {$x + $driver_offset}]
-        place bias_driver $driver_name $x_driver $driver_bottom
+        # Driver under the unit
+        set x_driver [driver_x $x $wells $driver_pins]
+        place bias_driver xd$unit $x_driver $driver_bottom
 
-        # Core supplies down to their straps
+        # Unit supplies down to their straps
         foreach net {vss vdd} y_strap [list $y_vss $y_vdd] {
             lassign [pin $pins $net] px
             wire $net metal1 [expr {$x + $px}] [expr {$y + 0.2}] [expr {$x + $px}] $y_strap
             stack [expr {$x + $px}] $y_strap metal3
         }
 
-        # Driver outputs up to the core's control pins
-        # g_hp and g_lp jog at one level by the same length, since the driver sits midway under them.
-        foreach net {body g_hp g_lp} level [list $y_body $y_gate $y_gate] {
+        # Driver outputs up to the unit's control pins
+        # Jogs that leave in one direction are stacked by reach, the farthest on top, so that no
+        # descent to the driver crosses another jog. Jogs in opposite directions share a level.
+        set reaches [dict create]
+        foreach net {body g_hp g_lp} {
+            lassign [pin $pins $net] px
+            lassign [pin $driver_pins $net] dx
+            dict set reaches $net [expr {$x_driver + $dx - $x - $px}]
+        }
+        set jog_levels [dict create]
+        foreach direction {-1 1} {
+            set jogs {}
+            dict for {net reach} $reaches {
+                if {$reach * $direction > 0} {
+                    lappend jogs [list $net [expr {abs($reach)}]]
+                }
+            }
+            set level 0
+            foreach jog [lsort -real -index 1 $jogs] {
+                dict set jog_levels [lindex $jog 0] [lindex $levels $level]
+                incr level
+            }
+        }
+        foreach net {body g_hp g_lp} {
             lassign [pin $pins $net] px
             lassign [pin $driver_pins $net] dx
             set name ${net}${unit}
+            set level [dict get $jog_levels $net]
             wire $name metal1 [expr {$x + $px}] [expr {$y + 0.2}] [expr {$x + $px}] $level
             stack [expr {$x + $px}] $level metal2
             wire $name metal2 [expr {$x + $px}] $level [expr {$x_driver + $dx}] $level
@@ -248,8 +344,8 @@ proc draw_rf_block {} {
 
         # Bit in from the control edge
         lassign [pin $driver_pins bit] dx
-        wire $bit metal2 [expr {$x_driver + $dx}] [expr {$driver_bottom + 0.2}] [expr {$x_driver + $dx}] 0.15 0.3
-        tag $bit metal2 [expr {$x_driver + $dx - 0.15}] 0 [expr {$x_driver + $dx + 0.15}] 0.4
+        wire b$unit metal2 [expr {$x_driver + $dx}] [expr {$driver_bottom + 0.2}] [expr {$x_driver + $dx}] 0.15 0.3
+        tag b$unit metal2 [expr {$x_driver + $dx - 0.15}] 0 [expr {$x_driver + $dx + 0.15}] 0.4
     }
 
     # Straps across the control band, and their pins at the control edge
@@ -266,17 +362,19 @@ proc draw_rf_block {} {
     wire vss metal2 $x_pin $y_vss $x_pin 0.2 0.4
     tag vss metal2 [expr {$x_pin - 0.2}] 0 [expr {$x_pin + 0.2}] 0.4
 
-    check_pairs rf_block
-    gds write $out_dir/rf_block.gds
-    puts [format "rf_block: wrote %s/rf_block.gds, %.1f by %.1f um" $out_dir $right [expr {$coil_edge + $rf_stub}]]
+    check_pairs $block
+    gds write $out_dir/$block.gds
+    puts [format "%s: wrote %s/%s.gds, %.1f by %.1f um" $block $out_dir $block $right [expr {$coil_edge + $rf_stub}]]
 }
 
 # Label a pin of the macro and make it a port of the LEF
+# The pin's shape is kept, so that it can be painted again over the obstructions of the LEF.
 proc lef_pin {name layer index class use x1 y1 x2 y2} {
     tag $name $layer $x1 $y1 $x2 $y2
     port make $index
     port class $class
     port use $use
+    lappend ::lef_pins [list $layer $x1 $y1 $x2 $y2]
 }
 
 # Find the edge of a cell that a pin centre lies on
@@ -290,29 +388,40 @@ proc edge {bounds x y} {
     return $nearest
 }
 
-proc draw_clasp_macro {sequencer_gds} {
-    global out_dir wires control_depth edge_margin strap_width rf_stub stub_width
+proc draw_macro {macro settings} {
+    global out_dir wires control_depth edge_margin strap_width rf_stub stub_width blocks
     global channel_depth channel_pitch riser_pitch riser_offset supply_width coil_pin_depth
+    global stripe_spacing stripe_margin
     set wires [dict create]
-    set ports {x1_p x1_n x2_p x2_n x3_p x3_n x4_p x4_n y45_p y45_n y90_p y90_n en clk word_0 word_1 ready vdd vss}
-    set controls {en clk word_0 word_1 ready}
-    set bits {b45 b90}
+    set ::lef_pins {}
+    dict with settings {}
+    set controls [lsearch -all -inline -regexp $ports {^(en|clk|word_\d+|ready)$}]
+    set coil_pins [lsearch -all -inline -regexp -not $ports {^(en|clk|word_\d+|ready|vdd|vss)$}]
 
     # Read the routed sequencer, its kit cells kept as the flow wrote them
-    if {![file isfile $sequencer_gds]} {
-        error "$sequencer_gds is missing, run make flow first"
+    if {![file isfile $gds]} {
+        error "$gds is missing, run make flow first"
     }
     gds readonly true
-    gds read $sequencer_gds
+    gds read $gds
     gds readonly false
-    foreach cell {rf_block sequencer} {
+    foreach cell [list $block $sequencer] {
         dict set ::bounds $cell [bounds $cell]
     }
-    set block_pins [pins rf_block]
-    set sequencer_boxes [label_boxes sequencer]
-    set sequencer_pins [pins sequencer]
-    lassign [dict get $::bounds rf_block] - - block_right block_top
-    lassign [dict get $::bounds sequencer] - - sequencer_width sequencer_height
+    set block_pins [pins $block]
+    set sequencer_boxes [label_boxes $sequencer]
+    set sequencer_pins [pins $sequencer]
+    lassign [dict get $::bounds $block] - - block_right block_top
+    lassign [dict get $::bounds $sequencer] - - sequencer_width sequencer_height
+
+    # Boxes of the block's units in its own um
+    set unit_boxes {}
+    load $block
+    foreach entry [dict get $blocks $block] {
+        select cell [dict get $entry instance]
+        lappend unit_boxes [lmap value [box values] {expr {$value / 200.0}}]
+        select clear
+    }
 
     # Sort the sequencer's pins by edge, each side pin taking a riser slot beside the sequencer
     set routes [dict create]
@@ -321,7 +430,7 @@ proc draw_clasp_macro {sequencer_gds} {
     set top_tracks 0
     foreach net [concat $controls $bits] {
         lassign [pin $sequencer_pins $net] px py
-        set side [edge [dict get $::bounds sequencer] $px $py]
+        set side [edge [dict get $::bounds $sequencer] $px $py]
         set route [dict create side $side x $px y $py]
         switch $side {
             left {dict set route slot [incr left_slots]}
@@ -337,9 +446,9 @@ proc draw_clasp_macro {sequencer_gds} {
     set x_sequencer [expr {$x_vss_riser + $supply_width / 2 + $riser_offset + ($left_slots + 1) * $riser_pitch}]
     set y_block $channel_depth
     set y_sequencer $channel_depth
-    load clasp_macro
-    place rf_block xrf 0 $y_block
-    place sequencer xseq $x_sequencer $y_sequencer
+    load $macro
+    place $block xrf 0 $y_block
+    place $sequencer xseq $x_sequencer $y_sequencer
 
     # Channel under the block, one metal3 track a bit
     set tracks [dict create]
@@ -385,7 +494,7 @@ proc draw_clasp_macro {sequencer_gds} {
     dict for {net descent} $descents {
         dict for {other next} $descents {
             if {$net ne $other && abs([lindex $descent 0] - [lindex $next 0]) < 0.5} {
-                error "clasp_macro: the descents of $net and $other lie under 0.5 um apart"
+                error "$macro: the descents of $net and $other lie under 0.5 um apart"
             }
         }
     }
@@ -393,7 +502,7 @@ proc draw_clasp_macro {sequencer_gds} {
         dict for {other next} $routes {
             if {$net ne $other && [dict get $route side] in {left right} && [dict get $route side] eq [dict get $next side]
                     && abs([dict get $route y] - [dict get $next y]) < 0.8} {
-                error "clasp_macro: the stubs of $net and $other lie under 0.8 um apart"
+                error "$macro: the stubs of $net and $other lie under 0.8 um apart"
             }
         }
     }
@@ -420,25 +529,18 @@ proc draw_clasp_macro {sequencer_gds} {
         tag $bit metal3 [expr {$bx + 1.0}] [expr {$y_track - 0.15}] [expr {$bx + 2.0}] [expr {$y_track + 0.15}]
     }
 
-    # Block's supply pins down to the control edge
-    # rf_block brings vdd out on metal3 and vss on metal2, which passes under the vdd strap.
-    foreach net {vdd vss} layer {metal3 metal2} width {0.5 0.4} use {power ground} {
-        lassign [pin $block_pins $net] x y
-        wire $net $layer $x [expr {$y_block + $y}] $x [expr {$width / 2}] $width
-        lef_pin $net $layer [expr {[lsearch $ports $net] + 1}] inout $use [expr {$x - $width / 2}] 0 [expr {$x + $width / 2}] 0.4
-    }
-
     # Block's straps out to metal4 risers, and the risers up to the sequencer's metal5 supply pins
-    # The straps end at the block's edge margin; the risers stand in the gap, clear of every core.
+    # The straps end at the block's edge margin; the risers stand in the gap, clear of every unit.
     set strap_end [expr {$block_right - $edge_margin}]
-    foreach net {vdd vss} y_strap [list [expr {$y_block + $control_depth - 4.0}] [expr {$y_block + $control_depth - 2.0}]] \
-        x_riser [list $x_vdd_riser $x_vss_riser] {
+    set y_straps [dict create vdd [expr {$y_block + $control_depth - 4.0}] vss [expr {$y_block + $control_depth - 2.0}]]
+    foreach net {vdd vss} x_riser [list $x_vdd_riser $x_vss_riser] {
         set name [string toupper $net]
         if {![dict exists $sequencer_boxes $name]} {
-            error "clasp_macro: the sequencer has no $name pin"
+            error "$macro: the sequencer has no $name pin"
         }
         lassign [dict get $sequencer_boxes $name] - y1 - y2
         set y_stripe [expr {$y_sequencer + ($y1 + $y2) / 2}]
+        set y_strap [dict get $y_straps $net]
         lassign [pin $sequencer_pins $name] x_stripe
         wire $net metal3 $strap_end $y_strap $x_riser $y_strap $strap_width
         via3 $x_riser $y_strap
@@ -447,22 +549,88 @@ proc draw_clasp_macro {sequencer_gds} {
         wire $net metal5 $x_riser $y_stripe [expr {$x_sequencer + $x_stripe}] $y_stripe [expr {$y2 - $y1}]
     }
 
+    # Supply pins: metal4 stripes across the control band, vdd and vss in turn, each on its own strap
+    # A chip grid's horizontal metal5 straps cross every stripe wherever they lie in the band, which holds
+    # no metal5 of the macro, so each net gets vias at any vertical offset of the grid.
+    set stripe_top [expr {$y_block + $control_depth - 1.0}]
+    set x_first [expr {$edge_margin + 1.0 + $supply_width / 2}]
+    set x_last [expr {$strap_end - 1.0 - $supply_width / 2}]
+    set count [expr {int(floor(($x_last - $x_first) / $stripe_spacing)) + 1}]
+    if {$count < 2} {
+        error "$macro: the control band holds $count supply stripe, under one a net"
+    }
+    set half [expr {$supply_width / 2}]
+    set stripes {}
+    for {set index 0} {$index < $count} {incr index} {
+        set net [expr {$index % 2 ? "vss" : "vdd"}]
+        set x [expr {$x_first + $index * $stripe_spacing}]
+        wire $net metal4 $x [expr {$stripe_margin + $half}] $x [expr {$stripe_top - $half}] $supply_width
+        via3 $x [dict get $y_straps $net]
+        set use [expr {$net eq "vdd" ? "power" : "ground"}]
+        lef_pin $net metal4 [expr {[lsearch $ports $net] + 1}] inout $use \
+            [expr {$x - $half}] $stripe_margin [expr {$x + $half}] $stripe_top
+        lappend stripes [format "%s %.2f" $net $x]
+    }
+    puts [format "%s: %d supply stripes %.1f um wide from y = %.1f to %.1f um: %s" $macro $count $supply_width \
+        $stripe_margin $stripe_top [join $stripes ", "]]
+
     # Coil pins on metal5 over the block's pads at the coil edge, every one the same
-    foreach net [lrange $ports 0 11] {
+    foreach net $coil_pins {
         lassign [pin $block_pins $net] x
         set top [expr {$y_block + $block_top}]
         set half [expr {$coil_pin_depth / 2}]
         wire $net metal5 [expr {$x - $stub_width / 2 + $half}] [expr {$top - $half}] [expr {$x + $stub_width / 2 - $half}] [expr {$top - $half}] $coil_pin_depth
-        lef_pin $net metal5 [expr {[lsearch $ports $net] + 1}] inout signal [expr {$x - 1.0}] [expr {$top - 1.5}] [expr {$x + 1.0}] [expr {$top - 0.5}]
+        lef_pin $net metal5 [expr {[lsearch $ports $net] + 1}] inout signal [expr {$x - $stub_width / 2}] [expr {$top - $coil_pin_depth}] \
+            [expr {$x + $stub_width / 2}] $top
     }
 
-    check_pairs clasp_macro
-    gds write $out_dir/clasp_macro.gds
-    lef write $out_dir/clasp_macro.lef -hide
+    check_pairs $macro
+    gds write $out_dir/$macro.gds
+
+    # Metal5 obstructions: the units, the RF corridor and the block's wiring above the stripes, and the
+    # sequencer with its risers
+    set regions {}
+    foreach box $unit_boxes {
+        lassign $box x1 y1 x2 y2
+        lappend regions [list $x1 [expr {$y_block + $y1}] $x2 [expr {$y_block + $y2}]]
+    }
+    set corridor [expr {$y_block + $block_top - $rf_stub - 3.0}]
+    lappend regions [list 0 $corridor $block_right [expr {$y_block + $block_top}]]
+    lappend regions [list 0 [expr {$y_block + $control_depth}] $block_right $corridor]
     select top cell
     lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
     select clear
-    puts [format "clasp_macro: wrote %s/clasp_macro.gds and .lef, %.1f by %.1f um" $out_dir [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    lappend regions [list [expr {$x_vdd_riser - $supply_width}] $y_sequencer $x2 [expr {$y_sequencer + $sequencer_height}]]
+    write_lef $macro [list $x1 $y1 $x2 $y2] $regions {xrf xseq}
+    puts [format "%s: wrote %s/%s.gds and .lef, %.1f by %.1f um" $macro $out_dir $macro [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Write the macro's LEF with its obstructions painted over the drawing, after its GDS is written
+# Magic's lef write -hide obstructs each layer by the bounding box of all its shapes. With -pinonly
+# every shape that is no pin goes out as an obstruction, so the instances are taken out and the layers
+# are painted with obstruction types instead: the lower metals over the whole macro, metal4 around the
+# supply stripes and metal5 over the regions given. The pins are painted again on top, since the
+# obstruction types replace metal.
+proc write_lef {macro outline regions instances} {
+    global out_dir
+    foreach instance $instances {
+        select cell $instance
+        delete
+        select clear
+    }
+    foreach type {obsli obsm1 obsm2 obsm3 obsm4 obsm5} {
+        tech unlock $type
+    }
+    foreach type {obsli obsm1 obsm2 obsm3 obsm4} {
+        draw $type {*}$outline
+    }
+    foreach region $regions {
+        draw obsm5 {*}$region
+    }
+    foreach shape $::lef_pins {
+        draw {*}$shape
+    }
+    lef write $out_dir/$macro.lef -pinonly
 }
 
 # Draw the cell named last on the command line
@@ -472,19 +640,18 @@ proc draw_clasp_macro {sequencer_gds} {
 snap internal
 gds noduplicates true
 set target [lindex $argv end]
-switch -- $target {
-    rf_block {
-        set inputs [lmap cell {hplp45 hplp90 bias_driver} {file join $out_dir $cell.gds}]
-        set step draw_rf_block
-    }
-    clasp_macro {
-        set inputs [list [file join $out_dir rf_block.gds]]
-        set step {draw_clasp_macro build/flow/sequencer.gds}
-    }
-    default {
-        puts stderr "usage: magic -dnull -noconsole -rcfile RC layout/macro.tcl rf_block|clasp_macro"
-        exit 1
-    }
+if {[dict exists $blocks $target]} {
+    set units [dict get $blocks $target]
+    set cells [lsort -unique [concat [lmap entry $units {dict get $entry cell}] bias_driver]]
+    set inputs [lmap cell $cells {file join $out_dir $cell.gds}]
+    set step [list draw_block $target $units]
+} elseif {[dict exists $macros $target]} {
+    set settings [dict get $macros $target]
+    set inputs [list [file join $out_dir [dict get $settings block].gds]]
+    set step [list draw_macro $target $settings]
+} else {
+    puts stderr "usage: magic -dnull -noconsole -rcfile RC layout/macro.tcl [join [concat [dict keys $blocks] [dict keys $macros]] |]"
+    exit 1
 }
 if {[catch {
     foreach path $inputs {
