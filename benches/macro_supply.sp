@@ -3,7 +3,7 @@
 .include ../circuits/clasp_beam_shifter.spice
 
 * macro with its coils, word 11
-.param word_bits=2
+.param word_bits=2 kit_wells=0
 vw0 w0s 0 {vdd}
 rw0 w0s word_0 50
 vw1 w1s 0 {vdd}

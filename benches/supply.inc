@@ -1,10 +1,12 @@
 * Supply current of the macro, clocked with the word held
 *
-* Included by a deck that sets word_bits and places the macro as xdut with its coils, its word pins
-* held at the word of its choice and 50 ohm on each RF port with no tone.
+* Included by a deck that sets word_bits and kit_wells and places the macro as xdut with its coils, its
+* word pins held at the word of its choice and 50 ohm on each RF port with no tone. kit_wells is 1 where
+* the kit's well diodes sit in the deck's top level (xdut.xrf), and 0 for a drawn macro's extraction.
 
 .param vdd=1.8 t_clk=62.5n t_en=72.5n
 .csparam word_bits={word_bits}
+.csparam kit_wells={kit_wells}
 
 * step ceiling
 * With no RF tone, 1 ns resolves the 1 ns clock edges. make convergence checks it at a quarter.
@@ -40,7 +42,7 @@ set wr_vecnames
 
 * The kit's p-well to deep n-well diode of the 3-bit top level carries rs = 9e-10 ohm um2, a few
 * pico-ohms at these areas. Roundoff across that conductance stalls Newton, so rs is set to zero.
-if word_bits = 3
+if kit_wells = 1
   foreach junction xw45.xj1_p xw45.xj2_p xw45.xj3_p xw45.xj4_p xw45.xj1_n xw45.xj2_n xw45.xj3_n xw45.xj4_n xw90.xj1_p xw90.xj2_p xw90.xj3_p xw90.xj4_p xw90.xj1_n xw90.xj2_n xw90.xj3_n xw90.xj4_n xw180.xja1_p xw180.xja2_p xw180.xja1_n xw180.xja2_n xw180.xjb1_p xw180.xjb2_p xw180.xjb1_n xw180.xjb2_n
     altermod xdut.xrf.$junction:diodeint rs=0
   end

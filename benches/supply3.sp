@@ -3,7 +3,7 @@
 .include ../circuits/clasp_beam_shifter3.spice
 
 * macro with its coils, word 111
-.param word_bits=3
+.param word_bits=3 kit_wells=1
 vw0 w0s 0 {vdd}
 rw0 w0s word_0 50
 vw1 w1s 0 {vdd}

@@ -13,6 +13,12 @@ set rf_nodes {
     y90_p {hplp90 y_p}    y90_n {hplp90 y_n}
 }
 
+# The 3-bit macro adds the swap's pins, at both ends of the split Lmid
+set rf_nodes3 [dict merge $rf_nodes {
+    c1_p {cross180 c1_p}  c1_n {cross180 c1_n}
+    c2_p {cross180 c2_p}  c2_n {cross180 c2_n}
+}]
+
 # A core shields part of its own nets inside a larger cell, so a small negative difference is
 # rounding. Anything below this means a pin is mapped to the wrong core port.
 set shielding_floor -0.5e-15
@@ -54,12 +60,15 @@ proc net_capacitance {path} {
 }
 
 # Return each RF node's capacitance in the macro less its core's own, in fF
-proc wiring {macro_netlist core_folder} {
+proc wiring {macro_netlist core_folder {nodes ""}} {
+    if {$nodes eq ""} {
+        set nodes $::rf_nodes
+    }
     set macro [net_capacitance $macro_netlist]
     set cores [dict create]
     set figures {}
     set worst {}
-    dict for {node target} $::rf_nodes {
+    dict for {node target} $nodes {
         lassign $target cell port
         if {![dict exists $cores $cell]} {
             dict set cores $cell [net_capacitance [file join $core_folder $cell.spice]]
@@ -84,12 +93,13 @@ proc wiring {macro_netlist core_folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: wiring_capacitance.tcl MACRO_NETLIST CORE_FOLDER"
+    if {[llength $argv] ni {2 3} || ([llength $argv] == 3 && [lindex $argv 2] ni {2 3})} {
+        puts stderr "usage: wiring_capacitance.tcl MACRO_NETLIST CORE_FOLDER ?WORD_BITS (2 or 3)?"
         exit 1
     }
-    lassign $argv macro_netlist core_folder
-    if {[catch {wiring $macro_netlist $core_folder} result]} {
+    lassign $argv macro_netlist core_folder word_bits
+    set nodes [expr {$word_bits eq "3" ? $rf_nodes3 : $rf_nodes}]
+    if {[catch {wiring $macro_netlist $core_folder $nodes} result]} {
         puts stderr "wiring_capacitance: FAIL: $result"
         exit 1
     }

@@ -111,5 +111,55 @@ test no_capacitors_fails {a netlist with no capacitor lines is refused} -body {
     list $status [string match "*no capacitor lines*" $message]
 } -result {1 1}
 
+# Write the swap alone with 10 fF on each of its RF ports, beside both cores
+proc swap {core_folder} {
+    set lines [list "* cross180" ".subckt cross180 c1_p c1_n c2_p c2_n vss"]
+    set k 0
+    foreach port {c1_p c1_n c2_p c2_n} {
+        lappend lines "C[incr k] $port vss 10f"
+    }
+    lappend lines ".ends cross180"
+    set channel [open [file join $core_folder cross180.spice] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $core_folder
+}
+
+proc macro3 {name extra} {
+    set lines [list "* clasp_macro3" ".subckt clasp_macro3 x1_p vss"]
+    set k 0
+    foreach node [dict keys $::rf_nodes3] {
+        lappend lines "C[incr k] $node vss 10f"
+        if {[dict exists $extra $node]} {
+            lappend lines "C[incr k] $node vss [dict get $extra $node]"
+        }
+    }
+    lappend lines ".ends clasp_macro3"
+    write $name.spice [join $lines \n]
+}
+
+test swap_nodes_known_answer {7 fF of wire on c2_n of the 3-bit macro, less the swap's own 10 fF} -body {
+    set result [wiring [macro3 known3 {c2_n 7f x4_p 2f}] [swap [cores]] $rf_nodes3]
+    list [format %.3f [figure $result c2_n]] [format %.3f [figure $result c1_p]] \
+        [format %.3f [figure $result x4_p]] [lindex $result 1 0]
+} -result {7.000 0.000 2.000 c2_n}
+
+test swap_worst_in_either_order {the largest of c1_p and x1_n is picked whichever is larger} -body {
+    set first [lindex [wiring [macro3 swap_first {c1_p 9f x1_n 4f}] [swap [cores]] $rf_nodes3] 1]
+    set second [lindex [wiring [macro3 swap_second {c1_p 4f x1_n 9f}] [swap [cores]] $rf_nodes3] 1]
+    list [lindex $first 0] [lindex $second 0]
+} -result {c1_p x1_n}
+
+test missing_swap_fails {a core folder without cross180 is refused for the 3-bit macro} -body {
+    set core_folder [swap [cores]]
+    file delete [file join $core_folder cross180.spice]
+    set status [catch {wiring [macro3 noswap {}] $core_folder $rf_nodes3} message]
+    list $status [string match "*cross180.spice is missing*" $message]
+} -result {1 1}
+
+test two_bit_map_has_no_swap {the 2-bit map leaves the swap's pins out} -body {
+    list [dict exists $rf_nodes c1_p] [dict size $rf_nodes] [dict size $rf_nodes3]
+} -result {0 12 16}
+
 waveforms::cleanup
 cleanupTests
