@@ -262,14 +262,22 @@ y45_p, y45_n                    metal5, top    Ends of the centre-tapped shunt c
 y90_p, y90_n                    metal5, top    Ends of the centre-tapped shunt coil Lp90, tap on vss
 en, clk, word_0, word_1         metal2, bottom Sequencer inputs
 ready                           metal2, bottom Sequencer output
-vdd                             metal3, bottom Supply
-vss                             metal2, bottom Ground, also the RF ground
+vdd                             metal4 stripes Supply
+vss                             metal4 stripes Ground, also the RF ground
 =============================== ============== =========================================================
 
 Each coil is the specification's lumped model with a Q of 15, and its value is that of ``rf_coils`` in
 ``circuits/clasp_beam_shifter.spice``: Ls45 0.581 nH, Lmid 2.706 nH, Ls90 1.385 nH, and 7.673 nH
 (Lp45) and 4.521 nH (Lp90) in each half of a shunt coil. No supply strap crosses a core. The cores
 join vdd and vss at their control edge, and the sequencer through its own metal5 supply stripes.
+
+vdd and vss are vertical metal4 stripes, 1.6 um wide and alternating every 20 um, from y = 0.5 to 32.0 um
+across the control band. That band (y = 0 to 33.0 um, from the left edge to x = 288.3 um) holds no
+metal5 of the macro, and the LEF obstructs metal5 only over the cores, the RF corridor, the block's
+wiring and the sequencer. Each horizontal metal5 strap of the stock sky130hd grid (1.6 um on a 27.2 um
+pitch, VDD and VSS 13.6 um apart) that crosses the band meets every stripe of its net, and the band is
+taller than one pitch and one strap (28.8 um), so your grid reaches both nets at any vertical offset of
+the macro. Metal4 is obstructed everywhere but on the stripes.
 
 Each drawn level has its own configuration, with DRC zero and an LVS match, in the same CI run:
 
@@ -279,7 +287,8 @@ Figure                                          Limit      tt        ss_cold   f
 RMS phase error of rf_block, band (deg)         at most 5  1.48      1.65      0.58      extracted rf_block
 Supply current of the macro, no RF tone (uA)    at most 10 2.45                          extracted macro
 RF wiring outside the cores, worst node (fF)    at most 20 0.23                          extracted macro
-Area of rf_block and of the macro (um2)         reported   41,963 and 55,537
+Area of rf_block (um2)                          reported   41,963
+Area of the macro (um2)                         reported   55,537
 =============================================== ========== ========= ========= ========= ===================
 
 The ``rf_block`` row puts the coils and 100 ohm ports on the block's flat extraction, with b45 and b90
@@ -307,6 +316,15 @@ differ (``doc/network_sizing.rst``).
 Each of the swap's four paths is a stack of two nfet_01v8 of 480 um, each in its own p-well inside one
 deep n-well, with gate and body fed through res_high_po. The straight paths take g_lp and the cross paths
 g_hp. An off path carries the whole differential voltage, so the stack halves it for each device.
+
+The variant is drawn as a hard macro too, ``clasp_macro3`` (486.6 by 151.8 um, ``build/layout/clasp_macro3.gds``
+and ``.lef`` from ``make macro``). Its RF block ``rf_block3`` holds both cores with the swap between them
+and three bias drivers, and its pins are those of ``clasp_macro`` with word_2 and four more coil pins on
+the top edge, c1_p and c1_n (the far end of Lmid45) and c2_p and c2_n (the near end of Lmid90). Its
+supply stripes are placed as in ``clasp_macro``, 21 of them, across a metal5-free band from y = 0 to
+33.0 um and x = 0 to 410.4 um. On the extracted block with its ten coils the RMS phase error over the
+eight words reads 1.52, 1.51 and 0.84 deg at tt, ss_cold and ff_hot, and the extracted macro draws
+2.45 uA at tt with word 111 held (``doc/macro.rst``).
 
 The sequencer of the variant (``sequencer3``) holds the same counted intervals and rules as the 2-bit
 one, with word_2 applied to b180 on the same edge as the other bits. ``ready`` is low through every

@@ -121,7 +121,10 @@ specification's rows, with the planted faults `swapped_gate_feeds`, `dropped_ref
 `body_tap_open` caught), `signoff/bias_driver.toml`, `signoff/rf_block.toml`, and
 `signoff/clasp_macro.toml` (with its LEF, and the planted fault `exchanged_driver_outputs` caught),
 `signoff/clasp_beam_shifter3.toml` and `signoff/cross180.toml` (the planted fault
-`cross_gate_on_straight_net` caught). Each drawn cell's configuration holds DRC zero and an LVS match.
+`cross_gate_on_straight_net` caught). Run on their own after the full-circle macro was drawn,
+`signoff/rf_block3.toml` (with the planted fault `exchanged_swap_gates` caught) and
+`signoff/clasp_macro3.toml` end `SIGNOFF PASS` too. Each drawn cell's configuration holds DRC zero and an
+LVS match.
 `signoff/pending` holds no row of a configuration. It lists two CPU budgets that the variant misses:
 the eight-word `function` deck takes 503 to 685 s against 480 s in CI, and all simulation about
 79 to 84 CPU-minutes against 60 (`doc/cpu_time.rst`).
@@ -142,6 +145,8 @@ The crossings of the specification's ranges are in `doc/crossings.rst`, and the 
 
 ![The drawn hard macro, rf_block on the left and the routed sequencer on the right](doc/plots/clasp_macro_layout.png)
 
+![The drawn full-circle macro, rf_block3 with the swap between the cores and the routed 3-bit sequencer](doc/plots/clasp_macro3_layout.png)
+
 ## Macro pins
 
 The coil values are those of `rf_coils` in `circuits/clasp_beam_shifter.spice`. `doc/macro.rst` gives
@@ -157,8 +162,10 @@ the floorplan and the LEF.
 | y90_p, y90_n | metal5, top | Ends of the centre-tapped shunt coil Lp90, tap on vss |
 | en, clk, word_0, word_1 | metal2, bottom | Sequencer inputs |
 | ready | metal2, bottom | Sequencer output |
-| vdd | metal3, bottom | Supply, 1.62 to 1.98 V |
-| vss | metal2, bottom | Ground, also the RF ground |
+| vdd | metal4 stripes across the control band | Supply, 1.62 to 1.98 V |
+| vss | metal4 stripes across the control band | Ground, also the RF ground |
+
+The supply stripes are 1.6 um wide and alternate every 20 um across a band of the control edge that holds no metal5 of the macro and is 33 um tall, so each horizontal metal5 strap of the stock sky130hd grid that crosses the band meets every stripe of its net. The full-circle macro, `clasp_macro3`, has the same pins with word_2 and four more coil pins, c1_p, c1_n, c2_p and c2_n, at the ends of the split Lmid (`doc/macro.rst`).
 
 ## Getting started
 
@@ -171,8 +178,8 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 |---|---|
 | `make` | Routes the sequencer if it is not built, draws and extracts every cell, and runs the typical characterisation (`sparam` and `function` at tt), printing each figure |
 | `make test` | What CI runs: builds from source, routes both sequencers, draws and extracts every cell, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout`, `make extract` | Draws both cores, the polarity swap, the bias driver, the RF block and the macro into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
-| `make macro` | Writes the hard macro's GDS and LEF, `build/layout/clasp_macro.gds` and `build/layout/clasp_macro.lef` (the same as `make layout`; needs `make flow` first) |
+| `make layout`, `make extract` | Draws both cores, the polarity swap, the bias driver, both RF blocks and both macros into `build/layout/`, and writes the netlists that the benches simulate into `build/extracted/own/` |
+| `make macro` | Writes the hard macros' GDS and LEF, `build/layout/clasp_macro.gds`, `clasp_macro.lef`, `clasp_macro3.gds` and `clasp_macro3.lef` (the same as `make layout`; needs `make flow flow3` first) |
 | `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow/`, with the routed netlist as a subcircuit in `build/flow/sequencer.spice` and the routed GDS, its pins on metal, in `build/flow/sequencer.gds` |
 | `make flow3` | Runs the 3-bit sequencer of clasp_beam_shifter3 through the same flow into `build/flow3/`, with `build/flow3/sequencer3.spice` and `build/flow3/sequencer3.gds` |
 | `make model` | Compiles the unit models into `build/model/hplp_unit.osdi` and `build/model/cross_unit.osdi` |
@@ -275,13 +282,13 @@ the whole-circuit benches simulate) has these ports.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `cross180` (polarity swap), `bias_driver`, `rf_block`, `clasp_macro`, `coils`, the top levels of both variants, and `size_network.py`, which solves the network values |
+| `circuits/` | Hand-written SPICE: `hplp45`, `hplp90` (switch cores), `cross180` (polarity swap), `bias_driver`, `rf_block`, `rf_block3`, `clasp_macro`, `clasp_macro3`, `coils`, the top levels of both variants, and `size_network.py`, which solves the network values |
 | `rtl/` | `sequencer.sv` |
 | `model/` | `hplp_unit.va`, the Verilog-A model of one HP/LP unit, `cross_unit.va`, the polarity swap of the 3-bit variant, with their bench, fit and long records |
-| `layout/` | `cores.tcl`, the Magic script that draws `hplp45`, `hplp90`, `cross180` and `bias_driver` from the kit's device generators, `macro.tcl`, which places them in `rf_block` and that with the routed sequencer in `clasp_macro`, the extracted netlist filter, the wiring capacitance reader and the layout pictures |
+| `layout/` | `cores.tcl`, the Magic script that draws `hplp45`, `hplp90`, `cross180` and `bias_driver` from the kit's device generators, `macro.tcl`, which places them in `rf_block` and `rf_block3` and each of those with its routed sequencer in `clasp_macro` and `clasp_macro3`, with their LEFs, the extracted netlist filter, the wiring capacitance reader and the layout pictures |
 | `flow/` | The script, configuration and constraints that take the sequencer through the stock OpenROAD flow, with its report reader and netlist tools |
-| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `unit_cross180` for the swap alone, `driver_edge` for the bias driver, `rf_block_sparam` for the RF block and `macro_supply` for the macro, with the convergence runner. The `sparam`, `compression`, `function`, `mismatch` and supply decks keep their body in an include (`.inc`) that both word widths share, and the 3-bit decks end in `3.sp`; `logic/`, the sequencers' Icarus benches and their runner |
+| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `unit_cross180` for the swap alone, `driver_edge` for the bias driver, `rf_block_sparam` and `rf_block3_sparam` for the RF blocks and `macro_supply` and `macro_supply3` for the macros, with the convergence runner. The `sparam`, `compression`, `function`, `mismatch` and supply decks keep their body in an include (`.inc`) that both word widths share, and the 3-bit decks end in `3.sp`; `logic/`, the sequencers' Icarus benches and their runner |
 | `crossings/` | The crossing corners and the script that runs and tabulates them |
-| `signoff/` | The sign-off configurations (the whole circuit of each variant, and each drawn cell: cores, swap, driver, RF block and macro), the locked limits and corners, the 3-bit variant's own limits, and `pending` |
+| `signoff/` | The sign-off configurations (the whole circuit of each variant, and each drawn cell: cores, swap, driver, both RF blocks and both macros), the locked limits and corners, the 3-bit variant's own limits, and `pending` |
 | `tests/` | Unit tests of the measurement code, the fits, the report readers and the netlist filters, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, network sizing, crossings, CPU time, notes on design failures, and the plot script |
