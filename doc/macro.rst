@@ -34,9 +34,9 @@ b90 on metal3 from the sequencer to the bit pins of the two drivers. The sequenc
 brought out on metal3 to metal2 descents in the gap between the two cells, and its bottom pins go
 straight down on metal2. The assembly script only places cells and draws named straight wires. It
 reads each sequencer pin and its edge from the GDS, so the wiring follows the pins when the flow places
-them elsewhere, and it stops with an error when two pins lie too close for their vias. The present
-flow puts no pin on the sequencer's top edge, so the route that the script has for one has not been
-drawn yet.
+them elsewhere, and it stops with an error when two pins lie too close for their vias. A pin on the
+sequencer's top edge (word_0 and b45 of the 2-bit sequencer) goes up on metal2 to a metal3 track above
+the sequencer and over to a descent on its left.
 
 No supply strap crosses a core. The block's metal3 straps run out of its right end into the gap, where
 two metal4 risers take vdd and vss up to metal5 wires that lie on the sequencer's own metal5 supply
