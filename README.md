@@ -36,25 +36,28 @@ third bias driver and the 3-bit sequencer, and it keeps the cores of the 2-bit m
 
 The relative phase is 45 x word[0] + 90 x word[1] degrees, as a lead. Word 00 is the reference state.
 
-The hard macro, `clasp_macro`, is everything but the coils, which stay lumped models outside it. It is
-drawn in two levels. `rf_block` holds both switch cores and both bias drivers, with b45 and b90 as pins,
-and `clasp_macro` adds the sequencer routed by the stock OpenROAD flow:
+Both variants are hard macros, drawn in two levels by one script. Each holds everything but the coils,
+which stay lumped models outside it on its coil pins. `rf_block` holds both switch cores and their bias
+drivers, with b45 and b90 as pins, and `clasp_macro` adds the 2-bit sequencer routed by the stock
+OpenROAD flow. `rf_block3` adds the swap and its driver between the cores, and `clasp_macro3` adds the
+routed 3-bit sequencer:
 
 ```
-        Ls45       Lmid        Ls90        Lp45        Lp90       lumped coils, outside the macro
-       /    \     /    \      /    \      /    \      /     rf_in      x1   x2    x3    x4    rf_out y45_p y45_n y90_p y90_n  (x1 to x4 each _p and _n)
- +---------------------------------------------------------------------+
- | coil edge: metal5 pins                                              |
- | +-------------------------------------------------+                 |
- | | rf_block                                        |                 |
- | |  +----------------+      +----------------+     |                 |
- | |  | hplp45 core    |      | hplp90 core    |     |                 |
- | |  +----------------+      +----------------+     |  +-----------+  |
- | |   bias_driver (b45)       bias_driver (b90)     |  | sequencer |  |
- | +-------------------------------------------------+  +-----------+  |
- | control edge: en, clk, word_0, word_1, ready, vdd, vss              |
- +---------------------------------------------------------------------+
-   clasp_macro
+   Ls45      Lmid45     Lmid90     Ls90       Lp45         Lp90         lumped coils, outside the macro
+  rf_in-x1   x2-c1      c2-x3      x4-rf_out  y45_p-y45_n  y90_p-y90_n  (clasp_macro: one Lmid, x2-x3)
+ +------------------------------------------------------------------------------+
+ | coil edge: metal5 coil pins (x1 to x4, y45, y90; c1 and c2 in clasp_macro3)  |
+ | +----------------------------------------------------------+                 |
+ | | rf_block3 (rf_block: the same without cross180)          |                 |
+ | |  +-------------+    +-------------+    +-------------+   |                 |
+ | |  | hplp45 core |    | cross180    |    | hplp90 core |   |                 |
+ | |  +-------------+    +-------------+    +-------------+   |  +------------+ |
+ | |  bias_driver b45    bias_driver b180   bias_driver b90   |  | sequencer3 | |
+ | |  metal4 vdd and vss stripes across a metal5-free band    |  +------------+ |
+ | +----------------------------------------------------------+                 |
+ | control edge: en, clk, word_0 to word_2, ready                               |
+ +------------------------------------------------------------------------------+
+   clasp_macro3 (clasp_macro: rf_block and the 2-bit sequencer)
 ```
 
 ## Results
@@ -149,23 +152,34 @@ The crossings of the specification's ranges are in `doc/crossings.rst`, and the 
 
 ## Macro pins
 
-The coil values are those of `rf_coils` in `circuits/clasp_beam_shifter.spice`. `doc/macro.rst` gives
-the floorplan and the LEF.
+Both macros have their coil pins on the top edge and their control pins on the bottom edge. The coil
+values are those of `rf_coils` in `circuits/clasp_beam_shifter.spice` and of `rf_coils3` in
+`circuits/clasp_beam_shifter3.spice`, and the datasheet gives how far each may stray (Coils).
+`doc/macro.rst` gives the floorplan and the LEF.
 
-| Pin | Layer, edge | Connects to |
-|---|---|---|
-| x1_p, x1_n | metal5, top | Ls45, whose other end is rf_in_p, rf_in_n |
-| x2_p, x2_n | metal5, top | Lmid, hplp45 end |
-| x3_p, x3_n | metal5, top | Lmid, hplp90 end |
-| x4_p, x4_n | metal5, top | Ls90, whose other end is rf_out_p, rf_out_n |
-| y45_p, y45_n | metal5, top | Ends of the centre-tapped shunt coil Lp45, tap on vss |
-| y90_p, y90_n | metal5, top | Ends of the centre-tapped shunt coil Lp90, tap on vss |
-| en, clk, word_0, word_1 | metal2, bottom | Sequencer inputs |
-| ready | metal2, bottom | Sequencer output |
-| vdd | metal4 stripes across the control band | Supply, 1.62 to 1.98 V |
-| vss | metal4 stripes across the control band | Ground, also the RF ground |
+| Pin | Macro | Layer, edge | Connects to |
+|---|---|---|---|
+| x1_p, x1_n | both | metal5, top | Ls45, whose other end is rf_in_p, rf_in_n |
+| x2_p, x2_n | both | metal5, top | Lmid (clasp_macro) or Lmid45 (clasp_macro3), hplp45 end |
+| c1_p, c1_n | clasp_macro3 | metal5, top | Lmid45, swap end |
+| c2_p, c2_n | clasp_macro3 | metal5, top | Lmid90, swap end |
+| x3_p, x3_n | both | metal5, top | Lmid (clasp_macro) or Lmid90 (clasp_macro3), hplp90 end |
+| x4_p, x4_n | both | metal5, top | Ls90, whose other end is rf_out_p, rf_out_n |
+| y45_p, y45_n | both | metal5, top | Ends of the centre-tapped shunt coil Lp45, tap on vss |
+| y90_p, y90_n | both | metal5, top | Ends of the centre-tapped shunt coil Lp90, tap on vss |
+| en, clk, word_0, word_1 | both | metal2, bottom | Sequencer inputs |
+| word_2 | clasp_macro3 | metal2, bottom | Sequencer input, adds 180 deg |
+| ready | both | metal2, bottom | Sequencer output |
+| vdd | both | metal4 stripes across the control band | Supply, 1.62 to 1.98 V |
+| vss | both | metal4 stripes across the control band | Ground, also the RF ground |
 
-The supply stripes are 1.6 um wide and alternate every 20 um across a band of the control edge that holds no metal5 of the macro and is 33 um tall, so each horizontal metal5 strap of the stock sky130hd grid that crosses the band meets every stripe of its net. The full-circle macro, `clasp_macro3`, has the same pins with word_2 and four more coil pins, c1_p, c1_n, c2_p and c2_n, at the ends of the split Lmid (`doc/macro.rst`).
+The supply stripes are 1.6 um wide and alternate every 20 um, from y = 0.5 to 32.0 um, across a band of
+the control edge that holds no metal5 of the macro and is 33 um tall (14 stripes in `clasp_macro`, 21 in
+`clasp_macro3`). Each horizontal metal5 strap of the stock sky130hd grid (1.6 um on a 27.2 um pitch) that
+crosses the band lies on every stripe of its net, at any height of the grid. `make supply-reach` places
+each macro under that grid at ten heights and found a via from the grid to every vdd and vss stripe at
+every height (`doc/supply_reach.rst`). The LEF obstructs metal5 region by region, over each unit, the RF
+corridor, the wiring above the band and the sequencer, and metal4 everywhere but the stripes.
 
 ## Getting started
 
