@@ -13,7 +13,7 @@ ROUTED3 := build/flow3/results/sky130hd/sequencer3/base
 SEQUENCER3 := build/flow3/sequencer3.gds
 FLOW_SOURCES := rtl/sequencer.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc flow/*.py)
 
-.PHONY: all test flow unpowered flow3 unit-tests sign-off sizing plots characterise crossings convergence layout macro extract model records clean
+.PHONY: all test flow unpowered flow3 unit-tests sign-off sizing plots characterise crossings convergence hot-switching layout macro extract model records clean
 
 # typical characterisation
 all: characterise
@@ -111,6 +111,17 @@ crossings: $(SEQUENCER)
 # 3-bit path with vdd at 0 V, eight words at tt (record, not in CI)
 unpowered: extract
 	signoff sim signoff/clasp_beam_shifter3.toml sparam --corner tt --at vdd=0 --out build/unpowered
+
+# every bit flipped under RF at the stated maximum input, both ways, both variants (record, not in CI)
+HOT_CORNERS ?= tt ss_cold ff_hot
+hot-switching: $(SEQUENCER) $(SEQUENCER3)
+	@for corner in $(HOT_CORNERS); do \
+	  for variant in clasp_beam_shifter clasp_beam_shifter3; do \
+	    echo "== hot switching, $$variant at $$corner"; \
+	    signoff sim hot_switching/$${variant}_hot.toml hot_switching --corner $$corner \
+	      --out build/hot_switching/$${variant}_$$corner || exit 1; \
+	  done; \
+	done
 
 # wake, function and compression at ss_cold, each at its deck's step and a quarter of it (long, not in CI)
 convergence: $(SEQUENCER)

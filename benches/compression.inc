@@ -2,7 +2,8 @@
 *
 * Included by a deck that sets word_bits and places the RF path as xdut between rf_in and rf_out, with
 * its controls on b45, b90 and, for three bits, b180. Two bits run the four words; three bits run the
-* core word core_word with the swap straight and crossed.
+* core word core_word with the swap straight and crossed. The deck includes switches.inc (and, for
+* three bits, switches3.inc) first, for the switch terminals that are saved at every step.
 
 .param vdd=1.8 bit45=0 bit90=0 bit180=0
 .csparam word_bits={word_bits}
@@ -16,13 +17,20 @@
 .csparam tran_step={tran_step}
 
 * step plan
-* A reference step at 0 dBm, where the gain is linear, is followed by steps across the knee near +15 dBm.
-* Each step lasts about four of the slowest body and gate time constants seen on the waveform (20 ns),
-* and the post script fails any step whose gain still moves across its measuring window (the last t_window).
-.param f_rf=2.44e9 p_ref=0 t_first=10n t_ref=30n
+* A reference step at 0 dBm, where the gain is linear, is followed by a step at the stated maximum RF
+* input (p_max_rf, from switches.inc) and by steps across the knee near +15 dBm. Each step of the sweep
+* lasts about four of the slowest body and gate time constants seen on the waveform (20 ns). The step at
+* the stated maximum moves the bias little from the reference, so 30 ns is enough for it. The post
+* script fails any step whose gain still moves across its measuring window (the last t_window).
+.param f_rf=2.44e9 p_ref=0 t_first=10n t_ref=30n t_max_rf=30n
 .param p_start=10 p_step=2 n_steps=7 t_step=80n t_window=20n t_ramp=1n
-.func step_end(k) {t_first + t_ref + k*t_step}
+.func step_end(k) {t_first + t_ref + t_max_rf + k*t_step}
 .csparam t_stop={step_end(n_steps)}
+
+* switch terminals
+* They are written over the last t_peak of every step, where the gain has settled, to keep the files
+* small.
+.param t_peak=5n
 
 * available power of the 100 ohm differential source, as the EMF of each side
 .func emf(p) {sqrt(8*100*1e-3*pwr(10, p/10))/2}
@@ -36,11 +44,12 @@ rb90 b90s b90 50
 vb180 b180s 0 {bit180*vdd}
 rb180 b180s b180 50
 
-* tone at 0 dBm, then from 10 to 22 dBm, 50 ohm each side
+* tone at 0 dBm, then at the stated maximum, then from 10 to 22 dBm, 50 ohm each side
 * Above 24 dBm the p-wells forward-bias and the step control fails, far past compression.
 * The source spells out n_steps = 7 steps, so change both together.
 bsp sp 0 v = pwl(time, 0, 0, {t_first}, {emf(p_ref)},
-+ {step_end(0)}, {emf(p_ref)}, {step_end(0)+t_ramp}, {emf(p_start)},
++ {t_first+t_ref}, {emf(p_ref)}, {t_first+t_ref+t_ramp}, {emf(p_max_rf)},
++ {step_end(0)}, {emf(p_max_rf)}, {step_end(0)+t_ramp}, {emf(p_start)},
 + {step_end(1)}, {emf(p_start)}, {step_end(1)+t_ramp}, {emf(p_start+1*p_step)},
 + {step_end(2)}, {emf(p_start+1*p_step)}, {step_end(2)+t_ramp}, {emf(p_start+2*p_step)},
 + {step_end(3)}, {emf(p_start+2*p_step)}, {step_end(3)+t_ramp}, {emf(p_start+3*p_step)},
@@ -57,8 +66,6 @@ rln rf_out_n 0 50
 * Gear rides through the fast edges where trapezoidal integration stalled.
 .option method=gear klu bypass=1
 
-.save v(rf_out_p) v(rf_out_n)
-
 * plan as vectors for the post script
 .csparam f_rf={f_rf}
 .csparam p_ref_dbm={p_ref}
@@ -69,6 +76,9 @@ rln rf_out_n 0 50
 .csparam t_ref={t_ref}
 .csparam t_step={t_step}
 .csparam t_window={t_window}
+.csparam p_max_rf_dbm={p_max_rf}
+.csparam t_max_rf={t_max_rf}
+.csparam t_peak={t_peak}
 
 .control
 set wr_singlescale
@@ -77,6 +87,13 @@ set wr_vecnames
 * hand the step plan to the post script
 let r_load = 100
 print f_rf r_load p_ref_dbm p_start_dbm p_step_db n_steps t_first t_ref t_step t_window tran_step word_bits
+print p_max_rf_dbm t_max_rf t_peak
+
+* save the output and the switch terminals
+save v(rf_out_p) v(rf_out_n) v(vdd)
+foreach node $terminals
+  save v(xdut.$node)
+end
 
 * words of the word width, as swap, msb and lsb states
 set swap_states = ( 0 )
@@ -118,6 +135,30 @@ foreach swap $swap_states
       let vout = v(rf_out_p) - v(rf_out_n)
       wrdata compression_{$tag}{$bit90}{$bit45}.dat vout
       rusage time
+
+      * write the switch terminals of every step into a plot of their own
+      set run = $curplot
+      setplot new
+      unset appendwrite
+      let step = 0
+      while step le n_steps + 1
+        let stop = t_first + t_ref + (step gt 0) * (t_max_rf + (step - 1) * t_step)
+        let lo = length({$run}.time) * mean({$run}.time lt stop - t_peak)
+        let hi = length({$run}.time) * mean({$run}.time le stop) - 1
+        let time = {$run}.time[lo,hi]
+        setscale time
+        let vdd = {$run}.v(vdd)[lo,hi]
+        foreach node $terminals
+          let {$node} = {$run}.v(xdut.$node)[lo,hi]
+        end
+        wrdata switches_{$tag}{$bit90}{$bit45}.dat vdd $terminals
+        set appendwrite
+        unset wr_vecnames
+        let step = step + 1
+      end
+      unset appendwrite
+      set wr_vecnames
+      setplot $run
     end
   end
 end

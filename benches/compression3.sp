@@ -6,5 +6,7 @@
 .param word_bits=3 core_word=0
 xdut rf_in_p rf_in_n rf_out_p rf_out_n b45 b90 b180 vdd 0 clasp_rf3
 
+.include switches.inc
+.include switches3.inc
 .include compression.inc
 .end

@@ -2,9 +2,10 @@
 # Input 1 dB compression of every word run
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] switches.tcl]
 
 namespace eval compression {
-    variable plan_names {f_rf r_load p_ref_dbm p_start_dbm p_step_db n_steps t_first t_ref t_step t_window}
+    variable plan_names {f_rf r_load p_ref_dbm p_max_rf_dbm p_start_dbm p_step_db n_steps t_first t_ref t_max_rf t_step t_window}
 
     # Largest gain change between the halves of a measuring window, in dB
     # A step still settling reads too little compression, so P1dB would come out high.
@@ -17,17 +18,19 @@ proc compression::steps {plan} {
     if {$n_steps != round($n_steps) || $n_steps < 1} {
         measure::fail "n_steps = $n_steps must be a whole number of at least 1"
     }
-    if {$p_step_db <= 0 || $p_start_dbm <= $p_ref_dbm} {
-        measure::fail "steps must rise: p_ref_dbm = $p_ref_dbm, p_start_dbm = $p_start_dbm, p_step_db = $p_step_db"
+    if {$p_step_db <= 0 || $p_max_rf_dbm <= $p_ref_dbm || $p_start_dbm <= $p_max_rf_dbm} {
+        measure::fail "steps must rise: p_ref_dbm = $p_ref_dbm, p_max_rf_dbm = $p_max_rf_dbm, p_start_dbm = $p_start_dbm, p_step_db = $p_step_db"
     }
-    if {$t_first < 0 || $t_window <= 0 || $t_window > $t_ref || $t_window > $t_step} {
-        measure::fail "t_window = $t_window s must be positive and fit inside t_ref = $t_ref s and t_step = $t_step s, after t_first = $t_first s"
+    if {$t_first < 0 || $t_window <= 0 || $t_window > $t_ref || $t_window > $t_max_rf || $t_window > $t_step} {
+        measure::fail "t_window = $t_window s must be positive and fit inside t_ref = $t_ref s, t_max_rf = $t_max_rf s and t_step = $t_step s, after t_first = $t_first s"
     }
 
     set stop [expr {$t_first + $t_ref}]
     set steps [list [list $p_ref_dbm [expr {$stop - $t_window}] $stop]]
+    set stop [expr {$stop + $t_max_rf}]
+    lappend steps [list $p_max_rf_dbm [expr {$stop - $t_window}] $stop]
     for {set step 0} {$step < int(round($n_steps))} {incr step} {
-        set stop [expr {$t_first + $t_ref + ($step + 1) * $t_step}]
+        set stop [expr {$t_first + $t_ref + $t_max_rf + ($step + 1) * $t_step}]
         lappend steps [list [expr {$p_start_dbm + $step * $p_step_db}] [expr {$stop - $t_window}] $stop]
     }
     return $steps
@@ -77,17 +80,94 @@ proc compression::steps_read {gains} {
     return $count
 }
 
+# Return the switch voltages of every step, worst over the states, and the figures at the stated
+# maximum RF input, the second step
+proc compression::switch_figures {folder steps states} {
+    set plan [measure::read_parameters [file join $folder run.log] {t_peak t_window}]
+    dict with plan {}
+    if {$t_peak <= 0 || $t_peak > $t_window} {
+        measure::fail "t_peak = $t_peak s must be positive and fit inside t_window = $t_window s, where the steps have settled"
+    }
+    set inputs [lmap step $steps {lindex $step 0}]
+    set stated 1
+    set devices [switches::devices [file join $folder run.log]]
+    set nodes [switches::nodes $devices]
+
+    # Read every step of every state, keeping the worst state of each quantity
+    set worst [lrepeat [llength $steps] {}]
+    foreach state $states {
+        set table [measure::read_table [file join $folder switches_$state.dat] $nodes]
+        set index 0
+        foreach step $steps {
+            lassign $step power start stop
+            try {
+                set result [switches::window $table $devices [expr {$stop - $t_peak}] $stop]
+            } trap MEASURE message {
+                measure::fail [format "state %s, %g dBm: %s" $state $power $message]
+            }
+            set merged [lindex $worst $index]
+            dict for {quantity entry} $result {
+                lassign $entry value device
+                if {![dict exists $merged $quantity] || $value > [lindex [dict get $merged $quantity] 0]} {
+                    dict set merged $quantity [list $value "$device in $state"]
+                }
+            }
+            lset worst $index $merged
+            incr index
+        }
+    }
+
+    # Print each step and find where the judged voltages reach the kit's range
+    set figures {}
+    set judged {}
+    set forward {}
+    set index 0
+    foreach power $inputs result $worst {
+        lassign [switches::judged $result] top top_forward
+        lappend judged [lindex $top 0]
+        lappend forward [lindex $top_forward 0]
+        puts stderr [format "compression_post: %g dBm: largest judged %.3f V (%s of %s), forward %.3f V (%s of %s), on gate %.3f V" \
+            $power {*}$top {*}$top_forward [lindex [dict get $result gate_on] 0]]
+        lappend figures switch${index}_dbm $power
+        foreach quantity $switches::quantities {
+            lappend figures switch${index}_${quantity}_v [lindex [dict get $result $quantity] 0]
+        }
+        incr index
+    }
+    lappend figures switch_judged_v [lindex $judged $stated] switch_forward_v [lindex $forward $stated]
+
+    set crossings {}
+    foreach values [list $judged $forward] limit [list $switches::limit_v $switches::forward_limit_v] {
+        set crossing [switches::crossing $inputs $values $limit]
+        if {$crossing ne ""} {
+            lappend crossings $crossing
+        }
+    }
+    if {[llength $crossings]} {
+        set crossing [tcl::mathfunc::min {*}$crossings]
+        if {$crossing == [lindex $inputs 0]} {
+            puts stderr "compression_post: the judged voltages are past the kit's range at the first step, so the crossing is an upper bound"
+        }
+        lappend figures switch_crossing_dbm $crossing
+    } else {
+        puts stderr [format "compression_post: no judged voltage reaches the kit's range up to %g dBm" [lindex $inputs end]]
+        lappend figures switch_crossing_above_dbm [lindex $inputs end]
+    }
+    return $figures
+}
+
 measure::main compression_post {
     set folder [measure::run_folder $argv]
     set plan [measure::read_parameters [file join $folder run.log] $compression::plan_names]
     set steps [compression::steps $plan]
     dict with plan {}
-    puts stderr "compression_post: reference at $p_ref_dbm dBm, [expr {[llength $steps] - 1}] steps from $p_start_dbm dBm by $p_step_db dB"
+    puts stderr "compression_post: reference at $p_ref_dbm dBm, stated maximum at $p_max_rf_dbm dBm, [expr {[llength $steps] - 2}] steps from $p_start_dbm dBm by $p_step_db dB"
 
     set figures {}
     set worst {}
     set worst_drift 0.0
-    foreach state [compression::words $folder] {
+    set states [compression::words $folder]
+    foreach state $states {
         set table [measure::read_table [file join $folder compression_$state.dat] {vout}]
         puts stderr "compression_post: state $state, [llength [dict get $table time]] samples"
 
@@ -136,4 +216,5 @@ measure::main compression_post {
         measure::fail "no state compresses up to the last step, [lindex $inputs end] dBm"
     }
     lappend figures p1db_dbm [measure::worst $worst min] window_drift_db $worst_drift
+    lappend figures {*}[compression::switch_figures $folder $steps $states]
 }

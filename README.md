@@ -181,6 +181,7 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 | `make unpowered` | Runs `sparam` of the 3-bit variant at tt with vdd at 0 V into `build/unpowered/`, outside CI (see the datasheet, Full-circle variant) |
 | `make crossings` | Runs `sparam`, `wake` and `function` at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
 | `make convergence` | Runs each transient bench at its time step and at a quarter of it, outside CI, and tabulates the difference (see `doc/transient_accuracy.rst`, about 40 minutes) |
+| `make hot-switching` | Flips every bit of both variants under RF at the stated maximum input, both ways, at tt, ss_cold and ff_hot, outside CI, into `build/hot_switching/` (see `doc/maximum_input.rst`) |
 | `make plots` | Redraws the plots in `doc/plots/` from the last sign-off and records runs and the drawn cores and macro; needs matplotlib |
 
 `make test` takes 26 to 34 minutes on 8 cores, depending on the load of the machine (`doc/cpu_time.rst`).
@@ -280,8 +281,9 @@ the whole-circuit benches simulate) has these ports.
 | `model/` | `hplp_unit.va`, the Verilog-A model of one HP/LP unit, `cross_unit.va`, the polarity swap of the 3-bit variant, with their bench, fit and long records |
 | `layout/` | `cores.tcl`, the Magic script that draws `hplp45`, `hplp90`, `cross180` and `bias_driver` from the kit's device generators, `macro.tcl`, which places them in `rf_block` and that with the routed sequencer in `clasp_macro`, the extracted netlist filter, the wiring capacitance reader and the layout pictures |
 | `flow/` | The script, configuration and constraints that take the sequencer through the stock OpenROAD flow, with its report reader and netlist tools |
-| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `unit_cross180` for the swap alone, `driver_edge` for the bias driver, `rf_block_sparam` for the RF block and `macro_supply` for the macro, with the convergence runner. The `sparam`, `compression`, `function`, `mismatch` and supply decks keep their body in an include (`.inc`) that both word widths share, and the 3-bit decks end in `3.sp`; `logic/`, the sequencers' Icarus benches and their runner |
+| `benches/` | ngspice decks with their measurement scripts: `sparam`, `compression`, `wake`, `function`, `mismatch`, `unit_hplp45`, `unit_hplp90` for the cores alone, `unit_cross180` for the swap alone, `driver_edge` for the bias driver, `rf_block_sparam` for the RF block, `macro_supply` for the macro and `hot_switching` for a word change under RF, with the convergence runner. `switches.inc` and `switches3.inc` list the switch devices whose voltages `compression` and `hot_switching` read, and `switches.tcl` reads them. The `sparam`, `compression`, `function`, `mismatch` and supply decks keep their body in an include (`.inc`) that both word widths share, and the 3-bit decks end in `3.sp`; `logic/`, the sequencers' Icarus benches and their runner |
 | `crossings/` | The crossing corners and the script that runs and tabulates them |
+| `hot_switching/` | The configurations that add the hot-switching bench to each variant's sign-off configuration, run by `make hot-switching` and not by CI |
 | `signoff/` | The sign-off configurations (the whole circuit of each variant, and each drawn cell: cores, swap, driver, RF block and macro), the locked limits and corners, the 3-bit variant's own limits, and `pending` |
 | `tests/` | Unit tests of the measurement code, the fits, the report readers and the netlist filters, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, network sizing, crossings, CPU time, notes on design failures, and the plot script |
