@@ -19,10 +19,12 @@
 * step plan
 * A reference step at 0 dBm, where the gain is linear, is followed by a step at the stated maximum RF
 * input (p_max_rf, from switches.inc) and by steps across the knee near +15 dBm. Each step of the sweep
-* lasts about four of the slowest body and gate time constants seen on the waveform (20 ns). The step at
-* the stated maximum moves the bias little from the reference, so 30 ns is enough for it. The post
-* script fails any step whose gain still moves across its measuring window (the last t_window).
-.param f_rf=2.44e9 p_ref=0 t_first=10n t_ref=30n t_max_rf=30n
+* lasts about four of the slowest body and gate time constants seen on the waveform (20 ns), and the
+* post script fails any step whose gain still moves across its measuring window (the last t_window).
+* The step at the stated maximum is held far longer, because the floating mid node of each off shunt
+* stack charges by rectification for up to 1 us, and the switch voltages rise with it while the gain
+* barely moves. The post script fails the step if its switch voltages still move over its last t_drift.
+.param f_rf=2.44e9 p_ref=0 t_first=10n t_ref=30n t_max_rf=1200n t_drift=100n
 .param p_start=10 p_step=2 n_steps=7 t_step=80n t_window=20n t_ramp=1n
 .func step_end(k) {t_first + t_ref + t_max_rf + k*t_step}
 .csparam t_stop={step_end(n_steps)}
@@ -78,6 +80,7 @@ rln rf_out_n 0 50
 .csparam t_window={t_window}
 .csparam p_max_rf_dbm={p_max_rf}
 .csparam t_max_rf={t_max_rf}
+.csparam t_drift={t_drift}
 .csparam t_peak={t_peak}
 
 .control
@@ -87,7 +90,7 @@ set wr_vecnames
 * hand the step plan to the post script
 let r_load = 100
 print f_rf r_load p_ref_dbm p_start_dbm p_step_db n_steps t_first t_ref t_step t_window tran_step word_bits
-print p_max_rf_dbm t_max_rf t_peak
+print p_max_rf_dbm t_max_rf t_drift t_peak
 
 * save the output and the switch terminals
 save v(rf_out_p) v(rf_out_n) v(vdd)
@@ -136,13 +139,14 @@ foreach swap $swap_states
       wrdata compression_{$tag}{$bit90}{$bit45}.dat vout
       rusage time
 
-      * write the switch terminals of every step into a plot of their own
+      * write the switch terminals of every window into a plot of their own
       set run = $curplot
       setplot new
       unset appendwrite
+      * windows: the reference, the stated maximum t_drift before its end and at its end, the sweep
       let step = 0
-      while step le n_steps + 1
-        let stop = t_first + t_ref + (step gt 0) * (t_max_rf + (step - 1) * t_step)
+      while step le n_steps + 2
+        let stop = t_first + t_ref + (step gt 0) * (t_max_rf - t_drift) + (step gt 1) * (t_drift + (step - 2) * t_step)
         let lo = length({$run}.time) * mean({$run}.time lt stop - t_peak)
         let hi = length({$run}.time) * mean({$run}.time le stop) - 1
         let time = {$run}.time[lo,hi]

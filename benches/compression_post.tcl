@@ -10,6 +10,10 @@ namespace eval compression {
     # Largest gain change between the halves of a measuring window, in dB
     # A step still settling reads too little compression, so P1dB would come out high.
     variable drift_limit_db 0.01
+
+    # Largest change of the judged or forward switch voltage over the last t_drift of the step at the
+    # stated maximum, in V
+    variable switch_drift_limit_v 0.005
 }
 
 # Return the step plan as a list of {power window_start window_stop}
@@ -83,10 +87,14 @@ proc compression::steps_read {gains} {
 # Return the switch voltages of every step, worst over the states, and the figures at the stated
 # maximum RF input, the second step
 proc compression::switch_figures {folder steps states} {
-    set plan [measure::read_parameters [file join $folder run.log] {t_peak t_window}]
+    variable switch_drift_limit_v
+    set plan [measure::read_parameters [file join $folder run.log] {t_peak t_window t_drift t_max_rf}]
     dict with plan {}
     if {$t_peak <= 0 || $t_peak > $t_window} {
         measure::fail "t_peak = $t_peak s must be positive and fit inside t_window = $t_window s, where the steps have settled"
+    }
+    if {$t_drift < $t_peak || $t_drift > $t_max_rf - $t_peak} {
+        measure::fail "t_drift = $t_drift s must be at least t_peak = $t_peak s and leave t_peak inside t_max_rf = $t_max_rf s"
     }
     set inputs [lmap step $steps {lindex $step 0}]
     set stated 1
@@ -95,8 +103,30 @@ proc compression::switch_figures {folder steps states} {
 
     # Read every step of every state, keeping the worst state of each quantity
     set worst [lrepeat [llength $steps] {}]
+    set worst_drift 0.0
     foreach state $states {
         set table [measure::read_table [file join $folder switches_$state.dat] $nodes]
+
+        # Check that the voltages at the stated maximum have settled
+        set stop [lindex $steps $stated 2]
+        set judged_pair {}
+        foreach end [list [expr {$stop - $t_drift}] $stop] {
+            try {
+                lappend judged_pair [switches::judged [switches::window $table $devices [expr {$end - $t_peak}] $end]]
+            } trap MEASURE message {
+                measure::fail [format "state %s, %g dBm: %s" $state [lindex $inputs $stated] $message]
+            }
+        }
+        lassign $judged_pair early late
+        foreach before $early after $late {
+            set drift [expr {[lindex $after 0] - [lindex $before 0]}]
+            if {abs($drift) > $switch_drift_limit_v} {
+                measure::fail [format "state %s: %s of %s moves %.4f V over the last %g ns at %g dBm, more than %g V, so the step is held too briefly" \
+                    $state [lindex $after 1] [lindex $after 2] $drift [expr {$t_drift * 1e9}] [lindex $inputs $stated] $switch_drift_limit_v]
+            }
+            set worst_drift [expr {max($worst_drift, abs($drift))}]
+        }
+
         set index 0
         foreach step $steps {
             lassign $step power start stop
@@ -134,7 +164,7 @@ proc compression::switch_figures {folder steps states} {
         }
         incr index
     }
-    lappend figures switch_judged_v [lindex $judged $stated] switch_forward_v [lindex $forward $stated]
+    lappend figures switch_judged_v [lindex $judged $stated] switch_forward_v [lindex $forward $stated] switch_drift_v $worst_drift
 
     set crossings {}
     foreach values [list $judged $forward] limit [list $switches::limit_v $switches::forward_limit_v] {

@@ -98,9 +98,9 @@ measure::main hot_switching_post {
         }
         set judged [tcl::mathfunc::max {*}[lmap quantity $switches::judged {lindex [dict get $through $quantity] 0}]]
         set forward [tcl::mathfunc::max {*}[lmap quantity $switches::judged_forward {lindex [dict get $through $quantity] 0}]]
-        lappend figures hot_${change}_judged_v $judged hot_${change}_forward_v $forward
+        lappend figures hot_${change}_judged_max_v $judged hot_${change}_forward_max_v $forward
         lappend judged_all $judged
         lappend forward_all $forward
     }
-    lappend figures hot_judged_v [tcl::mathfunc::max {*}$judged_all] hot_forward_v [tcl::mathfunc::max {*}$forward_all]
+    lappend figures hot_judged_max_v [tcl::mathfunc::max {*}$judged_all] hot_forward_max_v [tcl::mathfunc::max {*}$forward_all]
 }

@@ -21,6 +21,7 @@ set t_max_rf 10e-9
 set t_step 10e-9
 set t_window 6e-9
 set t_peak 2e-9
+set t_drift 4e-9
 
 # Gain drop in dB at each step from 10 dBm, falling 1 dB at 15.333 dBm
 set drops {0.02 0.1 0.4 1.3 2.2 3.0 3.8}
@@ -128,25 +129,32 @@ proc switch_lines {devices} {
     }] \n
 }
 
-# Write the terminals over the last t_peak of every step, as the deck does
-proc write_switches {folder state devices {drop_column {}}} {
+# Write the terminals over the last t_peak of every step and t_drift before the end of the step at the
+# stated maximum, as the deck does, with the amplitude of that earlier window scaled by early
+proc write_switches {folder state devices {drop_column {}} {early 1.0}} {
     set names {time vdd}
     foreach device $devices {
         lappend names {*}[lrange [device_nodes [lindex $device 0]] 0 3]
     }
     lappend names dnw
     set rows {}
+    set windows {}
     for {set step 0} {$step <= $::n_steps + 1} {incr step} {
-        set stop [step_stop $step]
+        if {$step == 1} {
+            lappend windows [list [expr {[step_stop 1] - $::t_drift}] [step_power 1] $early]
+        }
+        lappend windows [list [step_stop $step] [step_power $step] 1.0]
+    }
+    foreach window $windows {
+        lassign $window stop power factor
         set start [expr {$stop - $::t_peak}]
-        set power [step_power $step]
         foreach t [waveforms::times [expr {$stop - $start}] [expr {$::period / 72}]] {
             set t [expr {$start + $t}]
             set phase [waveforms::sine $t $::f_rf 0.0]
             set row [list $t $::vdd]
             foreach device $devices {
                 lassign $device name scale on
-                set a [amplitude $power $scale]
+                set a [expr {$factor * [amplitude $power $scale]}]
                 set drain [expr {$a * $phase}]
                 if {$on} {
                     lappend row $drain $drain [expr {$::vdd + 1.05 * $drain}] $drain
@@ -193,7 +201,7 @@ proc write_compression {name gains shifts args} {
     }
     set parameters [list f_rf $::f_rf r_load $::r_load p_ref_dbm $::p_ref p_max_rf_dbm $::p_max_rf \
         p_start_dbm $::p_start p_step_db $::p_step n_steps $::n_steps t_first $::t_first t_ref $::t_ref \
-        t_max_rf $::t_max_rf t_step $::t_step t_window $::t_window t_peak $::t_peak word_bits 2]
+        t_max_rf $::t_max_rf t_step $::t_step t_window $::t_window t_peak $::t_peak t_drift $::t_drift word_bits 2]
     write_log $folder/run.log [dict merge $parameters $args] $devices
     return $folder
 }
@@ -212,7 +220,7 @@ proc write_log {path parameters {devices {}}} {
 proc plan_parameters {} {
     list f_rf $::f_rf r_load $::r_load p_ref_dbm $::p_ref p_max_rf_dbm $::p_max_rf p_start_dbm $::p_start \
         p_step_db $::p_step n_steps $::n_steps t_first $::t_first t_ref $::t_ref t_max_rf $::t_max_rf \
-        t_step $::t_step t_window $::t_window t_peak $::t_peak word_bits 2
+        t_step $::t_step t_window $::t_window t_peak $::t_peak t_drift $::t_drift word_bits 2
 }
 
 proc run_figures {folder} {
@@ -393,7 +401,7 @@ test switch-1 {known switch voltages, worst state and device} -body {
         [near [dict get $figures switch_judged_v] $a_max 0.002] [near [dict get $figures switch_forward_v] [expr {0.5 * $a_max}] 0.002] \
         [near [dict get $figures switch_crossing_dbm] [expr {20.0 * log10(3.0)}] 0.02] \
         [string match "*5 dBm: largest judged 0.356 V (vds of off1 in 01), forward 0.178 V (forward of off1 in 01)*" [dict get $run stderr]]
-} -result {0 84 1 1 1 1 1 1 1 1 5 1 1 1 1 1}
+} -result {0 85 1 1 1 1 1 1 1 1 5 1 1 1 1 1}
 
 test switch-2 {worst device in either order} -body {
     set values {}
@@ -456,7 +464,7 @@ test switch-5 {no off device} -body {
     set run [waveforms::run compression_post.tcl [write_compression switch_all_on {-2.0 -2.5 -3.0 -3.5} {0 1 2 1} \
         devices {{on1 1.0 1} {on2 0.5 1}}]]
     list [dict get $run status] [dict get $run stdout] \
-        [string match "*state 00, 0 dBm: no switch is off from * so vgs_off can't be read*" [dict get $run stderr]]
+        [string match "*state 00, 5 dBm: no switch is off from * so vgs_off can't be read*" [dict get $run stderr]]
 } -result {1 {} 1}
 
 test switch-6 {peak window outside the settled window} -body {
@@ -466,6 +474,29 @@ test switch-6 {peak window outside the settled window} -body {
         write_log $folder/run.log [dict merge [plan_parameters] $change]
         set run [waveforms::run compression_post.tcl $folder]
         lappend messages [dict get $run status] [string match "*t_peak = * must be positive and fit inside t_window*" [dict get $run stderr]]
+    }
+    set messages
+} -result {1 1 1 1}
+
+test switch-7 {voltages still moving at the stated maximum fail, slight drift passes} -body {
+    set folder [write_compression switch_moving {-2.0 -2.5 -3.0 -3.5} {0 1 2 1}]
+    write_switches $folder 01 $default_devices {} 0.97
+    set moving [waveforms::run compression_post.tcl $folder]
+    write_switches $folder 01 $default_devices {} 0.995
+    set slight [waveforms::run compression_post.tcl $folder]
+    set figures [waveforms::figures [dict get $slight stdout]]
+    list [dict get $moving status] [dict get $moving stdout] \
+        [string match "*state 01: vds of off1 moves 0.01* V over the last 4 ns at 5 dBm*held too briefly*" [dict get $moving stderr]] \
+        [dict get $slight status] [near [dict get $figures switch_drift_v] [expr {0.005 * $a_max}] 0.0005]
+} -result {1 {} 1 0 1}
+
+test switch-8 {impossible drift window} -body {
+    set folder [write_compression switch_drift_window {-2.0 -2.5 -3.0 -3.5} {0 1 2 1}]
+    set messages {}
+    foreach change {{t_drift 1e-9} {t_drift 9e-9}} {
+        write_log $folder/run.log [dict merge [plan_parameters] $change]
+        set run [waveforms::run compression_post.tcl $folder]
+        lappend messages [dict get $run status] [string match "*t_drift = * must be at least t_peak*" [dict get $run stderr]]
     }
     set messages
 } -result {1 1 1 1}

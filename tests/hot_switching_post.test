@@ -95,8 +95,8 @@ test hot-1 {known voltages before, through and after the change} -body {
     set figures [waveforms::figures [dict get $run stdout]]
     list [dict get $run status] [near [dict get $figures hot_00_11_before_judged_v] 0.5 0.002] \
         [near [dict get $figures hot_00_11_after_judged_v] 0.5 0.002] [near [dict get $figures hot_00_11_vds_v] 0.75 0.003] \
-        [near [dict get $figures hot_00_11_forward_v] 0.375 0.003] [near [dict get $figures hot_11_00_judged_v] 1.0 0.004] \
-        [near [dict get $figures hot_judged_v] 1.0 0.004] [near [dict get $figures hot_forward_v] 0.5 0.004] \
+        [near [dict get $figures hot_00_11_forward_v] 0.375 0.003] [near [dict get $figures hot_11_00_judged_max_v] 1.0 0.004] \
+        [near [dict get $figures hot_judged_max_v] 1.0 0.004] [near [dict get $figures hot_forward_max_v] 0.5 0.004] \
         [near [dict get $figures hot_00_11_gate_on_v] [expr {$vdd}] 0.002] [near [dict get $figures hot_00_11_vgd_off_v] 0.45 0.003] \
         [string match "*00_11: vds 0.750 V (off1) at * ns after the change*" [dict get $run stderr]]
 } -result {0 1 1 1 1 1 1 1 1 1 1}
