@@ -15,7 +15,7 @@ MACRO_LEFS := build/layout/clasp_macro.lef build/layout/clasp_macro3.lef
 FLOW_SOURCES := rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/run.tcl flow/netlist.tcl flow/post_cts.tcl \
 	flow/finish.tcl flow/report.tcl flow/pin_shapes.py
 
-.PHONY: all test flow unpowered flow3 unit-tests sign-off sizing plots characterise crossings coil-tolerance convergence layout macro supply-reach extract model records clean
+.PHONY: all test flow unpowered flow3 unit-tests sign-off sizing plots characterise crossings coil-tolerance convergence hot-switching layout macro supply-reach extract model records clean
 
 # typical characterisation
 all: characterise
@@ -129,6 +129,17 @@ unpowered: extract
 coil-tolerance: extract
 	tclsh tolerance/run.tcl
 	tclsh tolerance/footprint.tcl
+
+# every bit flipped under RF at the stated maximum input, both ways, both variants (record, not in CI)
+HOT_CORNERS ?= tt ss_cold ff_hot
+hot-switching: $(SEQUENCER) $(SEQUENCER3)
+	@for corner in $(HOT_CORNERS); do \
+	  for variant in clasp_beam_shifter clasp_beam_shifter3; do \
+	    echo "== hot switching, $$variant at $$corner"; \
+	    signoff sim hot_switching/$${variant}_hot.toml hot_switching --corner $$corner \
+	      --out build/hot_switching/$${variant}_$$corner || exit 1; \
+	  done; \
+	done
 
 # wake, function and compression at ss_cold, each at its deck's step and a quarter of it (long, not in CI)
 convergence: $(SEQUENCER)
