@@ -315,3 +315,53 @@ below are those that the drawn macro and the 180 degree unit answer.
        the row's margin or less, because 10 ps would not fit the CPU budget.
      - ``make convergence`` (``doc/transient_accuracy.rst``). The datasheet gives the error beside
        every transient figure.
+
+Review of the hand-over plan
+----------------------------
+
+The plan for the full-circle hard macro and the data that a chip team needs to place either macro was
+reviewed in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M9
+     - A 3-bit variant that repeats every long deck at full length takes the long decks of both
+       variants to 60 to 80 CPU-minutes against 60, and its function deck near 480 s.
+     - high
+     - No 3-bit deck repeats a 2-bit deck at full length. The eight-word ``function`` holds each word
+       READY_CYCLES + 1 cycles and gives wake-up from its first word, supply current comes from a short
+       deck with no tone, ``compression`` runs word 000 with the swap straight and crossed, and the
+       switch voltages are read inside the compression decks. ``wake`` of the 2-bit macro takes its
+       supply current over 4 held cycles, which ends the deck at 1.02 us instead of 1.77 us.
+     - CPU of every long run of both variants from the CI log (``doc/cpu_time.rst``). The eight-word
+       ``function`` and the simulation total stand in ``signoff/pending`` with their attempts.
+   * - M10
+     - A maximum-input row that judges every terminal voltage against the kit's 1.95 V fails at
+       ff_hot with no RF, since an on gate sits at vdd (1.98 V) over a channel at 0 V.
+     - medium
+     - The drain-source voltage of every switch device, the gate voltages of the off devices, and the reverse and forward
+       p-well junction voltages are judged against the kit's range. The on gate is recorded and the
+       datasheet states the 30 mV. Judging them found the mid node of every two-device stack without a
+       DC path, so RF pumped it until its p-well junctions conducted at nearly any input. Each such
+       node now has a 20 kohm bleed to vss, as the other RF nodes have
+       (``doc/failures/floating_shunt_mid_node.rst``).
+     - ``compression`` of both variants prints the judged voltages at every step and holds the stated
+       maximum input for 200 ns. The rows ``switch_voltage_max_input`` and
+       ``switch_forward_max_input`` of each variant at every corner. ``make hot-switching`` outside CI.
+   * - M11
+     - Horizontal supply straps run parallel to the chip grid's metal5, and one metal5 obstruction box
+       covers the macro, so most placements leave a supply net unreached while the LEF check passes.
+     - medium
+     - vdd and vss are vertical metal4 stripes, 1.6 um wide and alternating every 20 um, across a band
+       of the control edge 33 um tall that holds no metal5 of the macro. The LEF obstructs metal5
+       region by region and metal4 everywhere but the stripes (``doc/macro.rst``).
+     - ``make supply-reach`` in CI: each macro under the stock sky130hd grid at ten heights, with at
+       least one via to vdd and one to vss at each (``doc/supply_reach.rst``). The LEF check of
+       ``signoff/clasp_macro.toml`` and ``signoff/clasp_macro3.toml``.

@@ -18,9 +18,8 @@ Cause
   no bleed either.
 
 Fix
-  Not made. A bleed from each stack's mid node to vss, as on the T nodes, would give the node a DC level
-  and a time constant of nanoseconds. It changes the drawn cores and the swap, so the network solve,
-  the layout, the extraction and every row of both variants must be run again. Until then no input
-  keeps a steady tone within the kit's forward range, the forward rows at the stated maximum input stand
-  in signoff/pending, and ``compression`` holds its step at the stated maximum for 1.2 us so that it
-  reads the settled voltages.
+  A 20 kohm res_high_po from each stack's mid node to vss, as on the cores' other RF nodes, in both
+  cores (xrbm_p, xrbm_n) and in the swap (xrbma_p, xrbma_n, xrbmb_p, xrbmb_n). The node now settles in
+  a few ns. On the schematic at ss_cold and +4 dBm the forward voltage read 0.265 V both after a 200 ns
+  hold and after a 1.2 us hold, against 0.41 V settled without the bleeds, so ``compression`` holds the
+  stated maximum input for 200 ns.
