@@ -13,10 +13,10 @@
 .csparam first180={bit180}
 
 * plan
-* The tone is held for 1.2 us before the change, as the step at the stated maximum of compression.inc,
-* so that the floating mid nodes of the off shunt stacks have charged. The record runs on for five gate
-* time constants (Rg Cg under 30 ns) after the change.
-.param f_rf=2.44e9 t_first=10n t_switch=1200n t_after=150n t_edge=1n t_before=20n
+* The tone is held for 200 ns before the change, as the step at the stated maximum of compression.inc,
+* so that the mid nodes of the off stacks have settled on their bleeds. The record runs on for five
+* gate time constants (Rg Cg under 30 ns) after the change.
+.param f_rf=2.44e9 t_first=10n t_switch=200n t_after=150n t_edge=1n t_before=20n
 .csparam f_rf={f_rf}
 .csparam p_max_rf_dbm={p_max_rf}
 .csparam t_switch={t_switch}
