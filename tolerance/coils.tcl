@@ -11,16 +11,21 @@ proc coils::fail {message} {
     return -code error -errorcode {COILS FAIL} $message
 }
 
-# Read the coil values of a circuit file's .param lines, in H
-proc coils::read_values {path names} {
+# Read a file's lines, failing when it is missing
+proc coils::read_lines {path} {
     if {![file isfile $path]} {
         fail "$path is missing"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    split [string trim $text] \n
+}
+
+# Read the coil values of a circuit file's .param lines, in H
+proc coils::read_values {path names} {
     set values [dict create]
-    foreach line [split $text \n] {
+    foreach line [read_lines $path] {
         if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
             continue
         }
@@ -51,12 +56,7 @@ proc coils::to_henry {text what} {
 
 # Read one run's values.csv as a dictionary of row, then where, to value
 proc coils::read_values_csv {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [read_lines $path]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         fail "$path: unexpected header '[lindex $lines 0]'"
     }
@@ -77,12 +77,7 @@ proc coils::read_values_csv {path} {
 
 # Read the status column of a run's table.md, one entry a row
 proc coils::read_statuses {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [read_lines $path]
     if {![string match "| Row | Limit |*| Status |" [lindex $lines 0]]} {
         fail "$path: unexpected header '[lindex $lines 0]'"
     }
