@@ -44,6 +44,14 @@ xrbb2_p body pwb2_p vss sky130_fd_pr__res_high_po w=0.35 l=42.1
 xrbb1_n body pwb1_n vss sky130_fd_pr__res_high_po w=0.35 l=42.1
 xrbb2_n body pwb2_n vss sky130_fd_pr__res_high_po w=0.35 l=42.1
 
+* mid-node bleeds
+* The node between the two devices of a path has no other DC path, and in the off state RF pumps it
+* negative until its p-well junctions conduct. 20 kohm, as on the cores' RF nodes.
+xrbma_p ma_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+xrbma_n ma_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+xrbmb_p mb_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+xrbmb_n mb_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+
 * deep n-well feed
 * 100 kohm keeps the deep n-well floating at RF, so the well diodes stay in series
 xrdnw vdd dnw vss sky130_fd_pr__res_high_po w=0.35 l=107.3

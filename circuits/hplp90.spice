@@ -60,6 +60,12 @@ xrbx1_n xin_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
 xrbt_n t_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
 xrbx2_n xout_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
 
+* mid-node bleeds
+* The node between the two devices of a shunt stack has no other DC path, and in the off state RF
+* pumps it negative until its p-well junctions conduct.
+xrbm_p m_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+xrbm_n m_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.6
+
 * deep n-well feeds
 * 100 kohm keeps each deep n-well floating at RF, so the well diodes stay in series
 xrdnw_p vdd dnw_p vss sky130_fd_pr__res_high_po w=0.35 l=107.3
