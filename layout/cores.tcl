@@ -30,6 +30,7 @@ set ring_offset 0.79
 # Drawing rules of the swap
 set swap_bar 22.0
 set bank_gap 3.0
+set bleed_bars 3
 set jumper 2.4
 set swap_pad 4.0
 set pad_gap 3.0
@@ -64,6 +65,15 @@ proc read_devices {path} {
 
 proc pick {devices key pattern} {
     lmap device $devices {expr {[string match -nocase $pattern [dict get $device $key]] ? $device : [continue]}}
+}
+
+# Net between two switches in series
+proc shared_node {first second} {
+    lassign [dict get $first nodes] drain - source
+    lassign [dict get $second nodes] drain2 - source2
+    set shared [lmap net [list $drain $source] {expr {$net in [list $drain2 $source2] ? $net : [continue]}}]
+    if {[llength $shared] != 1} {error "[dict get $first name] and [dict get $second name] share no single node"}
+    return [lindex $shared 0]
 }
 
 proc on_grid {value} {
@@ -222,6 +232,7 @@ proc draw_cell {cell} {
     load $cell
     set control_pins {}
     set line_end 0
+    set straps {}
     set y_channel 2.0
     set y_control 0
 
@@ -245,6 +256,12 @@ proc draw_cell {cell} {
             if {[string match *_$suffix $a]} {lassign [list $a $b] target control} else {lassign [list $b $a] target control}
             dict set feeds $target [dict replace $resistor target $target control $control]
         }
+
+        # Mid-node bleed of the shunt stack, drawn apart from the banks
+        set mid [shared_node [lindex $switches 2] [lindex $switches 3]]
+        if {![dict exists $feeds $mid]} {error "$cell: no bleed on the shunt mid node $mid"}
+        set bleed [dict get $feeds $mid]
+        dict unset feeds $mid
         set ordered {}
         foreach switch $switches {
             lassign [dict get $switch nodes] drain gate source body
@@ -386,6 +403,27 @@ proc draw_cell {cell} {
             draw metal2 [expr {min($xa, $xb) - 0.3}] [expr {$y - 0.2}] [expr {max($xa, $xb) + 0.3}] [expr {$y + 0.2}]
         }
 
+        # Mid-node bleed just outside the well's outer edge
+        # Its own bar sits beside the last switch, so the mid node's wire is a short track on the top
+        # channel level, clear of every RF bus, and its far end goes to the substrate ring.
+        lassign [lsearch -inline -index 0 $buses $mid] net mx1 mx2
+        set xm [expr {($mx1 + $mx2) / 2}]
+        set y [tcl::mathfunc::max {*}[dict values $track]]
+        dict for {net y_net} $track {
+            set reach [expr {max([dict get $feed_x $net], [dict get $target_x $net]) + 0.3}]
+            if {$y_net == $y && $reach > $xm - 0.8} {error "$cell: the $net track reaches the mid-node bleed track"}
+        }
+        set name xbleed_$suffix
+        generate sky130_fd_pr__res_high_po_0p35 $name w 0.35 l [dict get $bleed l] nx 1
+        lassign [place $name [expr {$well_x2 + 3.0}] $y_bank] rx1 ry1 rx2 ry2
+        set xr [expr {($rx1 + $rx2) / 2}]
+        riser $xr [expr {$y - 0.16}] [expr {$ry1 + $head}] [list $y]
+        draw metal2 [expr {$xm - 0.5}] [expr {$y - 0.2}] [expr {$xr + 0.3}] [expr {$y + 0.2}]
+        draw via2 [expr {$xm - 0.5}] [expr {$y - 0.15}] [expr {$xm + 0.5}] [expr {$y + 0.15}]
+        draw metal3 [expr {$xm - 0.6}] [expr {$y - 0.3}] [expr {$xm + 0.6}] [expr {$y_switch + 0.5}]
+        contact [expr {$rx2 - $ring_inset}] [expr {$ry2 - $head}]
+        lappend straps [list $side $xr [expr {$ry2 - $head}]]
+
         # Capacitor columns from the centre line outward, each bus landing in its lowest unit
         set columns {}
         set x 1.0
@@ -466,7 +504,7 @@ proc draw_cell {cell} {
 
         # T band under the columns
         draw metal3 1.0 $y_band $row_end [expr {$y_mim + 0.4}]
-        set line_end [expr {max($line_end, $row_end, $well_x2 + 0.4)}]
+        set line_end [expr {max($line_end, $row_end, $well_x2 + 0.4, $rx2)}]
         puts "$cell line $suffix: [llength $switches] switches, [llength $mims] capacitor units, [llength $ordered] resistors"
     }
 
@@ -494,6 +532,14 @@ proc draw_cell {cell} {
     guard_ring -$ring_x 0.6 $ring_x [expr {$y_top - 0.3}] {plus_diff_type psd plus_contact_type psc sub_type pwell}
     tech unlock *
     contact [expr {([lsearch $controls $substrate] - ([llength $controls] - 1) / 2.0) * $track_pitch}] 0.6
+
+    # Mid-node bleeds out to the substrate ring
+    foreach strap $straps {
+        lassign $strap side xr y
+        draw metal1 $xr [expr {$y - 0.2}] [expr {$ring_x + 0.145}] [expr {$y + 0.2}]
+        contact $ring_x $y
+    }
+    set side 1
 
     gds write $out_dir/$cell.gds
     puts "$cell: wrote $out_dir/$cell.gds"
@@ -659,7 +705,7 @@ proc via4 {x y} {
 
 proc draw_swap {cell} {
     global bar_pitch head ring_inset well_gap well_margin track_pitch out_dir side
-    global swap_bar bank_gap jumper swap_pad pad_gap neck
+    global swap_bar bank_gap bleed_bars jumper swap_pad pad_gap neck
     set devices [read_devices circuits/$cell.spice]
     load $cell
 
@@ -701,8 +747,15 @@ proc draw_swap {cell} {
             lappend oriented [dict replace $switch nodes [list $left $gate $right $body]]
         }
 
-        # Feeds in switch order, gate then body, then any other feed on the n line
+        # Mid-node bleeds apart, cross path first
+        set mids [list [shared_node {*}[lrange $oriented 0 1]] [shared_node {*}[lrange $oriented 2 3]]]
         set own [pick $feeds name *_$suffix]
+        set bleeds [lmap net $mids {lindex [pick $own target $net] 0}]
+        if {"" in $bleeds} {error "$cell: a mid node of $mids has no bleed"}
+        if {[llength [lsort -unique [lmap feed $bleeds {dict get $feed l}]]] != 1} {error "$cell: the mid-node bleeds differ in length"}
+        set own [lmap feed $own {expr {[dict get $feed target] in $mids ? [continue] : $feed}}]
+
+        # Feeds in switch order, gate then body, then any other feed on the n line
         if {$suffix eq "n"} {
             lappend own {*}[lmap feed $feeds {expr {[regexp {_[pn]$} [dict get $feed name]] ? [continue] : $feed}}]
         }
@@ -718,13 +771,28 @@ proc draw_swap {cell} {
         foreach feed $own {
             if {$feed ni $ordered} {lappend ordered $feed}
         }
-        dict set lines $suffix [dict create side $side switches $oriented feeds $ordered]
+        dict set lines $suffix [dict create side $side switches $oriented feeds $ordered mids $mids bleeds $bleeds]
     }
 
-    # Control buses along the bottom edge, then one channel track per feed
+    # Mid-node bleed banks, folded into an odd number of bars so that the mid node is taken from the top
+    # Each bank is moved aside as soon as it is made, because Magic will not generate a cell on top of
+    # an identical one.
+    set bleed_height 0
+    set k 0
+    dict for {suffix line} $lines {
+        foreach feed [dict get $line bleeds] {
+            set name xbleed_[dict get $feed target]
+            generate sky130_fd_pr__res_high_po_0p35 $name w 0.35 l [format %.2f [expr {[dict get $feed l] / $bleed_bars}]] nx $bleed_bars
+            lassign [place $name [expr {20.0 * [incr k]}] 0] x1 y1 x2 y2
+            set bleed_height [expr {max($bleed_height, $y2 - $y1)}]
+        }
+    }
+
+    # Control buses along the bottom edge, one channel track per feed, then the bleed banks
     set tracks [tcl::mathfunc::max {*}[lmap {suffix line} $lines {llength [dict get $line feeds]}]]
     set y_channel [expr {2.0 + [llength $controls] * $track_pitch + 0.4}]
-    set y_bank [expr {$y_channel + $tracks * $track_pitch + 1.2}]
+    set y_bleed [expr {$y_channel + $tracks * $track_pitch + 1.2}]
+    set y_bank [expr {$y_bleed + $bleed_height + $bank_gap}]
     set y_switch [expr {$y_bank + $well_margin}]
     set control_pins {}
     set ends {}
@@ -757,6 +825,40 @@ proc draw_swap {cell} {
         set target_x [dict create]
         foreach switch $placed {
             set target_x [dict merge $target_x [wire_switch $switch $buses $track [dict get $switch flip]]]
+        }
+
+        # Mid-node bleed banks, each centred under its bus
+        # The cross bank is the mirror image of the straight one about the c1 bus, so that both paths
+        # see the same wire on their mid nodes. Each mid node drops on a short metal3 stub.
+        foreach net [dict get $line mids] feed [dict get $line bleeds] away {-1 1} {
+            lassign [lsearch -inline -index 0 $buses $net] - bx1 bx2
+            set xm [expr {($bx1 + $bx2) / 2}]
+            lassign [place_centred xbleed_$net $xm $y_bleed] x1 y1 x2 y2
+            set xs {}
+            for {set i 0} {$i < $bleed_bars} {incr i} {
+                lappend xs [expr {$xm + $away * ($i - ($bleed_bars - 1) / 2.0) * $bar_pitch}]
+            }
+            set bottom [expr {$y1 + $head}]
+            set top [expr {$y2 - $head}]
+            for {set i 0} {$i < $bleed_bars - 1} {incr i} {
+                set y [expr {$i % 2 ? $bottom : $top}]
+                draw metal1 [tcl::mathfunc::min [lindex $xs $i] [lindex $xs $i+1]] [expr {$y - 0.2}] \
+                    [tcl::mathfunc::max [lindex $xs $i] [lindex $xs $i+1]] [expr {$y + 0.2}]
+            }
+            lappend control_pins [list $side [dict get $feed control] [lindex $xs 0] $bottom]
+
+            # Mid node from the last bar's top
+            set xe [lindex $xs end]
+            set y_via [expr {$y2 + 0.5}]
+            riser $xe $top [expr {$y_via + 0.16}] [list $y_via]
+            draw metal2 [expr {min($xe - 0.3, $xm - 0.6)}] [expr {$y_via - 0.2}] [expr {max($xe + 0.3, $xm + 0.6)}] [expr {$y_via + 0.2}]
+            draw via2 [expr {$xm - 0.5}] [expr {$y_via - 0.15}] [expr {$xm + 0.5}] [expr {$y_via + 0.15}]
+            draw metal3 [expr {$xm - 0.6}] [expr {$y_via - 0.3}] [expr {$xm + 0.6}] [expr {$y_switch + 0.5}]
+
+            # Tie the bank ring to the substrate on the first bar's side
+            set xt [expr {$away < 0 ? $x2 - $ring_inset : $x1 + $ring_inset}]
+            contact $xt [expr {$y1 + $ring_inset}]
+            lappend control_pins [list $side [dict get $feed substrate] $xt [expr {$y1 + $ring_inset + 0.145}]]
         }
 
         # Buses, metal4 over metal3 on the three RF nets
