@@ -13,50 +13,60 @@ core with ``num_threads=1``, and signoff ran the benches of a configuration side
 ======================== ============ ============ ============ ==========
 Bench                    tt           ss_cold      ff_hot       Budget
 ======================== ============ ============ ============ ==========
-wake                     207 s        201 s        197 s        480 s
-function                 157 s        155 s        170 s        480 s
-compression              63 s         66 s         64 s         480 s
-model                    73 s         73 s         80 s
-function, 3-bit          655 s        671 s        685 s        480 s
-compression, 3-bit       65 s         60 s         59 s         480 s
-supply, 3-bit            26 s
-model, 3-bit             151 s        167 s        179 s
+wake                     139 s        145 s        156 s        480 s
+function                 216 s        212 s        188 s        480 s
+compression              101 s        100 s        99 s         480 s
+model                    94 s         95 s         91 s
+function, 3-bit          481 s        448 s        476 s        480 s
+compression, 3-bit       84 s         79 s         79 s         480 s
+supply, 3-bit            38 s
+model, 3-bit             133 s        133 s        137 s
 ======================== ============ ============ ============ ==========
 
-The eight-word ``function`` run of the 3-bit variant misses its budget, and ``signoff/pending`` lists
-it. The same deck took 385 s at tt with only two other transients on the machine, so most of the excess
-comes from sharing the machine with the rest of the configuration. On 3 cores in another clean-clone run
-it took 620 to 634 s, and that run's ``wake`` took 286 to 310 s against 197 to 207 s here, so the
-machine itself was slower then (``doc/failures/sequencer_coupling_cpu.rst``).
+The eight-word ``function`` run of the 3-bit variant took 481 s at tt, 1 s over its budget, and
+``signoff/pending`` lists it. In the two earlier clean-clone runs the same deck took 503 to 685 s, and
+385 s at tt with only two other transients on the machine, so the figure moves with the load on the
+machine by more than its margin.
 
 Compression runs one transient a word and prints the analysis time after each, so its figure is their
-sum. The planted fault ``unbiased_deep_nwell`` ran the 2-bit model bench again at three corners
-(245 s), and the macro's supply-current transient took 25 s. The long decks and the supply decks took
-3,527 s of ngspice CPU in all, and the model benches 968 s. The short decks (``sparam``, ``mismatch``,
-``unit``, ``rf_sparam``, ``edge`` and their fault runs) print no analysis time, and their wall time,
-which bounds their CPU, was 249 s in all. All simulation therefore took about 79 CPU-minutes, against
-the 60 CPU-minute budget, and ``signoff/pending`` lists that too. The whole of ``.ci/run`` took
-25 min 40 s of wall time and 86.8 CPU-minutes of user time (``time``), with both flows, extraction,
-DRC and LVS of the six drawn configurations, and the six planted faults included.
+sum. It now holds a step at the stated maximum RF input for 200 ns, which took it from 63 to 66 s to
+about 100 s a corner. The planted fault ``unbiased_deep_nwell`` ran the 2-bit model bench again at three
+corners (273 s), and the macros' supply-current transients took 17 s (``clasp_macro``) and 28 s
+(``clasp_macro3``). The long decks and the supply decks took 3,085 s of ngspice CPU in all, and the
+model benches 956 s. The short decks (``sparam``, ``mismatch``, ``unit``, ``rf_sparam``, ``edge``) print
+no analysis time. Run again one at a time on the same netlists, all of them at every corner took 118 s
+of user CPU with signoff's own work included, and the two fault runs that repeat ``sparam`` and
+``unit`` about 17 s more. All simulation therefore took about 70 CPU-minutes, against the 60 CPU-minute
+budget, and ``signoff/pending`` lists that too. The whole of ``.ci/run`` took 26 min 39 s of wall time
+and 83.6 CPU-minutes of user time (``time``), with both flows, extraction, DRC and LVS of the ten
+configurations, the supply-reach test and the seven planted faults included.
 
-A second clean-clone run, of the final code, was green in 26 min 3 s and 92.7 CPU-minutes of user
-time, with every figure of the datasheet the same. The machine ran slower for the 2-bit decks and
-faster for the 3-bit ones: ``wake`` took 300 to 321 s, ``function`` 240 to 254 s, the eight-word
-``function`` 503 to 530 s, still over its budget, and all decks with an analysis time 3,738 s with the
-model benches at 1,063 s.
-
-Three changes were made for CPU before these figures:
+These changes were made for CPU:
 
 - Both sequencers are simulated with their wiring capacitance to ground, each net's capacitance summed
-  into one capacitor. That took the eight-word run from 580 to 385 s at tt, the 2-bit ``function`` from
-  221 to 168 s and ``wake`` to 200 s, with the phase figures unchanged to 0.002 deg.
+  into one capacitor. That took the eight-word run from 580 to 385 s at tt on a quiet machine, the
+  2-bit ``function`` from 221 to 168 s and ``wake`` to 200 s, with the phase figures unchanged to
+  0.002 deg.
 - The eight words' IIP3 takes two tones at +10 dBm alone, since the 0 dBm tones read 11 to 14 dB higher
   on every word at tt. That took the 3-bit model bench from 186 to about 150 s a corner.
 - No 3-bit deck repeats a 2-bit deck at full length: wake-up comes from the first word of the
-  eight-word run, supply current from a short deck with no RF tone, and compression runs word 000 with
-  the swap straight and crossed rather than eight words.
+  eight-word run, supply current from a short deck with no RF tone, compression runs word 000 with the
+  swap straight and crossed rather than eight words, and the switch voltages are read inside the
+  compression decks.
+- ``wake`` takes its supply current over 4 held cycles instead of 16 and ends at 1.02 us instead of
+  1.77 us. At tt 4 cycles read 2.423 uA against 2.428 uA over 16, with the wake-up figure unchanged,
+  and the deck went from 315 to 197 s side by side with the same load.
 
 A 25 ps step for the eight-word run was tried and not kept, because it read the slowest settling 156 ns
-at ff_hot against 41 ns at 20 ps.
+at ff_hot against 41 ns at 20 ps. Running the 3-bit configuration on 3 cores took the eight-word run to
+620 to 634 s and CI to 33.6 minutes, so it was not kept either.
+
+The 60 CPU-minute budget is out of reach with these benches. The rows hold every corner on the
+extracted netlists, and ``make convergence`` set the steps (20 ps for ``wake`` and ``function``, 10 ps
+for ``compression``). The transients then simulate 1.02 us of ``wake``, 1.44 us of ``function`` and
+2.44 us of the eight-word ``function`` at each of three corners, which at the 130 to 200 s a
+microsecond seen here is at least 2,400 s. With compression (540 s), the model benches and the fault
+that repeats one (956 s) and the short decks, that is already about 68 CPU-minutes before any load on
+the machine.
 
 The long benches set ``minutes = 30``, so that a machine several times slower still finishes them.

@@ -80,14 +80,14 @@ and the kit's well diodes at the level above.
 =========================================== ========= ========= ========= ================ =============
 Figure                                      tt        ss_cold   ff_hot    Limit            From
 =========================================== ========= ========= ========= ================ =============
-Insertion loss (dB)                         1.47      1.77      1.57      at most 5.0      extracted
-RMS phase error, band (deg)                 0.31      0.63      1.13      at most 5.0      extracted
-Return loss, both ports (dB)                22.0      16.9      17.0      at least 10      extracted
+Insertion loss (dB)                         1.48      1.77      1.60      at most 5.0      extracted
+RMS phase error, band (deg)                 0.34      0.62      1.12      at most 5.0      extracted
+Return loss, both ports (dB)                21.9      16.8      17.0      at least 10      extracted
 Input P1dB, worst word (dBm)                15.2      14.9      15.5      at least 3       extracted
 IIP3, worst word (dBm)                      22.4      21.7      23.0      at least 10      model
 Wake-up to 2 deg (us)                       0.40      0.40      0.41      at most 1.5      extracted
-Supply current, clocked (uA)                2.43                          at most 10 at tt extracted
-RMS phase error, whole circuit (deg)        0.36      0.80      0.20      at most 5.0      extracted
+Supply current, clocked (uA)                2.42                          at most 10 at tt extracted
+RMS phase error, whole circuit (deg)        0.46      0.73      0.21      at most 5.0      extracted
 Model against transistors, phase (deg)      0.05      0.05      0.04      at most 2        model
 =========================================== ========= ========= ========= ================ =============
 
@@ -95,8 +95,9 @@ IIP3 is extrapolated from two tones 1 MHz apart at 2.44 GHz, at 0 dBm and at +10
 lower figure is given. Word 00 is the worst at every corner.
 
 The transient rows carry a numerical error from their integration step. Each bench was run at ss_cold at
-its step and at a quarter of it (``make convergence``, 2026-12-23, on the decks as signed off), and the
-difference is the error of the figure above:
+its step and at a quarter of it (``make convergence``, 2026-12-23), and the difference is the error of
+the figure above. That run came before the mid-node bleeds, the shorter ``wake`` and the held step of
+``compression``, and it was not run again on them:
 
 ====================================== ======= ============================ ==========================
 Figure                                 Step    Error at ss_cold             Sign
@@ -114,15 +115,16 @@ At 20 ps the whole-circuit phase error at ss_cold is close to twice its converge
 (``doc/transient_accuracy.rst``).
 
 The mismatch run (10 fixed-seed samples at tt) gives amplitude imbalance between the differential halves
-of 0.0022 to 0.0047 dB and phase imbalance of 0.010 to 0.032 deg, over the four words at 2.44 GHz. The
+of 0.0025 to 0.0041 dB and phase imbalance of 0.008 to 0.024 deg, over the four words at 2.44 GHz. The
 fingers of each switch share one mismatch draw, scaled to the whole switch. The same RF benches at the
 crossings of the supply, temperature and passive ranges are in ``doc/crossings.rst``, and every row
 holds there too.
 
 The supply current is mostly the routed sequencer's clock tree charging its extracted wiring, since the
 RF path draws only leakage. ``wake`` takes it as the mean over 4 clock cycles with the word held, from
-300 ns after the last bit change, and over 16 cycles the same run reads 0.005 uA more. Before the sequencer was simulated as routed and extracted, its synthesised
-netlist without wiring drew 0.90 uA at tt. The phase of each word in ``function`` is read while
+300 ns after the last bit change, and over 16 cycles the same deck read 0.005 uA more. Before the
+sequencer was simulated as routed and extracted, its synthesised netlist without wiring drew 0.90 uA at
+tt. The phase of each word in ``function`` is read while
 ``ready`` is high, 187.5 ns after the applying edge, when the phase has settled to within about 0.2 deg
 of its final value.
 
@@ -285,7 +287,7 @@ Each drawn level has its own configuration, with DRC zero and an LVS match, in t
 =============================================== ========== ========= ========= ========= ===================
 Figure                                          Limit      tt        ss_cold   ff_hot    From
 =============================================== ========== ========= ========= ========= ===================
-RMS phase error of rf_block, band (deg)         at most 5  1.48      1.65      0.58      extracted rf_block
+RMS phase error of rf_block, band (deg)         at most 5  1.51      1.69      0.59      extracted rf_block
 Supply current of the macro, no RF tone (uA)    at most 10 2.45                          extracted macro
 RF wiring outside the cores, worst node (fF)    at most 20 0.23                          extracted macro
 Area of rf_block (um2)                          reported   41,963
@@ -298,7 +300,9 @@ bias, where the whole-circuit rows use the kit's well diodes with their reverse 
 with the kit's diodes instead, the block reads 0.43 deg at tt (``doc/rf_block.rst``). The macro's supply
 current is the mean over 16 clock cycles at 16 MHz with word 11 held, from 300 ns after b45 and b90
 rose, and most of it is the routed clock tree. The macro's wiring adds 0.21 to 0.23 fF to each RF node,
-the same on both pins of a pair (``doc/macro.rst``).
+the same on both pins of a pair (``doc/macro.rst``). ``make supply-reach`` placed the macro's LEF under
+the stock sky130hd grid at ten heights across one metal5 pitch and found 7 vias to vdd and 7 to vss at
+each, one on every stripe (``doc/supply_reach.rst``).
 
 .. image:: plots/clasp_macro_layout.png
 
@@ -318,14 +322,31 @@ Each of the swap's four paths is a stack of two nfet_01v8 of 480 um, each in its
 deep n-well, with gate and body fed through res_high_po. The straight paths take g_lp and the cross paths
 g_hp. An off path carries the whole differential voltage, so the stack halves it for each device.
 
-The variant is drawn as a hard macro too, ``clasp_macro3`` (486.6 by 151.8 um, ``build/layout/clasp_macro3.gds``
-and ``.lef`` from ``make macro``). Its RF block ``rf_block3`` holds both cores with the swap between them
-and three bias drivers, and its pins are those of ``clasp_macro`` with word_2 and four more coil pins on
-the top edge, c1_p and c1_n (the far end of Lmid45) and c2_p and c2_n (the near end of Lmid90). Its
-supply stripes are placed as in ``clasp_macro``, 21 of them, across a metal5-free band from y = 0 to
-33.0 um and x = 0 to 410.4 um. On the extracted block with its ten coils the RMS phase error over the
-eight words reads 1.52, 1.51 and 0.84 deg at tt, ss_cold and ff_hot, and the extracted macro draws
-2.45 uA at tt with word 111 held (``doc/macro.rst``).
+The variant is drawn as a hard macro too, ``clasp_macro3`` (486.6 by 151.8 um,
+``build/layout/clasp_macro3.gds`` and ``.lef`` from ``make macro``). Its RF block ``rf_block3`` holds both
+cores with the swap between them and three bias drivers, and its pins are those of ``clasp_macro`` with
+word_2 and four more coil pins on the top edge, c1_p and c1_n (the far end of Lmid45) and c2_p and c2_n
+(the near end of Lmid90). Its 21 supply stripes are placed as in ``clasp_macro``, across a metal5-free
+band from y = 0 to 33.0 um and x = 0 to 410.4 um, and ``make supply-reach`` found 11 vias to vdd and 10
+to vss at each of its ten heights. Each drawn level has its own configuration, with DRC zero and an LVS
+match, in the same CI run (``signoff/rf_block3.toml`` with the planted fault ``exchanged_swap_gates``
+caught by LVS, and ``signoff/clasp_macro3.toml`` with its LEF):
+
+=============================================== ========== ========= ========= ========= ======================
+Figure                                          Limit      tt        ss_cold   ff_hot    From
+=============================================== ========== ========= ========= ========= ======================
+RMS phase error of rf_block3, band (deg)        at most 5  1.55      1.57      0.86      extracted rf_block3
+Supply current of the macro, no RF tone (uA)    at most 10 2.44                          extracted clasp_macro3
+RF wiring outside cores and swap (fF)           at most 20 0.24                          extracted clasp_macro3
+Area of rf_block3 (um2)                         reported   59,770
+Area of the macro (um2)                         reported   73,849
+=============================================== ========== ========= ========= ========= ======================
+
+The ``rf_block3`` row puts the ten coils and 100 ohm ports on the block's flat extraction with b45, b90
+and b180 driven through 50 ohm, and its design target is 2 deg. The supply current is taken as in
+``clasp_macro`` with word 111 held.
+
+.. image:: plots/clasp_macro3_layout.png
 
 The sequencer of the variant (``sequencer3``) holds the same counted intervals and rules as the 2-bit
 one, with word_2 applied to b180 on the same edge as the other bits. ``ready`` is low through every
@@ -356,16 +377,16 @@ layout.
 =========================================== ========= ========= ========= ================ =============
 Figure                                      tt        ss_cold   ff_hot    Limit            From
 =========================================== ========= ========= ========= ================ =============
-Insertion loss (dB)                         1.94      2.31      2.07      at most 5.0      extracted
-RMS phase error, eight words, band (deg)    0.27      0.76      1.30      at most 5.0      extracted
-Return loss, both ports (dB)                21.9      17.5      17.3      at least 10      extracted
-Input P1dB, worst word (dBm)                14.3      14.6      13.5      at least 3       extracted
-IIP3, worst word (dBm)                      21.2      21.2      20.9      at least 10      model
+Insertion loss (dB)                         1.96      2.32      2.11      at most 5.0      extracted
+RMS phase error, eight words, band (deg)    0.33      0.73      1.26      at most 5.0      extracted
+Return loss, both ports (dB)                21.3      17.5      17.0      at least 10      extracted
+Input P1dB, worst word (dBm)                14.3      14.6      13.4      at least 3       extracted
+IIP3, worst word (dBm)                      21.1      21.2      20.9      at least 10      model
 Wake-up to 2 deg (us)                       0.40      0.40      0.41      at most 1.5      extracted
-Supply current, clocked, word 111 (uA)      2.24                          at most 10 at tt extracted
-RMS phase error, whole circuit (deg)        0.35      1.03      0.43      at most 5.0      extracted
-Model against transistors, phase (deg)      0.14      0.15      0.17      at most 2        model
-Swap step error alone (deg)                 0.30      0.30      0.33      at most 1        extracted swap
+Supply current, clocked, word 111 (uA)      2.23                          at most 10 at tt extracted
+RMS phase error, whole circuit (deg)        0.47      0.87      0.44      at most 5.0      extracted
+Model against transistors, phase (deg)      0.12      0.11      0.20      at most 2        model
+Swap step error alone (deg)                 0.34      0.34      0.35      at most 1        extracted swap
 =========================================== ========= ========= ========= ================ =============
 
 Compression runs word 000, whose shunt stacks are off, with the swap straight and crossed, and word 000
@@ -380,8 +401,8 @@ tried on the eight-word ``function`` to save CPU, and it read the RMS phase erro
 and the slowest settling 156 ns at ff_hot against 41 ns, so it was not kept. ``make convergence`` was
 not run on the variant's decks, so their error against a converged step is not measured, and the 2-bit
 errors above are the nearest guide. The mismatch run gives
-amplitude imbalance of 0.0028 to 0.0055 dB and phase imbalance of 0.015 to 0.051 deg over the eight
-words. The swap takes 8,247 um2.
+amplitude imbalance of 0.0027 to 0.0047 dB and phase imbalance of 0.012 to 0.039 deg over the eight
+words. The swap takes 10,069 um2, with the banks of its mid-node bleeds below its deep n-well.
 
 The swap's own row puts it between its two Lmid halves and 100 ohm differential ports. Its step error
 comes from the small differences between the drawn paths, mostly the coupling of each c1 riser to its
@@ -524,6 +545,73 @@ Lp90, 3-bit         9.20 nH    1       231 um                       53,300 um2
 A shunt coil's value above is its whole line-to-line inductance, twice that of each half. Each series
 coil is counted once a line. These are estimates for floorplanning only, about four times the area of
 either macro (see the hard macro sections), and the coil spacing that keeps coupling low comes on top.
+
+Maximum RF input
+----------------
+
+Every switch of the cores and of the swap is a stack of two nfet_01v8 whose gates and p-wells are fed
+through 40 kohm, so they follow the channel at RF, and the node between the two devices has a 20 kohm
+bleed to vss. An off stack therefore splits the voltage across it. The kit documents nfet_01v8 by the
+range in which its models are valid (SKY130 device details, "The 1.8 V NMOS FET"): VGS and VDS from 0 to
+1.95 V and VBS from +0.3 to -1.95 V. The maximum RF input is judged on these voltages of every switch
+device:
+
+- the drain-source voltage of every device, and the gate-source and gate-drain voltages of the off
+  devices, at most 1.95 V
+- the reverse voltage from drain or source to the p-well, at most 1.95 V
+- the forward voltage from the p-well to drain, source or deep n-well, at most 0.3 V
+
+The gate of an on device is not judged. It sits at vdd over a channel at 0 V, so at 1.98 V, the top of
+the specification's supply range, it is already 30 mV past the kit's range with no RF (1.989 V at
+ff_hot and 0 dBm). The p-well to deep n-well junction is reverse-biased by vdd through the deep n-well
+feed. It is the kit's well diode and not part of the nfet, so its reverse voltage (1.87 to 2.32 V at
++4 dBm) is recorded and not judged.
+
+The absolute maximum RF input is +4 dBm (available power, 100 ohm differential), for a steady tone in
+any word at any corner. The first judged voltage to reach the kit's range is the forward voltage of
+the second device of hplp90's shunt stack in word 01, which reaches 0.3 V at +4.1 dBm at ss_cold. The
+``compression`` bench of each variant saves the terminals of every switch device, holds a step at
++4 dBm for 200 ns, and prints the judged voltages at every step. Its rows ``switch_voltage_max_input``
+and ``switch_forward_max_input`` hold them within the kit's range at +4 dBm at every corner. From the
+clean-clone run of the sign-off (figures in V, worst device and word):
+
+================================= ========= ========= ========= ========= ========= =========
+Figure                            2-bit tt  ss_cold   ff_hot    3-bit tt  ss_cold   ff_hot
+================================= ========= ========= ========= ========= ========= =========
+Drain-source, any device          0.384     0.429     0.357     0.382     0.417     0.393
+Gate-source, off device           0.213     0.240     0.195     0.209     0.234     0.207
+Gate-drain, off device            0.174     0.190     0.173     0.204     0.184     0.212
+Reverse junction                  0.213     0.235     0.203     0.209     0.229     0.224
+Forward junction (limit 0.3)      0.257     0.298     0.222     0.257     0.291     0.235
+Gate of an on device, not judged  1.812     1.633     1.994     1.816     1.636     1.997
+Input where forward reaches 0.3   +5.7 dBm  +4.1 dBm  +7.1 dBm  +5.7 dBm  +4.4 dBm  +6.5 dBm
+================================= ========= ========= ========= ========= ========= =========
+
+Above the maximum input the p-well junctions forward-bias further (0.50 V at +10 dBm at ss_cold), and
+the drain-source voltage of an off shunt device reaches 1.95 V near +21 dBm in the 2-bit macro and
+stays under it up to +22 dBm in the 3-bit variant. The gate voltages and the reverse junctions stay
+under 1.95 V up to +22 dBm. The input P1dB and IIP3 figures of this datasheet are therefore taken past
+the maximum input, as characterisation figures.
+
+A word change under RF moves the gates through their 40 kohm feeds for about 30 ns, and the voltage
+across each stack is shared anew while they move. ``make hot-switching`` (outside CI, 2026-12-24, on the
+extracted cores of main) flips every bit at once with a steady +4 dBm tone, from word 00 to 11 and back
+and from 000 to 111 and back through the swap, at every corner. Before and after the change every judged
+voltage is within the kit's range. Through the change:
+
+===================== ========= ========= ========= ========= ========= =========
+Largest through (V)   2-bit tt  ss_cold   ff_hot    3-bit tt  ss_cold   ff_hot
+===================== ========= ========= ========= ========= ========= =========
+Judged, not forward   0.92      0.85      1.01      0.93      0.86      1.01
+Forward junction      0.33      0.37      0.29      0.34      0.37      0.31
+===================== ========= ========= ========= ========= ========= =========
+
+The judged peak is the gate voltage of a device that is turning off while its gate passes mid-supply,
+and it stays far under 1.95 V. The forward junction voltage passes 0.3 V for a few ns after the change,
+by up to 0.07 V at ss_cold, because a gate that is turning on couples its step into the p-well. A word
+change with a +4 dBm tone therefore leaves the kit's documented range briefly. Change the word with the
+input at or below the absolute maximum and expect that excursion, or lower the input during the change.
+Hot switching was run at +4 dBm only.
 
 Drawn cells
 -----------

@@ -71,26 +71,29 @@ and the model rows use the Verilog-A model fitted to the extracted cores at each
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | From |
 |---|---|---|---|---|---|---|
-| Insertion loss, every word, band | at most 5.0 dB | 1.47 dB | 1.77 dB | 1.57 dB | `sparam` | extracted |
-| RMS phase error, band | at most 5.0 deg | 0.31 deg | 0.63 deg | 1.13 deg | `sparam` | extracted |
-| Return loss, both ports | at least 10 dB | 22.0 dB | 16.9 dB | 17.0 dB | `sparam` | extracted |
+| Insertion loss, every word, band | at most 5.0 dB | 1.48 dB | 1.77 dB | 1.60 dB | `sparam` | extracted |
+| RMS phase error, band | at most 5.0 deg | 0.34 deg | 0.62 deg | 1.12 deg | `sparam` | extracted |
+| Return loss, both ports | at least 10 dB | 21.9 dB | 16.8 dB | 17.0 dB | `sparam` | extracted |
 | Input P1dB, worst word | at least +3 dBm | +15.2 dBm | +14.9 dBm | +15.5 dBm | `compression` | extracted |
 | IIP3, worst word | at least +10 dBm | +22.4 dBm | +21.7 dBm | +23.0 dBm | `model` | model |
 | Model against transistors, insertion phase | at most 2 deg | 0.05 deg | 0.05 deg | 0.04 deg | `model` | model and extracted |
 | Wake-up to 2 deg | at most 1.5 us | 0.40 us | 0.40 us | 0.41 us | `wake` | extracted |
-| Supply current, clocked | at most 10 uA at tt | 2.43 uA | | | `wake` | extracted |
-| RMS phase error, whole circuit, 2.44 GHz | at most 5.0 deg | 0.36 deg | 0.80 deg | 0.20 deg | `function` | extracted |
-| Phase step error, hplp45 alone | at most 4 deg | 0.34 deg | 0.69 deg | 1.31 deg | `unit` | extracted hplp45 |
-| Phase step error, hplp90 alone | at most 4 deg | 0.21 deg | 1.31 deg | 1.03 deg | `unit` | extracted hplp90 |
-| Bias driver output edge into a core's gate net | at most 35 ns | 0.41 ns | 1.30 ns | 0.37 ns | `edge` | extracted bias_driver |
-| RMS phase error of the RF block, band | at most 5.0 deg | 1.48 deg | 1.65 deg | 0.58 deg | `rf_sparam` | extracted rf_block |
+| Supply current, clocked | at most 10 uA at tt | 2.42 uA | | | `wake` | extracted |
+| RMS phase error, whole circuit, 2.44 GHz | at most 5.0 deg | 0.46 deg | 0.73 deg | 0.21 deg | `function` | extracted |
+| Largest judged switch voltage at +4 dBm (own row) | at most 1.95 V | 0.38 V | 0.43 V | 0.36 V | `compression` | extracted |
+| Largest forward p-well voltage at +4 dBm (own row) | at most 0.3 V | 0.257 V | 0.298 V | 0.222 V | `compression` | extracted |
+| Phase step error, hplp45 alone | at most 4 deg | 0.36 deg | 0.72 deg | 1.30 deg | `unit` | extracted hplp45 |
+| Phase step error, hplp90 alone | at most 4 deg | 0.23 deg | 1.27 deg | 1.01 deg | `unit` | extracted hplp90 |
+| Bias driver output edge into a core's gate net | at most 35 ns | 0.41 ns | 1.32 ns | 0.37 ns | `edge` | extracted bias_driver |
+| RMS phase error of the RF block, band | at most 5.0 deg | 1.51 deg | 1.69 deg | 0.59 deg | `rf_sparam` | extracted rf_block |
 | Supply current of the macro, clocked, no RF | at most 10 uA at tt | 2.45 uA | | | `supply` | extracted clasp_macro |
 | RF wiring outside the cores, worst node | at most 20 fF | 0.23 fF | | | `wiring` | extracted clasp_macro |
 | Sequencer bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | | `logic` | RTL and routed netlist |
 | Sequencer routing and design rule violations | 0 | 0 | | | `flow` | routed |
 | Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 5.12 and 0.11 ns | | | `flow` | routed |
-| Amplitude imbalance, 10 mismatch samples | stretch, no limit | 0.0022 to 0.0047 dB | | | `mismatch` | extracted |
-| Phase imbalance, 10 mismatch samples | stretch, no limit | 0.010 to 0.032 deg | | | `mismatch` | extracted |
+| Amplitude imbalance, 10 mismatch samples | stretch, no limit | 0.0025 to 0.0041 dB | | | `mismatch` | extracted |
+| Phase imbalance, 10 mismatch samples | stretch, no limit | 0.008 to 0.024 deg | | | `mismatch` | extracted |
+| Grid vias to vdd and vss at ten heights (own test) | at least 1 each | 7 and 7 at every height | | | `make supply-reach` | LEF |
 | Area: hplp45, hplp90, bias_driver | reported | 16,352, 12,448 and 167 um2 | | | layout | layout |
 | Area: rf_block, clasp_macro | reported | 41,963 and 55,537 um2 | | | layout | layout |
 
@@ -100,20 +103,26 @@ run:
 
 | Figure, 3-bit variant | Limit | tt | ss_cold | ff_hot | Bench | From |
 |---|---|---|---|---|---|---|
-| Insertion loss, every word, band | at most 5.0 dB | 1.94 dB | 2.31 dB | 2.07 dB | `sparam` | extracted |
-| RMS phase error over eight words, band | at most 5.0 deg | 0.27 deg | 0.76 deg | 1.30 deg | `sparam` | extracted |
-| Return loss, both ports | at least 10 dB | 21.9 dB | 17.5 dB | 17.3 dB | `sparam` | extracted |
-| Input P1dB, worst word | at least +3 dBm | +14.3 dBm | +14.6 dBm | +13.5 dBm | `compression` | extracted |
-| IIP3, worst word | at least +10 dBm | +21.2 dBm | +21.2 dBm | +20.9 dBm | `model` | model |
-| Model against transistors, insertion phase | at most 2 deg | 0.14 deg | 0.15 deg | 0.17 deg | `model` | model and extracted |
+| Insertion loss, every word, band | at most 5.0 dB | 1.96 dB | 2.32 dB | 2.11 dB | `sparam` | extracted |
+| RMS phase error over eight words, band | at most 5.0 deg | 0.33 deg | 0.73 deg | 1.26 deg | `sparam` | extracted |
+| Return loss, both ports | at least 10 dB | 21.3 dB | 17.5 dB | 17.0 dB | `sparam` | extracted |
+| Input P1dB, worst word | at least +3 dBm | +14.3 dBm | +14.6 dBm | +13.4 dBm | `compression` | extracted |
+| IIP3, worst word | at least +10 dBm | +21.1 dBm | +21.2 dBm | +20.9 dBm | `model` | model |
+| Model against transistors, insertion phase | at most 2 deg | 0.12 deg | 0.11 deg | 0.20 deg | `model` | model and extracted |
 | Wake-up to 2 deg | at most 1.5 us | 0.40 us | 0.40 us | 0.41 us | `function` | extracted |
-| Supply current, clocked | at most 10 uA at tt | 2.24 uA | | | `supply` | extracted |
-| RMS phase error, whole circuit, eight words, 2.44 GHz | at most 5.0 deg | 0.35 deg | 1.03 deg | 0.43 deg | `function` | extracted |
-| Swap step error, cross180 alone | at most 1 deg | 0.30 deg | 0.30 deg | 0.33 deg | `unit` | extracted cross180 |
+| Supply current, clocked | at most 10 uA at tt | 2.23 uA | | | `supply` | extracted |
+| RMS phase error, whole circuit, eight words, 2.44 GHz | at most 5.0 deg | 0.47 deg | 0.87 deg | 0.44 deg | `function` | extracted |
+| Largest judged switch voltage at +4 dBm (own row) | at most 1.95 V | 0.38 V | 0.42 V | 0.39 V | `compression` | extracted |
+| Largest forward p-well voltage at +4 dBm (own row) | at most 0.3 V | 0.257 V | 0.291 V | 0.235 V | `compression` | extracted |
+| Swap step error, cross180 alone | at most 1 deg | 0.34 deg | 0.34 deg | 0.35 deg | `unit` | extracted cross180 |
+| RMS phase error of rf_block3, eight words, band | at most 5.0 deg | 1.55 deg | 1.57 deg | 0.86 deg | `rf_sparam` | extracted rf_block3 |
+| Supply current of clasp_macro3, clocked, no RF | at most 10 uA at tt | 2.44 uA | | | `supply` | extracted clasp_macro3 |
+| RF wiring outside the cores and the swap, worst node | at most 20 fF | 0.24 fF | | | `wiring` | extracted clasp_macro3 |
 | 3-bit sequencer bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | | `logic` | RTL and routed netlist |
 | 3-bit sequencer violations, setup and hold slack | 0, at least 0 ns | 0, 5.12 and 0.13 ns | | | `flow` | routed |
-| Amplitude and phase imbalance, 10 mismatch samples | stretch, no limit | 0.0028 to 0.0055 dB, 0.015 to 0.051 deg | | | `mismatch` | extracted |
-| Area: cross180 | reported | 8,247 um2 | | | layout | layout |
+| Amplitude and phase imbalance, 10 mismatch samples | stretch, no limit | 0.0027 to 0.0047 dB, 0.012 to 0.039 deg | | | `mismatch` | extracted |
+| Grid vias to vdd and vss at ten heights (own test) | at least 1 each | 11 and 10 at every height | | | `make supply-reach` | LEF |
+| Area: cross180, rf_block3, clasp_macro3 | reported | 10,069, 59,770 and 73,849 um2 | | | layout | layout |
 
 Both variants' whole-circuit runs simulate each sequencer with its wiring capacitance placed to ground,
 which cut their CPU by about a third (`doc/failures/sequencer_coupling_cpu.rst`).
@@ -204,7 +213,7 @@ Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Only a run whos
 | `make unpowered` | Runs `sparam` of the 3-bit variant at tt with vdd at 0 V into `build/unpowered/`, outside CI (see the datasheet, Full-circle variant) |
 | `make crossings` | Runs `sparam`, `wake` and `function` at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
 | `make convergence` | Runs each transient bench at its time step and at a quarter of it, outside CI, and tabulates the difference (see `doc/transient_accuracy.rst`, about 40 minutes) |
-| `make hot-switching` | Flips every bit of both variants under RF at the stated maximum input, both ways, at tt, ss_cold and ff_hot, outside CI, into `build/hot_switching/` (see `doc/maximum_input.rst`) |
+| `make hot-switching` | Flips every bit of both variants under RF at the stated maximum input, both ways, at tt, ss_cold and ff_hot, outside CI, into `build/hot_switching/` (see the datasheet, Maximum RF input) |
 | `make plots` | Redraws the plots in `doc/plots/` from the last sign-off and records runs and the drawn cores and macro; needs matplotlib |
 
 `make test` takes 26 to 34 minutes on 8 cores, depending on the load of the machine (`doc/cpu_time.rst`).
