@@ -197,7 +197,8 @@ Against the transistors, in the same run:
 The records that CI can't afford come from the model: compression and AM-PM over input power, and IIP3
 over tone power, for the four words at tt (``make records``, 2026-12-23, from the tt model cards of the
 bench run it starts). IM3 rises faster than 3 dB per dB, so IIP3 falls as the tones rise, from +38 dBm
-at -10 dBm a tone to +22 dBm at +10 dBm for word 00.
+at -10 dBm a tone to +22 dBm at +10 dBm for word 00. That run came before the mid-node bleeds, which left
+the sign-off IIP3 of the model at tt at +22.4 dBm, and it was not run again.
 
 .. image:: plots/model_linearity.png
 
@@ -416,8 +417,8 @@ Two states differ from the 2-bit macro, and you must allow for both:
   macro passes it with loss. ``make unpowered`` (tt, vdd at 0 V, 2026-12-23) gave 59.3 to 59.5 dB of
   insertion loss in every word and a return loss of 0.40 to 0.43 dB at the input.
 - While b180 toggles, both stacks conduct near the crossover of the driver outputs, and the output
-  nearly cancels for a few ns. In the tt ``function`` run the cycle amplitude dipped by 56.5, 51.0 and
-  48.1 dB in the three changes that moved the swap, and by at most 4.7 dB in the others. ``ready`` was
+  nearly cancels for a few ns. In the tt ``function`` run the cycle amplitude dipped by 53.3, 54.9 and
+  53.3 dB in the three changes that moved the swap, and by at most 4.7 dB in the others. ``ready`` was
   low through every dip (``make plots``).
 
 .. image:: plots/phase_and_loss3.png

@@ -24,7 +24,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 WORD_COLORS = {word: f"C{index}" for index, word in enumerate(WORDS)}
 CORNER_STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": "-."}
 CORNER_COLORS = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C3"}
-STEP_PLAN = ("f_rf", "r_load", "p_ref_dbm", "p_start_dbm", "p_step_db", "n_steps", "t_first", "t_ref", "t_step", "t_window")
+STEP_PLAN = ("f_rf", "r_load", "p_ref_dbm", "p_max_rf_dbm", "p_start_dbm", "p_step_db", "n_steps", "t_first", "t_ref",
+             "t_max_rf", "t_step", "t_window")
 SINGLE_TONE = ("word", "input_dbm", "compression_db", "am_pm_deg", "output_dbm")
 TWO_TONE = ("word", "tone_dbm", "iip3_dbm")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -163,7 +164,8 @@ def compression_curve(folder, word, plan):
     """Source power and compression of every step of one word."""
     wave = table(folder / f"compression_{word}.dat", ("time", "vout"))
     stop = plan["t_first"] + plan["t_ref"]
-    steps = [(plan["p_ref_dbm"], stop)]
+    steps = [(plan["p_ref_dbm"], stop), (plan["p_max_rf_dbm"], stop + plan["t_max_rf"])]
+    stop += plan["t_max_rf"]
     for step in range(int(round(plan["n_steps"]))):
         steps.append((plan["p_start_dbm"] + step * plan["p_step_db"], stop + (step + 1) * plan["t_step"]))
     powers, gains = [], []

@@ -64,10 +64,11 @@ routed 3-bit sequencer:
 
 Every block is drawn. The whole-circuit rows of `signoff/clasp_beam_shifter.toml` simulate the drawn
 cores and bias drivers and the routed sequencer, each as extracted from its layout ("extracted" below),
-and the model rows use the Verilog-A model fitted to the extracted cores at each corner. The
-`rf_block` and `clasp_macro` rows come from the flat extraction of that block. The run is
-`bash .ci/run` on a clean clone, 2026-12-23, which calls `make test` (reports in
-`build/signoff/CONFIG/report.json`).
+and the model rows use the Verilog-A model fitted to the extracted cores at each corner. The `rf_block`,
+`rf_block3`, `clasp_macro` and `clasp_macro3` rows come from the flat extraction of that block. Rows
+marked "own" are the project's, with the kit's documented range of nfet_01v8 as their limit (datasheet,
+Maximum RF input); every other limit is the specification's. The run is `bash .ci/run` on a clean
+clone, 2026-12-23, which calls `make test` (reports in `build/signoff/CONFIG/report.json`).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | From |
 |---|---|---|---|---|---|---|
@@ -130,16 +131,21 @@ which cut their CPU by about a third (`doc/failures/sequencer_coupling_cpu.rst`)
 `signoff run` ends `SIGNOFF PASS` on every configuration: `signoff/clasp_beam_shifter.toml` (the
 specification's rows, with the planted faults `swapped_gate_feeds`, `dropped_reference_hold` and
 `unbiased_deep_nwell` caught), `signoff/hplp45.toml` and `signoff/hplp90.toml` (the planted layout fault
-`body_tap_open` caught), `signoff/bias_driver.toml`, `signoff/rf_block.toml`, and
-`signoff/clasp_macro.toml` (with its LEF, and the planted fault `exchanged_driver_outputs` caught),
-`signoff/clasp_beam_shifter3.toml` and `signoff/cross180.toml` (the planted fault
-`cross_gate_on_straight_net` caught). Run on their own after the full-circle macro was drawn,
-`signoff/rf_block3.toml` (with the planted fault `exchanged_swap_gates` caught) and
-`signoff/clasp_macro3.toml` end `SIGNOFF PASS` too. Each drawn cell's configuration holds DRC zero and an
-LVS match.
-`signoff/pending` holds no row of a configuration. It lists two CPU budgets that the variant misses:
-the eight-word `function` deck takes 503 to 685 s against 480 s in CI, and all simulation about
-79 to 84 CPU-minutes against 60 (`doc/cpu_time.rst`).
+`body_tap_open` caught), `signoff/bias_driver.toml`, `signoff/rf_block.toml`, `signoff/clasp_macro.toml`
+(with its LEF, and the planted fault `exchanged_driver_outputs` caught),
+`signoff/clasp_beam_shifter3.toml`, `signoff/cross180.toml` (the planted fault
+`cross_gate_on_straight_net` caught), `signoff/rf_block3.toml` (the planted fault `exchanged_swap_gates`
+caught) and `signoff/clasp_macro3.toml` (with its LEF). Each drawn cell's configuration holds DRC zero
+and an LVS match. The whole run took 26 min 39 s on 8 cores.
+
+`signoff/pending` holds no row of a configuration. It lists two CPU budgets that are missed: the
+eight-word `function` deck took 448 to 481 s against 480 s a long deck, and all simulation about 70
+CPU-minutes against 60 (`doc/cpu_time.rst`).
+
+The datasheet also gives what a chip team needs to place either macro: the absolute maximum RF input
+(+4 dBm, set by the forward p-well voltage of the off shunt stacks against the kit's range), what a word
+change under that input does, and how far the coils may stray (each within 5 % and all together within
+2.5 % keep every design target, and 10 % keeps every row of the specification).
 
 The RF block's own row reads Magic's linear well capacitors, where the whole-circuit rows use the kit's
 well diodes with their bias, so it reads higher at tt and ss_cold (`doc/rf_block.rst`). The transient
