@@ -158,9 +158,10 @@ y45_p, y45_n         0.212
 y90_p, y90_n         0.212
 ==================== ===========
 
-With the stripes and the LEF obstructions of this page, ``signoff run signoff/clasp_macro.toml`` ends
-``SIGNOFF PASS`` again, with DRC zero, an LVS match, the LEF check passed, 2.45 uA of supply current at tt,
-0.232 fF on the worst RF node and 55,537 um2.
+With the stripes and the LEF obstructions of this page, and the mid-node bleeds in the cores,
+``signoff run signoff/clasp_macro.toml`` ended ``SIGNOFF PASS`` again in ``bash .ci/run`` on a clean
+clone of main, 2026-12-23, with DRC zero, an LVS match, the LEF check passed, 2.45 uA of supply current
+at tt, 0.232 fF on the worst RF node and 55,537 um2.
 
 The configuration's planted fault, ``tests/faults/exchanged_driver_outputs.patch``, looks up the
 driver outputs in the wrong order in ``draw_block``. Each core's g_hp pin is then wired to its
@@ -199,14 +200,14 @@ the band, from ``benches/rf_block3_sparam.sp`` on the block's flat extraction wi
 100 ohm differential ports and b45, b90 and b180 driven through 50 ohm. Magic's linear well capacitors
 count each junction once there. ``signoff/clasp_macro3.toml`` holds DRC, LVS, the LEF check, the supply
 current (``benches/macro_supply3.sp``, word 111 held) and the RF wiring, which takes out the swap's own
-capacitance as extracted alone (``build/extracted/cross180.spice``) beside the cores'. Both end
-``SIGNOFF PASS``:
+capacitance as extracted alone (``build/extracted/cross180.spice``) beside the cores'. Both ended
+``SIGNOFF PASS`` in the same clean-clone run:
 
 =================================================== ========== ========= ========= ========= ==========
 Figure                                              Limit      tt        ss_cold   ff_hot    Bench
 =================================================== ========== ========= ========= ========= ==========
-RMS phase error of rf_block3, eight words (deg)     at most 5  1.52      1.51      0.84      rf_sparam
-Supply current of clasp_macro3, word held (uA)      at most 10 2.45                          supply
+RMS phase error of rf_block3, eight words (deg)     at most 5  1.55      1.57      0.86      rf_sparam
+Supply current of clasp_macro3, word held (uA)      at most 10 2.44                          supply
 RF wiring outside the cores and the swap (fF)       at most 20 0.241                         wiring
 Area of rf_block3 (um2)                             reported   59,770
 Area of clasp_macro3 (um2)                          reported   73,849

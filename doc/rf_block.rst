@@ -83,14 +83,15 @@ and the kit's well diodes (``core_wells``) on the well pins, and ``clasp_beam_sh
 
 ``signoff/rf_block.toml`` holds DRC, LVS and one row on the block alone, ``benches/rf_block_sparam.sp``:
 the block's flat extraction with its coils between 100 ohm differential ports, b45 and b90 through
-50 ohm, over the four words and the band, read by ``benches/sparam_post.tcl``.
+50 ohm, over the four words and the band, read by ``benches/sparam_post.tcl``. The figures below are
+from ``bash .ci/run`` on a clean clone of main, 2026-12-23.
 
 ======================================= ======== ========== ======== ========
 Figure                                  Limit    tt         ss_cold  ff_hot
 ======================================= ======== ========== ======== ========
-RMS phase error, four words, band       5.0 deg  1.48 deg   1.65 deg 0.58 deg
-Insertion loss, worst (printed, no row)          1.45 dB    1.65 dB  1.59 dB
-Return loss, worst (printed, no row)             21.0 dB    19.0 dB  16.5 dB
+RMS phase error, four words, band       5.0 deg  1.51 deg   1.69 deg 0.59 deg
+Insertion loss, worst (printed, no row)          1.46 dB    1.65 dB  1.61 dB
+Return loss, worst (printed, no row)             21.0 dB    18.9 dB  16.4 dB
 Area                                    reported 41,963 um2
 ======================================= ======== ========== ======== ========
 
@@ -106,7 +107,8 @@ In the block's flat extraction Magic gives each p-well to deep n-well and deep n
 junction once, as a linear capacitor, so the signed-off deck places no diode on the well pins. The
 leaf-level runs of the macro take the other choice: the cores' own netlists without those capacitors,
 and the kit's diodes of ``core_wells`` on the well pins. The block was run once each way at tt, and once
-more at the other two corners.
+more at the other two corners, before the mid-node bleeds were added (they moved the signed-off row by
+0.01 to 0.04 deg).
 
 ============================================== ========== ======== =========== ===========
 Choice                                         Corner     IL       RMS error   Return loss
@@ -122,8 +124,8 @@ Kit diodes                                     ff_hot     1.578 dB 1.012 deg   1
 At tt Magic's capacitors read 1.05 deg more RMS error. Magic's capacitor does not follow the junction's
 reverse bias, while at 1.8 V the kit's pw2dn junction has 0.62 of its zero-bias capacitance and the
 ps2dn junction 0.48, and it does not move with the capacitor corners either. The signed-off row
-therefore reads high at tt and ss_cold and low at ff_hot. At ss_cold it exceeds the 1.5 deg design
-target (1.65 deg), with 3.3 deg left to the specification's limit. The kit-diode runs stay within
+therefore reads high at tt and ss_cold and low at ff_hot. At tt and ss_cold it exceeds the 1.5 deg
+design target (1.51 and 1.69 deg in the clean-clone run), with 3.3 deg left to the specification's limit. The kit-diode runs stay within
 1.01 deg at all three corners. The network is not solved again on Magic's capacitors, because that
 would tune it to a capacitance that the junctions do not have. The filter also takes out the well pin
 wires' capacitance to the deep n-wells and the substrate, about 15 fF in all.
