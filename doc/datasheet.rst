@@ -414,8 +414,8 @@ budget.
 Two states differ from the 2-bit macro, and you must allow for both:
 
 - With vdd at 0 V every path of the swap is off, so the variant blocks the signal, where the 2-bit
-  macro passes it with loss. ``make unpowered`` (tt, vdd at 0 V, 2026-12-23) gave 59.3 to 59.5 dB of
-  insertion loss in every word and a return loss of 0.40 to 0.43 dB at the input.
+  macro passes it with loss. ``make unpowered`` (tt, vdd at 0 V, 2026-12-24) gave 59.1 dB of insertion
+  loss in every word and a return loss of 0.41 dB at the input.
 - While b180 toggles, both stacks conduct near the crossover of the driver outputs, and the output
   nearly cancels for a few ns. In the tt ``function`` run the cycle amplitude dipped by 53.3, 54.9 and
   53.3 dB in the three changes that moved the swap, and by at most 4.7 dB in the others. ``ready`` was
@@ -438,8 +438,8 @@ tolerance run, each at its sized value by default: ``coil_error`` scales every c
 Q, and ``coil_feed`` adds a lossless inductance in series with each coil pin for the wire between the
 macro edge and the coil. ``make coil-tolerance`` runs ``sparam`` of both variants on the extracted cores
 and swap at tt, ss_cold and ff_hot with each coil alone moved by 10 % (the shunt coils also by 5 %),
-every coil moved together, a Q of 10 and of 20, and 0.2 nH on every coil pin. The run of 2026-12-23
-on main gave the tables below. "Rows" says whether every row of the specification held at all three
+every coil moved together, a Q of 10 and of 20, and 0.2 nH on every coil pin. The run of 2026-12-24
+on main, with the mid-node bleeds, gave the tables below. "Rows" says whether every row of the specification held at all three
 corners, and "Targets" whether every design target of the architecture's budgets held (2-bit: loss
 2.0 dB, RMS error 1.5 deg at tt and 3.5 deg at the other corners, return loss 15 dB at tt and 12 dB at
 the other corners; 3-bit: 2.6 dB, 2.0 deg and 14 dB at every corner).
@@ -449,37 +449,37 @@ them together at plus or minus 10 %, a Q of 10 or 20, and 0.2 nH feeds. The desi
 each coil is within 5 % of its value and all coils together are within 2.5 %, with a Q of at least 15.
 The series coils alone can stray by 10 %. The margins are set by the shunt coils and by the common
 error, because those move the phase steps of both units at once. A Q of 10 keeps every row but costs
-0.4 to 0.6 dB and misses the loss targets at ss_cold (2.25 dB and 2.90 dB).
+0.4 to 0.6 dB and misses the loss targets at ss_cold (2.25 dB and 2.92 dB).
 
 2-bit variant: RMS phase error (deg), insertion loss (dB) and return loss (dB) at tt, ss_cold and ff_hot, in that order.
 
 ============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
 Case                         RMS    IL     RL     RMS    IL     RL     RMS    IL     RL     Rows  Targets
 ============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
-nominal                      0.31   1.47   22.03  0.63   1.77   16.88  1.13   1.57   17.01  yes   yes    
-ls45 -10 %                   0.29   1.47   21.16  0.61   1.76   16.58  1.18   1.57   16.70  yes   yes    
-ls45 +10 %                   0.34   1.47   22.52  0.66   1.78   17.16  1.09   1.57   16.95  yes   yes    
-lmid -10 %                   0.39   1.46   19.07  0.56   1.77   16.39  1.16   1.61   15.35  yes   yes    
-lmid +10 %                   0.25   1.49   19.98  0.77   1.80   16.69  1.08   1.57   15.36  yes   yes    
-ls90 -10 %                   0.29   1.47   20.03  0.61   1.77   16.12  1.21   1.58   17.03  yes   yes    
-ls90 +10 %                   0.34   1.47   21.53  0.66   1.78   17.67  1.06   1.57   16.47  yes   yes    
-lp45 -10 %                   0.43   1.44   22.35  0.68   1.73   16.77  1.74   1.58   16.73  yes   yes    
-lp45 -5 %                    0.21   1.45   22.33  0.67   1.75   16.85  1.40   1.58   16.87  yes   yes    
-lp45 +5 %                    0.36   1.48   21.04  0.58   1.80   16.87  0.93   1.58   16.46  yes   yes    
-lp45 +10 %                   0.37   1.50   20.20  0.58   1.83   16.84  0.80   1.59   15.89  yes   yes    
-lp90 -10 %                   0.39   1.57   20.73  0.52   1.61   20.41  2.07   1.67   16.04  yes   yes    
-lp90 -5 %                    0.34   1.51   21.92  0.50   1.67   18.57  1.53   1.61   16.50  yes   yes    
-lp90 +5 %                    0.20   1.51   21.21  1.17   1.91   15.31  0.88   1.54   16.59  yes   yes    
-lp90 +10 %                   0.31   1.59   19.48  1.96   2.08   13.85  0.75   1.52   15.84  yes   no     
-every coil -10 %             0.87   1.53   21.24  0.48   1.54   18.57  2.80   1.70   17.39  yes   yes    
-every coil -5 %              0.28   1.49   21.64  0.47   1.63   17.80  1.87   1.63   17.25  yes   yes    
-every coil -2.5 %            0.30   1.48   21.82  0.49   1.70   17.36  1.48   1.60   17.19  yes   yes    
-every coil +2.5 %            0.30   1.50   22.26  0.92   1.85   16.36  0.84   1.55   16.78  yes   yes    
-every coil +5 %              0.28   1.55   22.52  1.32   1.95   15.81  0.59   1.54   16.58  yes   yes    
-every coil +10 %             0.42   1.66   21.72  2.45   2.16   14.61  0.23   1.53   16.24  yes   no     
-Q of 10                      0.72   1.83   21.74  0.82   2.25   17.53  0.76   1.96   16.89  yes   no     
-Q of 20                      0.17   1.29   21.98  0.79   1.53   16.58  1.29   1.39   17.06  yes   yes    
-0.2n feed on every pin       0.72   1.51   18.50  1.56   1.89   16.21  0.79   1.47   14.01  yes   yes    
+nominal                      0.34   1.48   21.85  0.62   1.77   16.82  1.12   1.60   17.04  yes   yes    
+ls45 -10 %                   0.32   1.48   20.97  0.59   1.77   16.52  1.16   1.60   16.61  yes   yes    
+ls45 +10 %                   0.37   1.48   22.28  0.64   1.78   17.10  1.08   1.59   16.97  yes   yes    
+lmid -10 %                   0.41   1.48   18.95  0.56   1.77   16.33  1.14   1.63   15.28  yes   yes    
+lmid +10 %                   0.28   1.50   19.99  0.75   1.80   16.65  1.07   1.59   15.38  yes   yes    
+ls90 -10 %                   0.32   1.48   19.91  0.59   1.77   16.07  1.19   1.61   16.91  yes   yes    
+ls90 +10 %                   0.37   1.48   21.32  0.65   1.78   17.61  1.04   1.59   16.49  yes   yes    
+lp45 -10 %                   0.41   1.45   22.12  0.67   1.73   16.72  1.73   1.61   16.75  yes   yes    
+lp45 -5 %                    0.24   1.47   22.18  0.65   1.75   16.80  1.39   1.60   16.89  yes   yes    
+lp45 +5 %                    0.39   1.49   20.86  0.57   1.80   16.81  0.92   1.59   16.38  yes   yes    
+lp45 +10 %                   0.39   1.51   20.04  0.55   1.83   16.78  0.78   1.60   15.82  yes   yes    
+lp90 -10 %                   0.37   1.58   20.75  0.55   1.61   20.32  2.05   1.68   16.06  yes   yes    
+lp90 -5 %                    0.37   1.52   21.95  0.53   1.67   18.50  1.51   1.63   16.52  yes   yes    
+lp90 +5 %                    0.23   1.51   21.01  1.15   1.91   15.27  0.86   1.57   16.52  yes   yes    
+lp90 +10 %                   0.30   1.59   19.38  1.93   2.08   13.82  0.73   1.55   15.75  yes   no     
+every coil -10 %             0.84   1.54   21.04  0.51   1.55   18.50  2.78   1.73   17.29  yes   yes    
+every coil -5 %              0.26   1.50   21.46  0.50   1.63   17.74  1.85   1.66   17.16  yes   yes    
+every coil -2.5 %            0.33   1.49   21.65  0.49   1.70   17.30  1.46   1.63   17.09  yes   yes    
+every coil +2.5 %            0.32   1.50   22.07  0.89   1.85   16.31  0.82   1.57   16.81  yes   yes    
+every coil +5 %              0.30   1.55   22.31  1.30   1.95   15.76  0.57   1.55   16.60  yes   yes    
+every coil +10 %             0.40   1.66   21.61  2.42   2.16   14.57  0.22   1.53   16.26  yes   no     
+Q of 10                      0.75   1.84   21.55  0.85   2.25   17.47  0.75   1.99   16.87  yes   no     
+Q of 20                      0.19   1.30   21.84  0.77   1.53   16.53  1.28   1.40   17.09  yes   yes    
+0.2n feed on every pin       0.75   1.51   18.52  1.54   1.89   16.26  0.81   1.48   14.03  yes   yes    
 ============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
 
 3-bit variant: RMS phase error (deg), insertion loss (dB) and return loss (dB) at tt, ss_cold and ff_hot, in that order.
@@ -487,32 +487,32 @@ Q of 20                      0.17   1.29   21.98  0.79   1.53   16.58  1.29   1.
 ============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
 Case                         RMS    IL     RL     RMS    IL     RL     RMS    IL     RL     Rows  Targets
 ============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
-nominal                      0.27   1.94   21.87  0.76   2.31   17.48  1.30   2.07   17.28  yes   yes    
-l3_s45 -10 %                 0.26   1.93   20.89  0.75   2.30   17.51  1.30   2.07   16.81  yes   yes    
-l3_s45 +10 %                 0.27   1.94   22.77  0.76   2.31   17.41  1.29   2.07   17.52  yes   yes    
-l3_mid45 -10 %               0.24   1.93   19.57  0.71   2.30   18.27  1.43   2.09   16.03  yes   yes    
-l3_mid45 +10 %               0.31   1.95   22.80  0.81   2.33   16.56  1.17   2.08   17.90  yes   yes    
-l3_mid90 -10 %               0.27   1.95   19.13  0.69   2.33   15.68  1.49   2.10   15.67  yes   yes    
-l3_mid90 +10 %               0.33   1.95   19.07  0.86   2.32   18.44  1.10   2.05   15.85  yes   yes    
-l3_s90 -10 %                 0.31   1.93   20.77  0.68   2.29   17.04  1.30   2.08   16.74  yes   yes    
-l3_s90 +10 %                 0.23   1.95   20.32  0.84   2.33   17.51  1.29   2.07   16.33  yes   yes    
-l3_p45 -10 %                 0.83   1.92   22.51  0.80   2.27   17.24  2.08   2.09   17.72  yes   no     
-l3_p45 -5 %                  0.48   1.93   22.20  0.76   2.29   17.37  1.65   2.08   17.64  yes   yes    
-l3_p45 +5 %                  0.40   1.95   20.75  0.75   2.33   17.56  1.02   2.07   16.58  yes   yes    
-l3_p45 +10 %                 0.48   1.97   19.80  0.74   2.36   17.64  0.81   2.08   15.99  yes   yes    
-l3_p90 -10 %                 0.41   2.03   19.64  0.53   2.11   20.72  2.02   2.17   16.38  yes   no     
-l3_p90 -5 %                  0.35   1.98   20.66  0.45   2.20   19.62  1.58   2.11   16.80  yes   yes    
-l3_p90 +5 %                  0.25   2.00   20.76  1.42   2.45   15.58  1.14   2.04   16.59  yes   yes    
-l3_p90 +10 %                 0.45   2.09   19.66  2.33   2.64   13.87  1.08   2.02   15.89  yes   no     
-every coil -10 %             1.23   2.00   19.93  0.33   2.06   19.45  3.13   2.21   16.41  yes   no     
-every coil -5 %              0.58   1.96   20.87  0.39   2.16   18.64  2.11   2.14   16.83  yes   no     
-every coil -2.5 %            0.36   1.95   21.46  0.51   2.23   18.10  1.67   2.10   17.10  yes   yes    
-every coil +2.5 %            0.27   1.98   21.98  1.13   2.40   16.79  0.98   2.05   17.18  yes   yes    
-every coil +5 %              0.28   2.04   22.00  1.60   2.50   16.04  0.72   2.03   17.10  yes   yes    
-every coil +10 %             0.55   2.17   21.71  2.87   2.76   14.44  0.46   2.01   17.01  yes   no     
-Q of 10                      0.67   2.42   20.91  0.70   2.90   17.60  0.99   2.57   17.06  yes   no     
-Q of 20                      0.28   1.70   22.12  0.95   2.00   17.46  1.44   1.84   17.37  yes   yes    
-0.2n feed on every pin       0.38   1.94   18.94  2.00   2.42   15.16  0.69   2.01   17.28  yes   yes    
+nominal                      0.33   1.96   21.33  0.73   2.32   17.54  1.26   2.11   16.97  yes   yes    
+l3_s45 -10 %                 0.33   1.96   20.37  0.72   2.32   17.57  1.27   2.12   16.38  yes   yes    
+l3_s45 +10 %                 0.33   1.97   22.28  0.73   2.32   17.49  1.26   2.11   17.39  yes   yes    
+l3_mid45 -10 %               0.29   1.96   19.19  0.68   2.31   18.31  1.40   2.13   15.76  yes   yes    
+l3_mid45 +10 %               0.37   1.97   23.22  0.77   2.34   16.64  1.14   2.11   18.25  yes   yes    
+l3_mid90 -10 %               0.27   1.98   18.56  0.68   2.34   15.68  1.46   2.15   15.30  yes   yes    
+l3_mid90 +10 %               0.39   1.97   19.33  0.81   2.33   18.70  1.06   2.09   16.08  yes   yes    
+l3_s90 -10 %                 0.37   1.96   20.11  0.65   2.30   17.16  1.26   2.13   16.34  yes   yes    
+l3_s90 +10 %                 0.29   1.97   19.90  0.80   2.34   17.52  1.26   2.11   16.18  yes   yes    
+l3_p45 -10 %                 0.79   1.95   22.88  0.74   2.29   17.32  2.04   2.13   18.02  yes   no     
+l3_p45 -5 %                  0.46   1.95   22.32  0.72   2.30   17.44  1.61   2.12   17.64  yes   yes    
+l3_p45 +5 %                  0.45   1.97   20.31  0.72   2.34   17.62  0.99   2.11   16.39  yes   yes    
+l3_p45 +10 %                 0.54   1.99   19.40  0.71   2.37   17.68  0.79   2.11   15.83  yes   yes    
+l3_p90 -10 %                 0.38   2.05   19.56  0.61   2.12   21.12  1.99   2.20   16.27  yes   yes    
+l3_p90 -5 %                  0.40   2.00   20.41  0.51   2.21   19.68  1.55   2.15   16.67  yes   yes    
+l3_p90 +5 %                  0.25   2.02   20.09  1.36   2.46   15.65  1.11   2.09   16.19  yes   yes    
+l3_p90 +10 %                 0.42   2.10   19.07  2.26   2.65   13.94  1.05   2.07   15.53  yes   no     
+every coil -10 %             1.19   2.04   19.30  0.40   2.07   19.32  3.09   2.26   16.00  yes   no     
+every coil -5 %              0.55   1.99   20.17  0.43   2.18   18.67  2.07   2.18   16.40  yes   no     
+every coil -2.5 %            0.34   1.98   20.71  0.51   2.24   18.15  1.64   2.15   16.66  yes   yes    
+every coil +2.5 %            0.33   2.00   21.95  1.07   2.41   16.86  0.95   2.08   17.04  yes   yes    
+every coil +5 %              0.33   2.05   22.41  1.54   2.51   16.13  0.70   2.07   16.98  yes   yes    
+every coil +10 %             0.53   2.18   22.22  2.79   2.77   14.52  0.52   2.04   16.94  yes   no     
+Q of 10                      0.73   2.44   21.04  0.77   2.92   17.63  0.96   2.62   16.91  yes   no     
+Q of 20                      0.26   1.73   21.40  0.90   2.02   17.55  1.40   1.87   16.94  yes   yes    
+0.2n feed on every pin       0.42   1.96   19.49  1.92   2.43   15.26  0.71   2.03   17.31  yes   yes    
 ============================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== =======
 
 The coil feeds can't all run without crossing. Each core's shunt coil joins its two outer pins
