@@ -41,6 +41,11 @@ budget, and ``signoff/pending`` lists that too. The whole of ``.ci/run`` took 26
 and 83.6 CPU-minutes of user time (``time``), with both flows, extraction, DRC and LVS of the ten
 configurations, the supply-reach test and the seven planted faults included.
 
+A second clean-clone run, of the final commit, was green in 28 min 21 s and 88.4 CPU-minutes of user
+time, with the same figures. The machine ran slower: ``wake`` took 159 to 174 s, ``function`` 211 to
+241 s, the eight-word ``function`` 494 to 504 s, still over its budget, and all decks with an analysis
+time 3,340 s with the model benches at 941 s, so all simulation took about 74 CPU-minutes.
+
 These changes were made for CPU:
 
 - Both sequencers are simulated with their wiring capacitance to ground, each net's capacitance summed

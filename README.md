@@ -139,8 +139,8 @@ caught) and `signoff/clasp_macro3.toml` (with its LEF). Each drawn cell's config
 and an LVS match. The whole run took 26 min 39 s on 8 cores.
 
 `signoff/pending` holds no row of a configuration. It lists two CPU budgets that are missed: the
-eight-word `function` deck took 448 to 481 s against 480 s a long deck, and all simulation about 70
-CPU-minutes against 60 (`doc/cpu_time.rst`).
+eight-word `function` deck took 448 to 504 s in two runs against 480 s a long deck, and all simulation
+about 70 to 74 CPU-minutes against 60 (`doc/cpu_time.rst`).
 
 The datasheet also gives what a chip team needs to place either macro: the absolute maximum RF input
 (+4 dBm, set by the forward p-well voltage of the off shunt stacks against the kit's range), what a word
