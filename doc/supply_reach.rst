@@ -65,7 +65,8 @@ each net at every offset for 1.6 um stripes 28.8 um tall, and 18 offsets without
 Known answers
 -------------
 
-The unit tests (``tests/supply_reach.test``) run the check on small LEFs in ``tests/cases``.
+The unit tests (``tests/supply_reach.test``) run the check on small LEFs that ``tests/cases/supply_lefs.tcl``
+writes into a scratch folder at each run.
 
 ======================= ============================================== ===============================
 LEF                     Supply pins                                    Result

@@ -7,9 +7,13 @@ configure -verbose {body pass error} {*}$argv
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. flow supply_reach_run.tcl]
 source [file join $here cases waveforms.tcl]
+source [file join $here cases supply_lefs.tcl]
+
+# Write the hand-made LEFs into scratch
+set cases [supply_lefs::write [waveforms::folder supply_reach_cases]]
 
 proc case {name} {
-    file join $::here cases $name
+    file join $::cases $name
 }
 
 # Run the floorplan test on one LEF, returning its verdict and offset lines
