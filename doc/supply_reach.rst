@@ -80,5 +80,5 @@ LEF                     Supply pins                                    Result
 ``supply_garbled.lef``  a size that is not a number                    FAIL, LEF can't be read
 ======================= ============================================== ===============================
 
-The 2-bit macro's LEF of today fails like ``supply_corner.lef``. Its vss pin is a metal2 finger under
-the metal3, metal4 and metal5 obstructions, so pdngen stops with PDN-0006 before any via is set.
+The 2-bit macro's LEF before the supply stripes failed like ``supply_corner.lef``. Its vss pin was a metal2 finger under
+the metal3, metal4 and metal5 obstructions, so pdngen stopped with PDN-0006 before any via was set.
