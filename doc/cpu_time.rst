@@ -46,6 +46,14 @@ time, with the same figures. The machine ran slower: ``wake`` took 159 to 174 s,
 241 s, the eight-word ``function`` 494 to 504 s, still over its budget, and all decks with an analysis
 time 3,340 s with the model benches at 941 s, so all simulation took about 74 CPU-minutes.
 
+A third clean-clone run of the same code read the eight-word ``function`` at 487 to 531 s. A run of its
+first 400 ns at tt with ngspice's full accounting (``rusage all``) took 67.8 s: 40.3 s loading the
+devices, 13.4 s factoring and 3.4 s solving the matrix of 3,408 equations, over 20,232 time points at
+3.0 Newton iterations each. The deck is 2.44 us long, because each of the eight words is held
+READY_CYCLES + 1 cycles after wake-up, so at 20 ps it takes about 122,000 time points, and at that rate
+about 410 s with the machine to itself. Sharing the machine with the rest of the configuration puts it
+near its 480 s budget or over it.
+
 These changes were made for CPU:
 
 - Both sequencers are simulated with their wiring capacitance to ground, each net's capacitance summed
