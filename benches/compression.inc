@@ -22,9 +22,9 @@
 * lasts about four of the slowest body and gate time constants seen on the waveform (20 ns), and the
 * post script fails any step whose gain still moves across its measuring window (the last t_window).
 * The step at the stated maximum is held longer, so that the mid node of each off stack settles on its
-* bleed (a few ns) and the switch voltages are read steady. At ss_cold 200 ns read the forward voltage
-* within 0.1 mV of a 1.2 us hold. The post script fails the step if its switch voltages still move over
-* its last t_drift.
+* bleed (a few ns) and the switch voltages are read steady. At ss_cold on the schematic 200 ns read the
+* forward voltage within 0.1 mV of a 1.2 us hold. The post script fails the step if its switch voltages
+* still move over its last t_drift.
 .param f_rf=2.44e9 p_ref=0 t_first=10n t_ref=30n t_max_rf=200n t_drift=100n
 .param p_start=10 p_step=2 n_steps=7 t_step=80n t_window=20n t_ramp=1n
 .func step_end(k) {t_first + t_ref + t_max_rf + k*t_step}

@@ -1,9 +1,9 @@
 * Switch devices of the cores and the stated maximum RF input
 
 * stated maximum RF input, dBm into 100 ohm differential
-* It lies below the lowest input at which |Vds| or an off gate reaches the kit's documented range, over
-* both variants and every corner, as read on steps of 80 ns. With a steady tone the forward p-well
-* voltage of the off shunt stacks settles above its range at any input, which stays open.
+* It lies below the lowest input at which a judged voltage reaches the kit's documented range, over
+* both variants and every corner: the forward p-well voltage of hplp90's shunt stack, at +4.1 dBm at
+* ss_cold with the step held 200 ns.
 .param p_max_rf=4
 
 * Each line names a device, then its drain, source, gate, p-well and deep n-well, as nets under
