@@ -74,7 +74,10 @@ signoff/clasp_beam_shifter.toml``, SIGNOFF PASS). Corners: tt (1.80 V, 25 C), ss
 figures are the worst over 2.40 to 2.48 GHz and the four words. "Extracted" means every cell as
 extracted from its layout: both switch cores, both bias drivers and, in ``wake`` and ``function``, the
 sequencer as routed by the stock flow, with its wiring capacitance placed to ground, and with the coils
-and the kit's well diodes at the level above.
+and the kit's well diodes at the level above. In ngspice every bench that places those diodes sets the
+series resistance of the kit's p-well to deep n-well diode model to zero (``altermod``, before each
+analysis), because roundoff across its few pico-ohms upsets the operating point and stops transients.
+The figures are taken with that setting, and a deck that places the top level should use it too.
 "Model" means the Verilog-A model fitted to the extracted cores at that corner.
 
 =========================================== ========= ========= ========= ================ =============
@@ -373,7 +376,11 @@ From the same clean-clone run (``signoff run signoff/clasp_beam_shifter3.toml``,
 figures are the worst over 2.40 to 2.48 GHz and the eight words. The limits are those of the 2-bit rows,
 which are the specification's, held over eight words. "Extracted" means both cores, the swap, the three
 bias drivers and, in ``function`` and ``supply``, the routed 3-bit sequencer, each as extracted from its
-layout.
+layout, with the coils and the kit's well diodes at the level above. In ngspice every bench that places
+those diodes sets the series resistance of the kit's p-well to deep n-well diode model to zero
+(``altermod``, before each analysis), because roundoff across its few pico-ohms upsets the operating
+point and stops transients. The figures are taken with that setting, and a deck that places the top
+level should use it too.
 
 =========================================== ========= ========= ========= ================ =============
 Figure                                      tt        ss_cold   ff_hot    Limit            From

@@ -148,7 +148,9 @@ change under that input does, and how far the coils may stray (each within 5 % a
 2.5 % keep every design target, and 10 % keeps every row of the specification).
 
 The RF block's own row reads Magic's linear well capacitors, where the whole-circuit rows use the kit's
-well diodes with their bias, so it reads higher at tt and ss_cold (`doc/rf_block.rst`). The transient
+well diodes with their bias, so it reads higher at tt and ss_cold (`doc/rf_block.rst`). Those diodes
+are simulated with the series resistance of their p-well to deep n-well model set to zero; the
+datasheet's Characteristics say why, and a deck that places the top level needs the same. The transient
 figures carry a time-step error that `make convergence` measures, given beside each in the datasheet.
 The crossings of the specification's ranges are in `doc/crossings.rst`, and the datasheet is
 `doc/datasheet.rst`.
