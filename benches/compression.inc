@@ -22,9 +22,9 @@
 * lasts about four of the slowest body and gate time constants seen on the waveform (20 ns), and the
 * post script fails any step whose gain still moves across its measuring window (the last t_window).
 * The step at the stated maximum is held longer, so that the mid node of each off stack settles on its
-* bleed (a few ns) and the switch voltages are read steady. At ss_cold on the schematic 200 ns read the
-* forward voltage within 0.1 mV of a 1.2 us hold. The post script fails the step if its switch voltages
-* still move over its last t_drift.
+* bleed (a few ns) and the switch voltages are read steady. At ss_cold on the schematic, with device
+* bypass, 200 ns read the forward voltage within 0.1 mV of a 1.2 us hold. The post script fails the
+* step if its switch voltages still move over its last t_drift.
 .param f_rf=2.44e9 p_ref=0 t_first=10n t_ref=30n t_max_rf=200n t_drift=100n
 .param p_start=10 p_step=2 n_steps=7 t_step=80n t_window=20n t_ramp=1n
 .func step_end(k) {t_first + t_ref + t_max_rf + k*t_step}
@@ -66,7 +66,8 @@ rsn sn rf_in_n 50
 rlp rf_out_p 0 50
 rln rf_out_n 0 50
 
-* Gear rides through the fast edges where trapezoidal integration stalled.
+* Gear rides through the fast edges where trapezoidal integration stalled. Device bypass is set before
+* each transient below.
 .option method=gear klu bypass=1
 
 * plan as vectors for the post script
@@ -112,10 +113,17 @@ if word_bits = 3
   print core_word
 end
 
-* run one transient per word
+* run two transients per word
+* The first, without device bypass, runs to the end of the step at the stated maximum and gives the
+* switch voltages of the reference step and that step. Bypass skips a device whose terminals moved
+* less than the tolerance, and so read the nodes behind large resistors (p-wells, stack mid nodes,
+* gates, the body line) up to 38 mV off at +4 dBm. The second, with bypass, which costs a third of the
+* time, runs the whole plan and gives the gain of every step and the switch voltages of the sweep.
+* The two can't share one run: an option set at a stop does not reach the transient that resumes.
 * The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
 * Roundoff across that conductance stalled Newton and upset the operating point, so rs is set
 * to zero before every analysis. Each transient's analysis time goes into the log.
+let t_exact = t_first + t_ref + t_max_rf
 foreach swap $swap_states
   set tag = ""
   if word_bits = 3
@@ -135,12 +143,18 @@ foreach swap $swap_states
           altermod xdut.xw180.$junction:diodeint rs=0
         end
       end
+      option bypass=0
+      tran $&tran_step $&t_exact 0 $&tran_step
+      rusage time
+      set exact = $curplot
+      option bypass=1
       tran $&tran_step $&t_stop 0 $&tran_step
       let vout = v(rf_out_p) - v(rf_out_n)
       wrdata compression_{$tag}{$bit90}{$bit45}.dat vout
       rusage time
 
-      * write the switch terminals of every window into a plot of their own
+      * write the switch terminals of every window into a plot of their own, the first three windows
+      * from the run without bypass
       set run = $curplot
       setplot new
       unset appendwrite
@@ -148,13 +162,17 @@ foreach swap $swap_states
       let step = 0
       while step le n_steps + 2
         let stop = t_first + t_ref + (step gt 0) * (t_max_rf - t_drift) + (step gt 1) * (t_drift + (step - 2) * t_step)
-        let lo = length({$run}.time) * mean({$run}.time lt stop - t_peak)
-        let hi = length({$run}.time) * mean({$run}.time le stop) - 1
-        let time = {$run}.time[lo,hi]
+        set from = $run
+        if step le 2
+          set from = $exact
+        end
+        let lo = length({$from}.time) * mean({$from}.time lt stop - t_peak)
+        let hi = length({$from}.time) * mean({$from}.time le stop) - 1
+        let time = {$from}.time[lo,hi]
         setscale time
-        let vdd = {$run}.v(vdd)[lo,hi]
+        let vdd = {$from}.v(vdd)[lo,hi]
         foreach node $terminals
-          let {$node} = {$run}.v(xdut.$node)[lo,hi]
+          let {$node} = {$from}.v(xdut.$node)[lo,hi]
         end
         wrdata switches_{$tag}{$bit90}{$bit45}.dat vdd $terminals
         set appendwrite
@@ -164,6 +182,7 @@ foreach swap $swap_states
       unset appendwrite
       set wr_vecnames
       setplot $run
+      destroy $exact
     end
   end
 end

@@ -7,7 +7,7 @@ namespace eval convergence {
     variable figures {
         wake {wake_us idd_ua}
         function {rms_phase_error_deg settle_margin_min_ns}
-        compression {p1db_dbm}
+        compression {p1db_dbm switch_forward_v}
         supply {idd_ua}
         edge {edge_ns}
     }

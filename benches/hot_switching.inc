@@ -44,7 +44,10 @@ rsn sn rf_in_n 50
 rlp rf_out_p 0 50
 rln rf_out_n 0 50
 
-.option method=gear klu bypass=1
+* No device bypass: bypass skips a device whose terminals moved less than the tolerance, and so read
+* the nodes behind large resistors (p-wells, stack mid nodes, gates, the body line) up to 38 mV off
+* at +4 dBm in the compression deck.
+.option method=gear klu bypass=0
 
 .control
 set wr_singlescale

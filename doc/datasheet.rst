@@ -68,7 +68,7 @@ Source and load     100 ohm differential
 Characteristics
 ---------------
 
-From ``bash .ci/run`` on a clean clone of main, 2026-12-23 (``signoff run
+From ``bash .ci/run`` on a clean clone of main, 2026-12-24 (``signoff run
 signoff/clasp_beam_shifter.toml``, SIGNOFF PASS). Corners: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Band
 figures are the worst over 2.40 to 2.48 GHz and the four words. "Extracted" means every cell as
@@ -115,7 +115,9 @@ Bias driver output edge                100 ps  0.3 ps                       read
 
 At 20 ps the whole-circuit phase error at ss_cold is close to twice its converged value (0.46 deg at
 5 ps). The P1dB error comes from ngspice's device bypass rather than from the step itself
-(``doc/transient_accuracy.rst``).
+(``doc/transient_accuracy.rst``). The switch voltages at the maximum RF input are read without bypass;
+at ss_cold and +5 dBm the largest forward voltage read 0.2900 V at 10 ps and 0.2857 V at 2.5 ps (runs
+of 2026-12-24 on the present deck), so that row reads about 4 mV high.
 
 The mismatch run (10 fixed-seed samples at tt) gives amplitude imbalance between the differential halves
 of 0.0025 to 0.0041 dB and phase imbalance of 0.008 to 0.024 deg, over the four words at 2.44 GHz. The
@@ -572,54 +574,64 @@ device:
 The gate of an on device is not judged. It sits at vdd over a channel at 0 V, so at 1.98 V, the top of
 the specification's supply range, it is already 30 mV past the kit's range with no RF (1.989 V at
 ff_hot and 0 dBm). The p-well to deep n-well junction is reverse-biased by vdd through the deep n-well
-feed. It is the kit's well diode and not part of the nfet, so its reverse voltage (1.87 to 2.32 V at
-+4 dBm) is recorded and not judged.
+feed. It is the kit's well diode and not part of the nfet, so its reverse voltage (1.93 to 2.36 V at
++5 dBm) is recorded and not judged.
 
-The absolute maximum RF input is +4 dBm (available power, 100 ohm differential), for a steady tone in
+The absolute maximum RF input is +5 dBm (available power, 100 ohm differential), for a steady tone in
 any word at any corner. The first judged voltage to reach the kit's range is the forward voltage of
-the second device of hplp90's shunt stack in word 01, which reaches 0.3 V at +4.1 dBm at ss_cold. The
+the second device of hplp90's shunt stack in word 01, which reaches 0.3 V at +5.3 dBm at ss_cold. The
 ``compression`` bench of each variant saves the terminals of every switch device, holds a step at
-+4 dBm for 200 ns, and prints the judged voltages at every step. Its rows ``switch_voltage_max_input``
-and ``switch_forward_max_input`` hold them within the kit's range at +4 dBm at every corner. From the
-clean-clone run of the sign-off (figures in V, worst device and word):
++5 dBm for 200 ns, and prints the judged voltages at every step. Those of the reference step and of the
+step at +5 dBm come from a transient without ngspice's device bypass, which would read them tens of mV
+off (``doc/transient_accuracy.rst``); the sweep above it is read with bypass. Its rows
+``switch_voltage_max_input`` and ``switch_forward_max_input`` hold them within the kit's range at +5 dBm
+at every corner. From the clean-clone run of the sign-off (figures in V, worst device and word):
 
 ================================= ========= ========= ========= ========= ========= =========
 Figure                            2-bit tt  ss_cold   ff_hot    3-bit tt  ss_cold   ff_hot
 ================================= ========= ========= ========= ========= ========= =========
-Drain-source, any device          0.384     0.429     0.357     0.382     0.417     0.393
-Gate-source, off device           0.213     0.240     0.195     0.209     0.234     0.207
-Gate-drain, off device            0.174     0.190     0.173     0.204     0.184     0.212
-Reverse junction                  0.213     0.235     0.203     0.209     0.229     0.224
-Forward junction (limit 0.3)      0.257     0.298     0.222     0.257     0.291     0.235
-Gate of an on device, not judged  1.812     1.633     1.994     1.816     1.636     1.997
-Input where forward reaches 0.3   +5.7 dBm  +4.1 dBm  +7.1 dBm  +5.7 dBm  +4.4 dBm  +6.5 dBm
+Drain-source, any device          0.415     0.462     0.390     0.407     0.450     0.436
+Gate-source, off device           0.242     0.273     0.222     0.237     0.266     0.236
+Gate-drain, off device            0.194     0.207     0.190     0.225     0.205     0.242
+Reverse junction                  0.269     0.306     0.244     0.264     0.299     0.265
+Forward junction (limit 0.3)      0.255     0.290     0.230     0.251     0.283     0.250
+Gate of an on device, not judged  1.813     1.633     1.994     1.817     1.636     1.997
+Input where forward reaches 0.3   +6.5 dBm  +5.3 dBm  +7.4 dBm  +6.6 dBm  +5.5 dBm  +6.8 dBm
 ================================= ========= ========= ========= ========= ========= =========
+
+The 3-bit rows read core word 00, with the swap straight and crossed. The same deck run on the other
+core words at +5 dBm (2026-12-24) read the largest forward voltage as 0.287 and 0.252 V in core words
+01 and 10 at ss_cold, and 0.252 and 0.249 V in core word 01 at tt and ff_hot. Core word 11 at ss_cold
+gave no figure: the post script failed its +18 dBm sweep step, whose gain still moved 0.012 dB across
+its window, more than the 0.01 dB allowed.
 
 Above the maximum input the p-well junctions forward-bias further (0.50 V at +10 dBm at ss_cold), and
 the drain-source voltage of an off shunt device reaches 1.95 V near +21 dBm in the 2-bit macro and
 stays under it up to +22 dBm in the 3-bit variant. The gate voltages and the reverse junctions stay
-under 1.95 V up to +22 dBm. The input P1dB and IIP3 figures of this datasheet are therefore taken past
+under 1.95 V up to +22 dBm. These sweep figures are read with bypass. A run without it, from +10 to
++22 dBm over both variants and the three corners, moved the drain-source, gate and reverse junction
+voltages by up to 18 mV and the forward junction voltages by up to 7 mV (``doc/transient_accuracy.rst``). The input P1dB and IIP3 figures of this datasheet are therefore taken past
 the maximum input, as characterisation figures.
 
 A word change under RF moves the gates through their 40 kohm feeds for about 30 ns, and the voltage
 across each stack is shared anew while they move. ``make hot-switching`` (outside CI, 2026-12-24, on the
-extracted cores of main) flips every bit at once with a steady +4 dBm tone, from word 00 to 11 and back
-and from 000 to 111 and back through the swap, at every corner. Before and after the change every judged
-voltage is within the kit's range. Through the change:
+extracted cores of main, without device bypass) flips every bit at once with a steady +5 dBm tone, from
+word 00 to 11 and back and from 000 to 111 and back through the swap, at every corner. Before and after
+the change every judged voltage is within the kit's range. Through the change:
 
 ===================== ========= ========= ========= ========= ========= =========
 Largest through (V)   2-bit tt  ss_cold   ff_hot    3-bit tt  ss_cold   ff_hot
 ===================== ========= ========= ========= ========= ========= =========
-Judged, not forward   0.92      0.85      1.01      0.93      0.86      1.01
-Forward junction      0.33      0.37      0.29      0.34      0.37      0.31
+Judged, not forward   0.92      0.86      1.01      0.93      0.87      1.01
+Forward junction      0.325     0.358     0.298     0.325     0.356     0.302
 ===================== ========= ========= ========= ========= ========= =========
 
 The judged peak is the gate voltage of a device that is turning off while its gate passes mid-supply,
-and it stays far under 1.95 V. The forward junction voltage passes 0.3 V for a few ns after the change,
-by up to 0.07 V at ss_cold, because a gate that is turning on couples its step into the p-well. A word
-change with a +4 dBm tone therefore leaves the kit's documented range briefly. Change the word with the
+and it stays far under 1.95 V. The forward junction voltage passes 0.3 V briefly after the change, by
+up to 0.06 V at ss_cold, because a gate that is turning on couples its step into the p-well. A word
+change with a +5 dBm tone therefore leaves the kit's documented range briefly. Change the word with the
 input at or below the absolute maximum and expect that excursion, or lower the input during the change.
-Hot switching was run at +4 dBm only.
+Hot switching was run at +5 dBm only.
 
 Drawn cells
 -----------

@@ -365,3 +365,64 @@ reviewed in the same way.
      - ``make supply-reach`` in CI: each macro under the stock sky130hd grid at ten heights, with at
        least one via to vdd and one to vss at each (``doc/supply_reach.rst``). The LEF check of
        ``signoff/clasp_macro.toml`` and ``signoff/clasp_macro3.toml``.
+
+Review of the full-circle macro and of the plan for a high-input mode
+---------------------------------------------------------------------
+
+Both macros were reviewed again once the full-circle macro and the hand-over data were in, and the
+plan for a high-input mode, whose body-bias pump lets the switches carry more input, was reviewed as
+the earlier plans were. The high-input mode is not built yet, so M13 to M17 have no test or run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M12
+     - The compression decks read the switch voltages with device bypass on, which leaves the nodes
+       behind large resistors tens of mV off. The stated maximum input understated the part by about
+       1 dB, and its 2 mV of margin was the error's.
+     - medium
+     - ``compression`` reads the judged voltages from a transient without bypass to the end of the step
+       at the stated maximum, and P1dB from a second one with bypass; ``hot_switching`` runs without
+       bypass. The stated maximum input is restated from +4 to +5 dBm
+       (``doc/failures/bypass_switch_voltages.rst``).
+     - The rows ``switch_voltage_max_input`` and ``switch_forward_max_input`` of each variant at every
+       corner in CI. A recorded run of the forward voltage with bypass on and off at 10 and 2.5 ps at
+       ss_cold, and of both decks at +4 dBm with and without bypass (``doc/transient_accuracy.rst``).
+       ``make convergence`` prints the forward voltage at both steps.
+   * - M13
+     - The high-input mode's transient decks can't fit the CPU budget.
+     - high
+     - In the plan: the tone starts once the body has settled; CI runs the mode's compression and its
+       2-bit function at ss_cold, and the rest is a make target.
+     - None yet: the mode is not built.
+   * - M14
+     - ready can rise before the mode's rating holds, when high_input is high at power-up or a word
+       change follows its rise.
+     - medium
+     - In the plan: a long interval starts on en released with high_input high and on every rise of
+       high_input, and no word change shortens it.
+     - None yet: the mode is not built.
+   * - M15
+     - With the driver's body stage replaced by a bleed, a word change's depletion charge lifts every
+       p-well for microseconds in the standard mode.
+     - medium
+     - In the plan: a stiff hold nfet from the body line to vss in the standard mode.
+     - None yet: the mode is not built.
+   * - M16
+     - The .sp benches see the pump stopped, so the mode's band figures would need an ideal source on
+       the body line.
+     - medium
+     - In the plan: the mode's figures come from transients with the pump running.
+     - None yet: the mode is not built.
+   * - M17
+     - A pump's own corner spread does not fit fixed level and current targets.
+     - low
+     - In the plan: the level window is set by the judged rows, and the targets come from the pump
+       bench's corner spread.
+     - None yet: the mode is not built.

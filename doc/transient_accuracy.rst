@@ -108,10 +108,69 @@ Step   P1dB, bypass P1dB, no bypass Gain 00, bypass CPU, bypass CPU, no bypass
 Without bypass P1dB converges towards about 15.15 dBm. With bypass it reads low at every step, by 0.24 dB
 at 10 ps and by 0.57 dB at 2.5 ps, so the quarter-step run of ``make convergence`` for ``compression``
 overstates the error of its normal step. The linear gain is not affected (-1.693 dB without bypass at
-5 ps). Every error reads P1dB low, which is the safe side of a lower limit. Bypass saves only about 10 %
-of the run time here, since compression has no logic. Running ``compression`` without bypass at 5 ps
-would bring its error near 0.06 dB for 124 s. ``wake`` and ``function`` need bypass, because without it
+5 ps). Every error reads P1dB low, which is the safe side of a lower limit. Bypass saved only about 10 %
+of the run time in those runs. In the present deck, with the mid-node bleeds and the held step, a copy
+without bypass took 2.5 to 2.7 times as long (below), so P1dB is still read with bypass. ``wake`` and ``function`` need bypass, because without it
 both stop at the first falling clock edge after ``en`` (93.75 ns, "Timestep too small").
+
+Device bypass and the switch voltages
+-------------------------------------
+
+The rows at the stated maximum input judge the voltages of nodes that sit behind 20 to 40 kohm and carry
+almost no DC current: the p-wells, the stack mid nodes and the gates. Bypass keeps a device's last
+evaluation while its terminal voltages move less than the tolerance, so it leaves such nodes where they
+were. Copies of the sign-off decks of the clean-clone run of 2026-12-24 (``compression`` of both
+variants with the stated maximum at +4 dBm and one transient a word), run with ``bypass=0`` and every
+other line unchanged, read:
+
+=================================== =========== ========== =========== =========== ========== ===========
+At +4 dBm, bypass / no bypass       2-bit tt    ss_cold    ff_hot      3-bit tt    ss_cold    ff_hot
+=================================== =========== ========== =========== =========== ========== ===========
+Largest forward voltage (V)         0.257/0.228 0.298/0.259 0.222/0.206 0.257/0.224 0.291/0.253 0.235/0.224
+Largest judged voltage (V)          0.384/0.370 0.429/0.412 0.357/0.347 0.382/0.362 0.417/0.400 0.393/0.387
+Input where forward reaches 0.3 V   +5.7/+6.5   +4.1/+5.3  +7.1/+7.5   +5.7/+6.7   +4.4/+5.6  +6.5/+6.8
+Worst-word P1dB (dBm)               15.23/15.27 14.92/14.97 15.54/15.59 14.30/14.33 14.58/14.61 13.43/13.50
+Analysis time, all words (s)        108/289     110/278    118/278     90/246      99/268     91/244
+=================================== =========== ========== =========== =========== ========== ===========
+
+The times with bypass are the CI run's; those without come from the six copies run side by side on 8
+cores. With bypass the forward voltage read 12 to 38 mV high and the judged voltage 6 to 20 mV high, but
+the reverse junction voltage read up to 38 mV low, so the error is not on the safe side by design. In the
+sweep from +10 to +22 dBm bypass moved the drain-source, gate and reverse junction voltages by up to
+18 mV and the forward voltages by up to 7 mV; the p-well to deep n-well voltage, reverse-biased by 0.32
+to 1.54 V there, moved by up to 0.26 V. Almost all of the extra time without bypass lies in that sweep: the
+transient to the end of the held step took 8 to 13 s a word without bypass and 6 to 8 s with it, each
+run side by side with others on the 8 cores.
+
+``compression`` therefore runs two transients a word: one without bypass to the end of the step at the
+stated maximum, which gives the switch voltages of the reference step and of that step, and one with
+bypass over the whole plan, which gives P1dB and the switch voltages of the sweep. An option set at a
+``stop`` does not reach the transient that ``resume`` continues (tried: the readings and the time did
+not change), so the two can't share one run. At ss_cold the judged figures of that deck equal those of
+the copy without bypass to the printed digit, and P1dB equals that of the deck with bypass.
+
+Read without bypass, the lowest input at which a judged voltage reaches the kit's range is +5.3 dBm (the
+2-bit macro at ss_cold), so the stated maximum input is now +5 dBm. At +5 dBm and ss_cold the 2-bit
+forward voltage reads 0.290 V without bypass and 0.325 V with it, so with bypass the row would have
+failed on the reading alone. The step converges without bypass (2-bit, ss_cold, +5 dBm, runs of
+2026-12-24):
+
+====== ========================= =========================== =================
+Step   Forward, no bypass        Forward, bypass             Judged, no bypass
+====== ========================= =========================== =================
+10 ps  0.2900 V                  0.3251 V                    0.4620 V
+2.5 ps 0.2857 V                  no figure (see below)       0.4556 V
+====== ========================= =========================== =================
+
+With bypass at 2.5 ps the forward voltage of u90_ss1_p in word 11 still moved 11.4 mV over the last
+100 ns of the held step, so the post script failed the step and gave no figure. Without bypass the 10 ps
+row reads about 4 mV high, and ``make convergence`` now prints the forward voltage beside P1dB.
+
+``make hot-switching`` runs without bypass. At +4 dBm, before the stated maximum was restated, the
+largest forward voltage through the word change read 0.329/0.307, 0.368/0.336 and 0.294/0.281 V (2-bit,
+tt, ss_cold, ff_hot, bypass / no bypass) and 0.339/0.305, 0.366/0.335 and 0.305/0.286 V (3-bit); the
+judged peak, a gate voltage, moved by 5 mV or less. The run time was the same either way, 10 to 16 s a
+transient.
 
 Choice of step
 --------------

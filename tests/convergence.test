@@ -40,12 +40,12 @@ proc wake_runs {name} {
     return $out
 }
 
-proc compression_runs {name {fine_post {"p1db_dbm = 14.955"}}} {
+proc compression_runs {name {fine_post {"p1db_dbm = 14.955" "switch_forward_v = 0.2894"}}} {
     set out [waveforms::folder $name]
     write_run $out compression ss_cold_tran_step_20p 20e-12 \
         {"Total analysis time (seconds) = 10.5" "Total analysis time (seconds) = 11.5" \
          "Total analysis time (seconds) = 12" "Total analysis time (seconds) = 8"} \
-        {"p1db_00_dbm = 14.637" "p1db_dbm = 14.637"}
+        {"p1db_00_dbm = 14.637" "p1db_dbm = 14.637" "switch_forward_v = 0.2900"}
     write_run $out compression ss_cold_tran_step_5p 5e-12 \
         {"Total analysis time (seconds) = 30" "Total analysis time (seconds) = 29" \
          "Total analysis time (seconds) = 30" "Total analysis time (seconds) = 28"} \
@@ -196,15 +196,22 @@ test table-1 {the table of finished runs, and its file} -body {
     set written [read $channel]
     close $channel
     list $status \
-        [regexp -line {^compression p1db_dbm 20 ps\s+14.637 5 ps\s+14.955 -0.318$} $output] \
+        [regexp -line {^compression\s+p1db_dbm\s+20 ps\s+14.637\s+5 ps\s+14.955\s+-0.318$} $output] \
+        [regexp -line {^compression\s+switch_forward_v\s+20 ps\s+0.29\s+5 ps\s+0.2894\s+\+0.0006$} $output] \
         [regexp -line {^compression 20 ps\s+42\s+5 ps\s+117\s+2.79$} $output] \
-        [string match "*p1db_dbm 20 ps*" $written]
-} -result {0 1 1 1}
+        [string match "*p1db_dbm *20 ps*" $written]
+} -result {0 1 1 1 1}
 
 test table-2 {a garbled quarter-step log fails the script} -body {
     set out [compression_runs table_garbled {"p1db_dbm = 14.9.5"}]
     lassign [run_script --table --out $out compression] status output
     list $status [string match "*convergence: FAIL*compression: *post.log: p1db_dbm = '14.9.5' is not a finite number*" $output]
+} -result {1 1}
+
+test table-4 {a quarter-step run that prints no forward switch voltage fails the script} -body {
+    set out [compression_runs table_no_forward {"p1db_dbm = 14.955"}]
+    lassign [run_script --table --out $out compression] status output
+    list $status [string match "*convergence: FAIL*compression: *run.log: no 'switch_forward_v = ...' line*" $output]
 } -result {1 1}
 
 test table-3 {an unknown bench is refused} -body {

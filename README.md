@@ -68,7 +68,7 @@ and the model rows use the Verilog-A model fitted to the extracted cores at each
 `rf_block3`, `clasp_macro` and `clasp_macro3` rows come from the flat extraction of that block. Rows
 marked "own" are the project's, with the kit's documented range of nfet_01v8 as their limit (datasheet,
 Maximum RF input); every other limit is the specification's. The run is `bash .ci/run` on a clean
-clone, 2026-12-23, which calls `make test` (reports in `build/signoff/CONFIG/report.json`).
+clone, 2026-12-24, which calls `make test` (reports in `build/signoff/CONFIG/report.json`).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | From |
 |---|---|---|---|---|---|---|
@@ -81,8 +81,8 @@ clone, 2026-12-23, which calls `make test` (reports in `build/signoff/CONFIG/rep
 | Wake-up to 2 deg | at most 1.5 us | 0.40 us | 0.40 us | 0.41 us | `wake` | extracted |
 | Supply current, clocked | at most 10 uA at tt | 2.42 uA | | | `wake` | extracted |
 | RMS phase error, whole circuit, 2.44 GHz | at most 5.0 deg | 0.46 deg | 0.73 deg | 0.21 deg | `function` | extracted |
-| Largest judged switch voltage at +4 dBm (own row) | at most 1.95 V | 0.38 V | 0.43 V | 0.36 V | `compression` | extracted |
-| Largest forward p-well voltage at +4 dBm (own row) | at most 0.3 V | 0.257 V | 0.298 V | 0.222 V | `compression` | extracted |
+| Largest judged switch voltage at +5 dBm (own row) | at most 1.95 V | 0.42 V | 0.46 V | 0.39 V | `compression` | extracted |
+| Largest forward p-well voltage at +5 dBm (own row) | at most 0.3 V | 0.255 V | 0.290 V | 0.230 V | `compression` | extracted |
 | Phase step error, hplp45 alone | at most 4 deg | 0.36 deg | 0.72 deg | 1.30 deg | `unit` | extracted hplp45 |
 | Phase step error, hplp90 alone | at most 4 deg | 0.23 deg | 1.27 deg | 1.01 deg | `unit` | extracted hplp90 |
 | Bias driver output edge into a core's gate net | at most 35 ns | 0.41 ns | 1.32 ns | 0.37 ns | `edge` | extracted bias_driver |
@@ -113,8 +113,8 @@ run:
 | Wake-up to 2 deg | at most 1.5 us | 0.40 us | 0.40 us | 0.41 us | `function` | extracted |
 | Supply current, clocked | at most 10 uA at tt | 2.23 uA | | | `supply` | extracted |
 | RMS phase error, whole circuit, eight words, 2.44 GHz | at most 5.0 deg | 0.47 deg | 0.87 deg | 0.44 deg | `function` | extracted |
-| Largest judged switch voltage at +4 dBm (own row) | at most 1.95 V | 0.38 V | 0.42 V | 0.39 V | `compression` | extracted |
-| Largest forward p-well voltage at +4 dBm (own row) | at most 0.3 V | 0.257 V | 0.291 V | 0.235 V | `compression` | extracted |
+| Largest judged switch voltage at +5 dBm (own row) | at most 1.95 V | 0.41 V | 0.45 V | 0.44 V | `compression` | extracted |
+| Largest forward p-well voltage at +5 dBm (own row) | at most 0.3 V | 0.251 V | 0.283 V | 0.250 V | `compression` | extracted |
 | Swap step error, cross180 alone | at most 1 deg | 0.34 deg | 0.34 deg | 0.35 deg | `unit` | extracted cross180 |
 | RMS phase error of rf_block3, eight words, band | at most 5.0 deg | 1.55 deg | 1.57 deg | 0.86 deg | `rf_sparam` | extracted rf_block3 |
 | Supply current of clasp_macro3, clocked, no RF | at most 10 uA at tt | 2.44 uA | | | `supply` | extracted clasp_macro3 |
@@ -140,10 +140,12 @@ and an LVS match. The whole run took 26 min 39 s on 8 cores.
 
 `signoff/pending` holds no row of a configuration. It lists two CPU budgets that are missed: the
 eight-word `function` deck took 448 to 504 s in two runs against 480 s a long deck, and all simulation
-about 70 to 74 CPU-minutes against 60 (`doc/cpu_time.rst`).
+about 70 to 74 CPU-minutes against 60 (`doc/cpu_time.rst`). It also lists the high-input mode of the
+plan, which is not built yet.
 
 The datasheet also gives what a chip team needs to place either macro: the absolute maximum RF input
-(+4 dBm, set by the forward p-well voltage of the off shunt stacks against the kit's range), what a word
+(+5 dBm, set by the forward p-well voltage of the off shunt stacks against the kit's range, read
+without device bypass), what a word
 change under that input does, and how far the coils may stray (each within 5 % and all together within
 2.5 % keep every design target, and 10 % keeps every row of the specification).
 
