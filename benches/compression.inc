@@ -117,8 +117,9 @@ end
 * The first, without device bypass, runs to the end of the step at the stated maximum and gives the
 * switch voltages of the reference step and that step. Bypass skips a device whose terminals moved
 * less than the tolerance, and so read the nodes behind large resistors (p-wells, stack mid nodes,
-* gates, the body line) up to 38 mV off at +4 dBm. The second, with bypass, which costs a third of the
-* time, runs the whole plan and gives the gain of every step and the switch voltages of the sweep.
+* gates) up to 38 mV off at +4 dBm. The second, with bypass, which took about 40 % of the time of a
+* run without it, runs the whole plan and gives the gain of every step and the switch voltages of the
+* sweep.
 * The two can't share one run: an option set at a stop does not reach the transient that resumes.
 * The kit's p-well to deep n-well diode carries rs = 9e-10 ohm um2, a few pico-ohms at these areas.
 * Roundoff across that conductance stalled Newton and upset the operating point, so rs is set

@@ -45,8 +45,8 @@ rlp rf_out_p 0 50
 rln rf_out_n 0 50
 
 * No device bypass: bypass skips a device whose terminals moved less than the tolerance, and so read
-* the nodes behind large resistors (p-wells, stack mid nodes, gates, the body line) up to 38 mV off
-* at +4 dBm in the compression deck.
+* the nodes behind large resistors (p-wells, stack mid nodes, gates) up to 34 mV off through the word
+* change at +4 dBm.
 .option method=gear klu bypass=0
 
 .control

@@ -3,7 +3,8 @@
 * stated maximum RF input, dBm into 100 ohm differential
 * It lies below the lowest input at which a judged voltage reaches the kit's documented range, over
 * both variants and every corner: the forward p-well voltage of hplp90's shunt stack, at +5.3 dBm at
-* ss_cold with the step held 200 ns and read without device bypass.
+* ss_cold with the step held 200 ns and read without device bypass (interpolated between the steps at
+* +5 and +10 dBm).
 .param p_max_rf=5
 
 * Each line names a device, then its drain, source, gate, p-well and deep n-well, as nets under

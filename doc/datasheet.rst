@@ -578,8 +578,9 @@ feed. It is the kit's well diode and not part of the nfet, so its reverse voltag
 +5 dBm) is recorded and not judged.
 
 The absolute maximum RF input is +5 dBm (available power, 100 ohm differential), for a steady tone in
-any word at any corner. The first judged voltage to reach the kit's range is the forward voltage of
-the second device of hplp90's shunt stack in word 01, which reaches 0.3 V at +5.3 dBm at ss_cold. The
+any word at any corner; in the 3-bit variant, core word 11 at ss_cold was not read (below). The first judged voltage to reach the kit's range is the forward voltage of
+the second device of hplp90's shunt stack in word 01, which reaches 0.3 V at +5.3 dBm at ss_cold
+(interpolated between the steps at +5 and +10 dBm; 0.290 V at +5 dBm). The
 ``compression`` bench of each variant saves the terminals of every switch device, holds a step at
 +5 dBm for 200 ns, and prints the judged voltages at every step. Those of the reference step and of the
 step at +5 dBm come from a transient without ngspice's device bypass, which would read them tens of mV

@@ -393,7 +393,8 @@ the earlier plans were. The high-input mode is not built yet, so M13 to M17 have
        (``doc/failures/bypass_switch_voltages.rst``).
      - The rows ``switch_voltage_max_input`` and ``switch_forward_max_input`` of each variant at every
        corner in CI. A recorded run of the forward voltage with bypass on and off at 10 and 2.5 ps at
-       ss_cold, and of both decks at +4 dBm with and without bypass (``doc/transient_accuracy.rst``).
+       ss_cold (with bypass at 2.5 ps the held step still drifted and gave no figure), and of both
+       decks at +4 dBm with and without bypass (``doc/transient_accuracy.rst``).
        ``make convergence`` prints the forward voltage at both steps.
    * - M13
      - The high-input mode's transient decks can't fit the CPU budget.
