@@ -54,6 +54,16 @@ READY_CYCLES + 1 cycles after wake-up, so at 20 ps it takes about 122,000 time p
 about 410 s with the machine to itself. Sharing the machine with the rest of the configuration puts it
 near its 480 s budget or over it.
 
+A clean-clone run of 2026-12-24 came after ``compression`` began to read the switch voltages from a
+second transient a word without device bypass, to the end of the step at the stated maximum
+(``doc/transient_accuracy.rst``). That transient took 6.6 to 8.4 s a word in the 2-bit deck and 11.6
+to 16.3 s in the 3-bit deck, about 170 s in all. The run was green in 34 min 11 s and 103.8 CPU-minutes
+of user time, and the machine ran slower than on 2026-12-23 throughout: ``wake`` took 149 to 155 s,
+``function`` 223 to 253 s, the eight-word ``function`` 586 to 614 s, ``compression`` 159 to 163 s and
+its 3-bit deck 156 to 169 s (the transients with bypass alone 30 to 35 s a word in the 2-bit deck,
+against 26 to 29 s before). The long decks and the supply decks took 4,033 s and the model benches
+1,141 s, so all simulation took about 88 CPU-minutes.
+
 These changes were made for CPU:
 
 - Both sequencers are simulated with their wiring capacitance to ground, each net's capacitance summed

@@ -136,7 +136,7 @@ specification's rows, with the planted faults `swapped_gate_feeds`, `dropped_ref
 `signoff/clasp_beam_shifter3.toml`, `signoff/cross180.toml` (the planted fault
 `cross_gate_on_straight_net` caught), `signoff/rf_block3.toml` (the planted fault `exchanged_swap_gates`
 caught) and `signoff/clasp_macro3.toml` (with its LEF). Each drawn cell's configuration holds DRC zero
-and an LVS match. The whole run took 26 min 39 s on 8 cores.
+and an LVS match. The whole run took 34 min 11 s on 8 cores.
 
 `signoff/pending` holds no row of a configuration. It lists two CPU budgets that are missed: the
 eight-word `function` deck took 448 to 504 s in two runs against 480 s a long deck, and all simulation
